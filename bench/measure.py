@@ -1,0 +1,208 @@
+"""Measurements shared by the Wescaf benches."""
+
+import math
+import pathlib
+
+import numpy
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, columns=2):
+    """Read an ngspice wrdata file of real vectors, one row a point."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != columns:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {columns}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: {len(rows)} rows, too few to measure")
+    data = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    return data.T
+
+
+def ac_peak(frequency, magnitude):
+    """Centre frequency, peak and Q of a band-pass magnitude response.
+
+    The peak is refined by a parabola through the three points around the
+    largest sample on log frequency, and the -3 dB points are interpolated
+    linearly in log frequency.
+    """
+    frequency = numpy.asarray(frequency, float)
+    magnitude = numpy.asarray(magnitude, float)
+    if frequency.shape != magnitude.shape or frequency.size < 5:
+        raise MeasureError("ac_peak needs equal vectors of five points or more")
+    if numpy.any(numpy.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("ac_peak needs rising positive frequencies")
+    top = int(numpy.argmax(magnitude))
+    if top == 0 or top == frequency.size - 1:
+        raise MeasureError("the peak lies at the edge of the sweep")
+    x = numpy.log(frequency[top - 1:top + 2])
+    y = numpy.log(magnitude[top - 1:top + 2])
+    curve = numpy.polyfit(x, y, 2)
+    if curve[0] >= 0:
+        centre, peak = frequency[top], magnitude[top]
+    else:
+        vertex = -curve[1] / (2 * curve[0])
+        centre, peak = math.exp(vertex), math.exp(numpy.polyval(curve, vertex))
+    level = peak / math.sqrt(2)
+    low = _crossing_log(frequency[:top + 1][::-1], magnitude[:top + 1][::-1], level)
+    high = _crossing_log(frequency[top:], magnitude[top:], level)
+    if low is None or high is None:
+        raise MeasureError("a -3 dB point lies outside the sweep")
+    return centre, peak, centre / (high - low)
+
+
+def _crossing_log(frequency, magnitude, level):
+    for index in range(1, frequency.size):
+        if magnitude[index] <= level < magnitude[index - 1] or magnitude[index] < level <= magnitude[index - 1]:
+            share = (magnitude[index - 1] - level) / (magnitude[index - 1] - magnitude[index])
+            return math.exp(math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
+    return None
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level in one direction."""
+    time = numpy.asarray(time, float)
+    value = numpy.asarray(value, float) - level
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("crossings needs equal vectors of two points or more")
+    if rising:
+        index = numpy.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    else:
+        index = numpy.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    share = value[index] / (value[index] - value[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def period(time, value, level, cycles=8):
+    """Mean period over the last whole cycles of a waveform."""
+    edges = crossings(time, value, level)
+    if edges.size < cycles + 1:
+        raise MeasureError(f"{edges.size} rising crossings, {cycles + 1} needed")
+    return (edges[-1] - edges[-1 - cycles]) / cycles
+
+
+def thd(time, value, frequency, cycles=4, harmonics=5, points=1024):
+    """Total harmonic distortion of the last whole cycles of a tone, in percent.
+
+    The waveform is resampled on a uniform grid spanning exactly the given
+    number of cycles, so every harmonic falls on one FFT bin.
+    """
+    time = numpy.asarray(time, float)
+    value = numpy.asarray(value, float)
+    span = cycles / frequency
+    if time.size < 2 or time[-1] - time[0] < span:
+        raise MeasureError("the waveform is shorter than the cycles asked for")
+    grid = time[-1] - span + numpy.arange(points) * (span / points)
+    sampled = numpy.interp(grid, time, value)
+    spectrum = numpy.abs(numpy.fft.rfft(sampled - sampled.mean()))
+    fundamental = spectrum[cycles]
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    overtones = [spectrum[cycles * order] for order in range(2, harmonics + 1) if cycles * order < spectrum.size]
+    return 100.0 * math.sqrt(sum(tone * tone for tone in overtones)) / fundamental
+
+
+def amplitude(time, value, start, stop):
+    """Half the peak-to-peak swing of value between start and stop."""
+    time = numpy.asarray(time, float)
+    value = numpy.asarray(value, float)
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 3:
+        raise MeasureError(f"no samples between {start} and {stop}")
+    return 0.5 * (value[inside].max() - value[inside].min())
+
+
+def toggle_time(edges, switch, end, nominal_period, never=1000.0):
+    """Time from switch-over to the first edge of an unbroken run of edges lasting to the end.
+
+    A gap longer than 1.5 nominal periods breaks a run. When the edges stop
+    before the end, the result is never, so a damped ring does not pass.
+    """
+    if nominal_period <= 0 or end <= switch:
+        raise MeasureError("toggle_time needs a positive period and a window")
+    edges = sorted(edge for edge in edges if switch <= edge <= end)
+    gap = 1.5 * nominal_period
+    if not edges or end - edges[-1] > gap:
+        return never
+    start = edges[-1]
+    for earlier in reversed(edges[:-1]):
+        if start - earlier > gap:
+            break
+        start = earlier
+    return start - switch
+
+
+def step_max_pct(frequencies):
+    """Largest change of f0 between neighbouring codes, in percent of the lower code's f0."""
+    values = [float(value) for value in frequencies]
+    if len(values) < 2 or any(value <= 0 or not math.isfinite(value) for value in values):
+        raise MeasureError("step_max_pct needs two or more positive frequencies")
+    return max(100.0 * abs(values[index + 1] - values[index]) / values[index] for index in range(len(values) - 1))
+
+
+def edge_count(frequency, window):
+    """Edges of both polarities that a counter sees from an oscillator in one window."""
+    if frequency < 0 or window <= 0:
+        raise MeasureError("edge_count needs a non-negative frequency and a window")
+    return int(math.floor(2.0 * frequency * window))
+
+
+def sar_search(count_at, target, bits=6):
+    """Successive approximation of a code; a trial bit is cleared when its count exceeds the target."""
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if count_at(trial) <= target:
+            code = trial
+    return code
+
+
+def phasor(time, value, frequency, start, cycles):
+    """Complex amplitude of one tone over a whole number of its cycles from start."""
+    time = numpy.asarray(time, float)
+    value = numpy.asarray(value, float)
+    stop = start + cycles / frequency
+    if time.size < 2 or time[0] > start or time[-1] < stop:
+        raise MeasureError("the waveform does not span the cycles asked for")
+    grid = start + numpy.arange(64 * cycles) * ((stop - start) / (64 * cycles))
+    sampled = numpy.interp(grid, time, value)
+    return 2.0 * numpy.mean(sampled * numpy.exp(-2j * math.pi * frequency * (grid - start)))
+
+
+def two_tone_centre(low, low_ratio, high, high_ratio):
+    """Centre frequency and Q of a second-order band-pass from its response at two frequencies.
+
+    For H = A / (1 + j Q (f/f0 - f0/f)), Im(1/H) / Re(1/H) = Q (f/f0 - f0/f)
+    at each tone, and the ratio of the two removes Q.
+    """
+    if not 0 < low < high:
+        raise MeasureError("two_tone_centre needs 0 < low < high")
+    slopes = []
+    for ratio in (low_ratio, high_ratio):
+        inverse = 1.0 / complex(ratio)
+        if inverse.real <= 0:
+            raise MeasureError("a tone's response is not that of a band-pass")
+        slopes.append(inverse.imag / inverse.real)
+    u_low, u_high = slopes
+    denominator = u_high * high - u_low * low
+    square = low * high * (u_high * low - u_low * high) / denominator if denominator else -1.0
+    if not u_low < 0 < u_high or square <= 0:
+        raise MeasureError("the tones do not bracket the centre frequency")
+    centre = math.sqrt(square)
+    q = u_high / (high / centre - centre / high)
+    return centre, q

@@ -1,0 +1,237 @@
+import math
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
+
+import measure  # noqa: E402
+
+
+def band_pass(frequency, centre, q):
+    ratio = frequency / centre
+    return 1.0 / numpy.sqrt(1.0 + q * q * (ratio - 1.0 / ratio) ** 2)
+
+
+# read_columns
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" 1e6 2.0\n 2e6 3.0\n\n 3e6 4.0\n")
+    x, y = measure.read_columns(path)
+    assert list(x) == [1e6, 2e6, 3e6] and list(y) == [2.0, 3.0, 4.0]
+
+
+def test_read_columns_missing(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_columns(tmp_path / "none.txt")
+
+
+def test_read_columns_garbled(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1e6 2.0\n2e6 x\n3e6 4.0\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_columns(path)
+    path.write_text("1e6 2.0 5\n2e6 3.0\n3e6 4.0\n")
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.read_columns(path)
+    path.write_text("1e6 nan\n2e6 3.0\n3e6 4.0\n")
+    with pytest.raises(measure.MeasureError, match="nan"):
+        measure.read_columns(path)
+
+
+# ac_peak
+
+@pytest.mark.parametrize("q", [0.5, 1.0, 2.0])
+def test_ac_peak_known(q):
+    frequency = numpy.logspace(5, 7.3, 400)
+    centre, peak, found_q = measure.ac_peak(frequency, 3e-6 * band_pass(frequency, 2.0e6, q))
+    assert centre == pytest.approx(2.0e6, rel=2e-3)
+    assert peak == pytest.approx(3e-6, rel=2e-3)
+    assert found_q == pytest.approx(q, rel=1e-2)
+
+
+def test_ac_peak_edge_and_garbled():
+    frequency = numpy.logspace(6.5, 7, 50)
+    with pytest.raises(measure.MeasureError, match="edge"):
+        measure.ac_peak(frequency, band_pass(frequency, 1e6, 1))
+    with pytest.raises(measure.MeasureError):
+        measure.ac_peak(frequency[::-1], band_pass(frequency, 4e6, 1))
+    with pytest.raises(measure.MeasureError):
+        measure.ac_peak(frequency[:3], band_pass(frequency[:3], 4e6, 1))
+
+
+def test_ac_peak_band_edge_outside():
+    frequency = numpy.logspace(6.2, 6.4, 80)
+    with pytest.raises(measure.MeasureError, match="-3 dB"):
+        measure.ac_peak(frequency, band_pass(frequency, 2e6, 1))
+
+
+# crossings and period
+
+def test_period_known():
+    time = numpy.linspace(0, 10e-6, 20001)
+    value = 0.8 + 0.01 * numpy.sin(2 * math.pi * 2.2e6 * time)
+    assert measure.period(time, value, 0.8) == pytest.approx(1 / 2.2e6, rel=1e-4)
+
+
+def test_crossings_direction():
+    time = numpy.linspace(0, 1e-6, 10001)
+    value = numpy.sin(2 * math.pi * 1e6 * time - 0.3)
+    rising = measure.crossings(time, value, 0.0, rising=True)
+    falling = measure.crossings(time, value, 0.0, rising=False)
+    assert rising[0] == pytest.approx(0.3 / (2 * math.pi * 1e6), rel=1e-3)
+    assert falling[0] == pytest.approx((0.3 + math.pi) / (2 * math.pi * 1e6), rel=1e-3)
+
+
+def test_period_too_short():
+    time = numpy.linspace(0, 2e-6, 2001)
+    with pytest.raises(measure.MeasureError, match="crossings"):
+        measure.period(time, numpy.sin(2 * math.pi * 2e6 * time), 0.0)
+
+
+# thd
+
+def test_thd_known():
+    time = numpy.linspace(0, 5e-6, 50001)
+    phase = 2 * math.pi * 2e6 * time
+    value = 5e-6 * numpy.sin(phase) + 0.1e-6 * numpy.sin(2 * phase) + 0.05e-6 * numpy.cos(3 * phase)
+    assert measure.thd(time, value, 2e6) == pytest.approx(100 * math.hypot(0.1, 0.05) / 5, rel=1e-2)
+
+
+def test_thd_pure_and_short():
+    time = numpy.linspace(0, 3e-6, 30001)
+    assert measure.thd(time, numpy.sin(2 * math.pi * 2e6 * time), 2e6, cycles=4) < 1e-3
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        measure.thd(time[:1000], numpy.sin(2 * math.pi * 2e6 * time[:1000]), 2e6)
+
+
+# amplitude
+
+def test_amplitude():
+    time = numpy.linspace(0, 10e-6, 10001)
+    value = 0.9 + 0.02 * numpy.sin(2 * math.pi * 2e6 * time)
+    assert measure.amplitude(time, value, 2e-6, 8e-6) == pytest.approx(0.02, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.amplitude(time, value, 20e-6, 30e-6)
+
+
+# toggle_time
+
+def test_toggle_time_steady():
+    edges = [3e-6 + index * 0.25e-6 for index in range(88)]
+    assert measure.toggle_time(edges, 1e-6, 25e-6, 0.25e-6) == pytest.approx(2e-6)
+
+
+def test_toggle_time_ring_then_steady():
+    ring = [1.2e-6, 1.45e-6, 1.7e-6]
+    steady = [5e-6 + index * 0.25e-6 for index in range(80)]
+    assert measure.toggle_time(ring + steady, 1e-6, 25e-6, 0.25e-6) == pytest.approx(4e-6)
+
+
+def test_toggle_time_damped():
+    ring = [1.2e-6 + index * 0.25e-6 for index in range(12)]
+    assert measure.toggle_time(ring, 1e-6, 25e-6, 0.25e-6) == 1000.0
+    assert measure.toggle_time([], 1e-6, 25e-6, 0.25e-6) == 1000.0
+
+
+def test_toggle_time_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.toggle_time([2e-6], 1e-6, 25e-6, 0)
+
+
+# step_max_pct
+
+def test_step_max_both_orders():
+    rising = [1.00, 1.01, 1.04, 1.05]
+    assert measure.step_max_pct(rising) == pytest.approx(100 * 0.03 / 1.01)
+    assert measure.step_max_pct(rising[::-1]) == pytest.approx(100 * 0.03 / 1.04)
+
+
+def test_step_max_bad():
+    with pytest.raises(measure.MeasureError):
+        measure.step_max_pct([1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.step_max_pct([1.0, float("nan")])
+    with pytest.raises(measure.MeasureError):
+        measure.step_max_pct([1.0, -1.0])
+
+
+# edge_count and sar_search
+
+def test_edge_count():
+    assert measure.edge_count(2.1e6, 32e-6) == 134
+    assert measure.edge_count(2.11e6, 32e-6) == 135
+    with pytest.raises(measure.MeasureError):
+        measure.edge_count(2e6, 0)
+
+
+@pytest.mark.parametrize("target", [0, 50, 137, 200, 1000])
+def test_sar_search_matches_exhaustive(target):
+    def count_at(code):
+        return measure.edge_count(1.2e6 * ((36 + code) / 68) ** 0.75 * 1.5, 32e-6)
+
+    expected = max([code for code in range(64) if count_at(code) <= target], default=0)
+    assert measure.sar_search(count_at, target) == expected
+
+
+def test_sar_search_direction():
+    trials = []
+
+    def count_at(code):
+        trials.append(code)
+        return code
+
+    assert measure.sar_search(count_at, 40) == 40
+    assert trials[0] == 32 and trials[1] == 48
+
+
+# phasor and two_tone_centre
+
+def test_phasor_known():
+    time = numpy.linspace(0, 6e-6, 60001)
+    value = 3e-6 * numpy.cos(2 * math.pi * 1.5e6 * time + 0.4) + 1e-6 * numpy.cos(2 * math.pi * 2.5e6 * time - 1.1)
+    low = measure.phasor(time, value, 1.5e6, 2e-6, 6)
+    high = measure.phasor(time, value, 2.5e6, 2e-6, 10)
+    assert abs(low) == pytest.approx(3e-6, rel=1e-3)
+    assert math.remainder(numpy.angle(low) - (0.4 + 2 * math.pi * 1.5e6 * 2e-6), 2 * math.pi) == pytest.approx(0, abs=2e-3)
+    assert abs(high) == pytest.approx(1e-6, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.phasor(time, value, 1.5e6, 5e-6, 6)
+
+
+def response(frequency, centre, q, gain=0.9):
+    return gain / (1 + 1j * q * (frequency / centre - centre / frequency))
+
+
+@pytest.mark.parametrize("centre,q", [(2.0e6, 1.0), (1.7e6, 0.8), (2.3e6, 1.25)])
+def test_two_tone_centre_known(centre, q):
+    found, found_q = measure.two_tone_centre(1.5e6, response(1.5e6, centre, q), 2.5e6, response(2.5e6, centre, q))
+    assert found == pytest.approx(centre, rel=1e-9)
+    assert found_q == pytest.approx(q, rel=1e-9)
+
+
+def test_two_tone_centre_swapped_and_outside():
+    low, high = response(1.5e6, 2e6, 1), response(2.5e6, 2e6, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone_centre(1.5e6, high, 2.5e6, low)
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone_centre(1.5e6, response(1.5e6, 3e6, 1), 2.5e6, response(2.5e6, 3e6, 1))
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone_centre(2.5e6, low, 1.5e6, high)
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone_centre(1.5e6, -low, 2.5e6, -high)
+
+
+def test_two_tone_from_waveforms():
+    time = numpy.linspace(0, 8e-6, 80001)
+    source = 2e-6 * numpy.sin(2 * math.pi * 1.5e6 * time) + 2e-6 * numpy.sin(2 * math.pi * 2.5e6 * time)
+    low_h, high_h = response(1.5e6, 1.9e6, 1.1), response(2.5e6, 1.9e6, 1.1)
+    output = (2e-6 * abs(low_h) * numpy.sin(2 * math.pi * 1.5e6 * time + numpy.angle(low_h))
+              + 2e-6 * abs(high_h) * numpy.sin(2 * math.pi * 2.5e6 * time + numpy.angle(high_h)))
+    ratios = [measure.phasor(time, output, f, 2e-6, n) / measure.phasor(time, source, f, 2e-6, n) for f, n in ((1.5e6, 6), (2.5e6, 10))]
+    centre, q = measure.two_tone_centre(1.5e6, ratios[0], 2.5e6, ratios[1])
+    assert centre == pytest.approx(1.9e6, rel=1e-3)
+    assert q == pytest.approx(1.1, rel=1e-2)
