@@ -60,7 +60,7 @@ rl_vmid vmid_copy vmid_xn 2.65k
 cx_vmid vmid_xn 0 1u
 
 * park follower, cut at the shunt device gate
-xpark_loop park_copy xvmid.gate park_a park_b xvmid.pbias bvmid vdd 0 vmid_follower
+xpark_loop park_copy xvmid.gate park_a park_b xvmid.pbias bvmid vdd 0 park_follower
 vp_park park_b park_a dc 0 ac 0
 iz_park 0 park_a dc 0 ac 0
 * three parked outputs, the wire and the kick current

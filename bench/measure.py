@@ -184,25 +184,51 @@ def phasor(time, value, frequency, start, cycles):
     return 2.0 * numpy.mean(sampled * numpy.exp(-2j * math.pi * frequency * (grid - start)))
 
 
-def two_tone_centre(low, low_ratio, high, high_ratio):
-    """Centre frequency and Q of a second-order band-pass from its response at two frequencies.
 
-    For H = A / (1 + j Q (f/f0 - f0/f)), Im(1/H) / Re(1/H) = Q (f/f0 - f0/f)
-    at each tone, and the ratio of the two removes Q.
+def three_tone_centre(tones):
+    """Centre frequency and Q of a second-order band-pass from its gain at three frequencies.
+
+    For |H|^2 = A^2 / (1 + Q^2 (f/f0 - f0/f)^2), 1/|H|^2 = c0 + c1 f^2 + c2 / f^2,
+    which three tones solve exactly. Then f0 = (c2/c1)^(1/4).
     """
-    if not 0 < low < high:
-        raise MeasureError("two_tone_centre needs 0 < low < high")
-    slopes = []
-    for ratio in (low_ratio, high_ratio):
-        inverse = 1.0 / complex(ratio)
-        if inverse.real <= 0:
-            raise MeasureError("a tone's response is not that of a band-pass")
-        slopes.append(inverse.imag / inverse.real)
-    u_low, u_high = slopes
-    denominator = u_high * high - u_low * low
-    square = low * high * (u_high * low - u_low * high) / denominator if denominator else -1.0
-    if not u_low < 0 < u_high or square <= 0:
+    if len(tones) != 3:
+        raise MeasureError("three_tone_centre needs three (frequency, gain) pairs")
+    frequencies = [float(frequency) for frequency, _ in tones]
+    gains = [abs(complex(gain)) for _, gain in tones]
+    if len(set(frequencies)) != 3 or min(frequencies) <= 0 or min(gains) <= 0:
+        raise MeasureError("three_tone_centre needs three distinct positive frequencies and gains")
+    matrix = numpy.array([[1.0, frequency ** 2, frequency ** -2] for frequency in frequencies])
+    c0, c1, c2 = numpy.linalg.solve(matrix, numpy.array([gain ** -2 for gain in gains]))
+    beta = math.sqrt(c1 * c2) if c1 > 0 and c2 > 0 else 0.0
+    alpha = c0 + 2 * beta
+    if beta <= 0 or alpha <= 0:
+        raise MeasureError("the gains are not those of a band-pass")
+    centre = (c2 / c1) ** 0.25
+    if not min(frequencies) < centre < max(frequencies):
         raise MeasureError("the tones do not bracket the centre frequency")
-    centre = math.sqrt(square)
-    q = u_high / (high / centre - centre / high)
-    return centre, q
+    return centre, math.sqrt(beta / alpha)
+
+
+def device_table(path):
+    """Read an ngspice 'show m : id vgs vds vdsat' listing into {device: {quantity: value}}."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    devices, names = {}, []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "device":
+            names = words[1:]
+        elif words[0] in ("id", "vgs", "vds", "vdsat"):
+            if len(words) - 1 != len(names):
+                raise MeasureError(f"{path}: {words[0]} has {len(words) - 1} values for {len(names)} devices")
+            for name, word in zip(names, words[1:]):
+                try:
+                    devices.setdefault(name, {})[words[0]] = float(word)
+                except ValueError:
+                    raise MeasureError(f"{path}: not a number for {name}: {word}") from None
+    if not devices or any(len(values) != 4 for values in devices.values()):
+        raise MeasureError(f"{path}: no complete device table")
+    return devices

@@ -1,4 +1,4 @@
-wescaf whole circuit, calibration with the logic in co-simulation, then filter mode
+wescaf whole circuit, calibration with the logic in co-simulation, then filter mode with three tones
 
 .include ../ip/wescaf_analog.spice
 .include common.inc
@@ -12,8 +12,9 @@ iref_source 0 iref 10u
 rref iref refrest 1meg
 vrefrest refrest 0 0.6
 
-* two tones through the sensor impedance, on from the start
+* three tones through the sensor impedance, on from the start
 itone_low 0 iin_source sin(0 2u 1.5meg)
+itone_mid 0 iin_source sin(0 2u 2meg)
 itone_high 0 iin_source sin(0 2u 2.5meg)
 xsensor iin_source 0 sensor
 vsense_in iin_source iin 0

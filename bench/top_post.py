@@ -5,9 +5,9 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-# tones at 1.5 and 2.5 MHz share a 2 us period, so the window holds whole cycles of both
+# tones at 1.5, 2 and 2.5 MHz share a 2 us period, so the window holds whole cycles of each
 START = 244e-6
-TONES = ((1.5e6, 6), (2.5e6, 10))
+TONES = ((1.5e6, 6), (2.0e6, 8), (2.5e6, 10))
 
 
 def main():
@@ -15,9 +15,9 @@ def main():
     time, source, _, output = measure.read_columns(folder / "top.txt", 4)
     ratios = [measure.phasor(time, output, frequency, START, cycles) / measure.phasor(time, source, frequency, START, cycles)
               for frequency, cycles in TONES]
-    centre, q = measure.two_tone_centre(TONES[0][0], ratios[0], TONES[1][0], ratios[1])
+    centre, q = measure.three_tone_centre([(frequency, ratio) for (frequency, _), ratio in zip(TONES, ratios)])
     print(f"f0_mhz = {centre / 1e6:.5g}")
-    print(f"q_two_tone = {q:.4g}")
+    print(f"q_three_tone = {q:.4g}")
 
 
 if __name__ == "__main__":

@@ -4,18 +4,18 @@
 xbd_p ibp ibp vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ibp input, ic near 1, vgs clears the dac compliance
 xsk_p a_p ibp vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ follower sink, 1:1, vdsat 75 mV at ss_cold
 xpf_p pb_p ibp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the input, ib/4
-xpd_p pb_p pb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of the source, ib/4
-xps_p b_p pb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ follower source, ic near 3, 160 mV to spare at ss_cold
+xpd_p pb_p pb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one finger of the source, ib/4, l=4 for matching
+xps_p b_p pb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ follower source, ic near 3, l=4 for matching, 80 mV to spare at ss_cold
 
 * p cell translinear loop
-x1_p vdd y a_p a_p sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ic near 1, deep n-well with body on source
-x2_p vss y b_p b_p sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ ic near 0.5, low vsg for the source headroom
-x3_p sp3_p b_p xp xp sky130_fd_pr__nfet_01v8_lvt w=10.5 l=1 ad=3.05 as=3.05 pd=21.58 ps=21.58 $ ic near 1, deep n-well, sized against x4 so the two curvatures cancel (hd2)
+x1_p vdd y a_p a_p sky130_fd_pr__nfet_01v8_lvt w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ ic near 2, l=2 for matching, deep n-well with body on source
+x2_p vss y b_p b_p sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ ic near 0.5, low vsg for the source headroom
+x3_p sp3_p b_p xp xp sky130_fd_pr__nfet_01v8_lvt w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ ic near 1.3, l=2 for matching, deep n-well, sized against x4_p so the curvatures cancel (hd2)
 x4_p sn4_p a_p xp xp sky130_fd_pr__pfet_01v8_lvt w=84 l=1 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ ic near 0.4, low vsg for the x branch at ss_cold
 
 * p cell sensing, wide-swing cascoded inputs
 xm3i_p s3i_p sp3_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ ic near 0.6, vsg sets the x3_p drain headroom
-xc3i_p sp3_p vcp s3i_p vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode, matches vds of every copy
+xc3i_p sp3_p vcp s3i_p vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode, l=1 against dibl, matches vds of every copy
 xm4i_p s4i_p sn4_p vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ic near 2, plenty of room below x
 xc4i_p sn4_p vcn s4i_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 
@@ -35,13 +35,13 @@ xcr4i_p rp4_p vcp sr4i_p vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 a
 xbd_n ibn ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ibn input, as ibp
 xsk_n a_n ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ follower sink, as p cell
 xpf_n pb_n ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the input, ib/4
-xpd_n pb_n pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of the source, ib/4
-xps_n b_n pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ follower source, as p cell
+xpd_n pb_n pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one finger of the source, ib/4
+xps_n b_n pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ follower source, as p cell
 
 * n cell translinear loop
-x1_n vdd y a_n a_n sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as x1_p
-x2_n vss y b_n b_n sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ as x2_p
-x3_n sp3_n b_n xn xn sky130_fd_pr__nfet_01v8_lvt w=10.5 l=1 ad=3.05 as=3.05 pd=21.58 ps=21.58 $ as x3_p
+x1_n vdd y a_n a_n sky130_fd_pr__nfet_01v8_lvt w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ as x1_p
+x2_n vss y b_n b_n sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ as x2_p
+x3_n sp3_n b_n xn xn sky130_fd_pr__nfet_01v8_lvt w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ as x3_p
 x4_n sn4_n a_n xn xn sky130_fd_pr__pfet_01v8_lvt w=84 l=1 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ as x4_p
 
 * n cell sensing
@@ -63,11 +63,11 @@ xmr4i_n sr4i_n rp4_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.
 xcr4i_n rp4_n vcp sr4i_n vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
 
 * cascode bias from ibn
-* The lower device of each stack runs in triode and leaves about 180 mV across
+* The lower device of each stack runs in triode and leaves 0.2 to 0.3 V across
 * every mirror device, so all copies see the vds of their input.
-xcbs vcn pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ib/4
+xcbs vcn pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ib/4
 xcbnt vcn vcn mcn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ cascode density at ib/4
-xcbnb mcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=10 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ triode, sets the mirror vds
+xcbnb mcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=10 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ triode, sets the mirror vds
 xcbk vcp ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ib/4
 xcbpt vcp vcp mcp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ cascode density at ib/4
 xcbpb mcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ triode, sets the mirror vds
@@ -114,20 +114,28 @@ xncmp_pc ncmp vcp ncmp_ps vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 
 xncmp_n0 ncmp_ns rn3_n vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of i3n
 xncmp_nc ncmp vcn ncmp_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 
-* zp2, class a
-* The zd line carries 0.3 ibn - (ixp - ixn). The output adds 0.3 ibn back, so
-* zp2 follows ixp - ixn until it reaches 0.3 ibn, which bounds the oscillator.
-xzd_p0 zd_ps sp3_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ copy of i3p
-xzd_p1 zd_ps rp4_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ copy of i4n
-xzd_is zd_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.3 ibn standing current
-xzd_pc zd vcp zd_ps vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ cascode for three sources
-xzd_n0 zd_ns sn4_p vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of i4p
-xzd_n1 zd_ns rn3_n vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of i3n
-xzd_nc zd vcn zd_ns vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
-xzdm zds zd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ zd line input, nmos mirror unit
-xzdc zd vcn zds vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-xzp2_is zp2_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.3 ibn added back
+* zp2, class a with both ends limited
+* The zu line carries 0.3 ibn + (ixp - ixn), the zl line 0.6 ibn minus a copy
+* of zu, and zp2 gives 0.3 ibn minus a copy of zl. zp2 therefore follows
+* ixp - ixn within +-0.3 ibn and cannot sink or source more, which bounds the
+* oscillator and removes the latched state with na at the rail.
+xzu_p0 zu_ps rp4_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ copy of i4p
+xzu_p1 zu_ps sp3_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ copy of i3n
+xzu_is zu_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.3 ibn standing current
+xzu_pc zu vcp zu_ps vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ cascode for three sources
+xzu_n0 zu_ns rn3_p vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of i3p
+xzu_n1 zu_ns sn4_n vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of i4n
+xzu_nc zu vcn zu_ns vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
+xzum zus zu vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ zu line input, nmos mirror unit
+xzuc zu vcn zus vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
+xzl_is zl_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 0.6 ibn
+xzl_pc zl vcp zl_ps vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
+xzl_n zl_ns zu vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the zu line
+xzl_nc zl vcn zl_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
+xzlm zls zl vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ zl line input, nmos mirror unit
+xzlc zl vcn zls vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
+xzp2_is zp2_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.3 ibn
 xzp2_pc zp2 vcp zp2_ps vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode, keeps nb above 1 mohm
-xzp2_n zp2_ns zd vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the zd line
+xzp2_n zp2_ns zl vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of the zl line
 xzp2_nc zp2 vcn zp2_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 .ends cdccc

@@ -8,20 +8,20 @@ xpd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps
 xps b pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ follower source, ic near 3
 
 * translinear loop, the conveyer cell at a fixed 10 uA
-x1 vdd vmid a a sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ic near 1, deep n-well with body on source
+x1 vdd vmid a a sky130_fd_pr__nfet_01v8_lvt w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ ic near 1.5, deep n-well with body on source
 x2 vss vmid b b sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ ic near 0.5, low vsg
-x3 sp3 b in in sky130_fd_pr__nfet_01v8_lvt w=10.5 l=1 ad=3.05 as=3.05 pd=21.58 ps=21.58 $ ic near 1, deep n-well, sized against x4 so the two curvatures cancel (hd2)
+x3 sp3 b in in sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ ic near 1.3, deep n-well, input resistance near 2.7 kohm
 x4 sn4 a in in sky130_fd_pr__pfet_01v8_lvt w=84 l=1 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ ic near 0.4, low vsg for the x branch
 
 * sensing, wide-swing cascoded inputs
-xm3i s3i sp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ ic near 0.6, vsg sets the x3 drain headroom
-xc3i sp3 vcp s3i vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
+xm3i s3i sp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=0.75 nf=9 ad=36.54 as=36.54 pd=252.6 ps=252.6 $ three mirror units, ic near 0.2, low vsg because the copier x sits above vmid at ss_cold
+xc3i sp3 vcp s3i vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ cascode for three units
 xm4i s4i sn4 vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ic near 2
 xc4i sn4 vcn s4i vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 
 * i3 turned into a sink line
-xmr3 sr3 sp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ copy of i3
-xcr3 rn3 vcp sr3 vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
+xmr3 sr3 sp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=0.75 nf=9 ad=36.54 as=36.54 pd=252.6 ps=252.6 $ copy of i3, same three units
+xcr3 rn3 vcp sr3 vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ cascode for three units
 xmr3i sr3i rn3 vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink line input
 xcr3i rn3 vcn sr3i vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 

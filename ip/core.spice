@@ -1,8 +1,8 @@
 .subckt core nb na xn zp1 zp2 zn zn2 pcn nc ncmp ibp ibn vdd vss
 xconv na nb xn zp1 zp2 zn zn2 pcn nc ncmp ibp ibn vdd vss cdccc
 
-* c1 at nb, 16 units of 1.88 pf
-xc1_0 nb vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+* c1 at nb
+xc1_0 nb vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5 $ 16 x 1.88 pf = 30 pf with rp = 2.65 kohm gives 2 mhz
 xc1_1 nb vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
 xc1_2 nb vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
 xc1_3 nb vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
@@ -19,8 +19,8 @@ xc1_13 nb vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
 xc1_14 nb vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
 xc1_15 nb vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
 
-* c2 at na, 16 units of 1.88 pf
-xc2_0 na vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
+* c2 at na
+xc2_0 na vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5 $ equal to c1 for q = sqrt(rn/rp)
 xc2_1 na vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
 xc2_2 na vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5
 xc2_3 na vss sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5

@@ -7,7 +7,7 @@ xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd
 
 * replica of the conveyer x branch
 xtopsink top ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA
-xtop top top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.75 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ sense mirror density at 5 uA
+xtop top top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.75 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ twice the sense mirror density, centres the x window at ss_cold with signal
 xbotsrc bot pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA
 xbot bot vss vss bot sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ output pmos density at 5 uA, well on source as in the cell
 
@@ -38,21 +38,27 @@ xcg1 gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcg2 gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcg3 gate vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* vmid follower
-xvsrc fvmid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA
-xvin fvmid gate vmid vmid sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for gm, density of the shift, deep n-well
-xvshunt vmid fvmid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm near 0.8 ms, low vsg keeps xvin saturated at ss_cold
-xvsink vmid ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 50 uA, sets the sinking range
-xvcc fvmid vdd sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pf sets the loop crossing near 170 mhz
-
-* park follower
-xpsrc fpark pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA
-xpin fpark gate park park sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density of the shift, deep n-well
-xpshunt park fpark vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low vsg as for vmid
-xpsink park ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 25 uA, covers the 10 uA kick current
-xpcc fpark vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, crossing near 100 mhz
+* followers, each cut at its shunt gate in the loop bench
+xvfol vmid gate fvmid fvmid pbias ibias vdd vss vmid_follower
+xpfol park gate fpark fpark pbias ibias vdd vss park_follower
 
 * kick level
 xksrc vkick pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA
 xrkick vkick park vss sky130_fd_pr__res_high_po_0p35 l=14 $ 15 kohm, 150 mV at 10 uA
 .ends vmid
+
+.subckt vmid_follower out gate drain sense pbias ibias vdd vss
+xvsrc drain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA
+xvin drain gate out out sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for gm, density of the shift, deep n-well
+xvshunt out sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm near 0.8 ms, low vsg keeps xvin saturated at ss_cold
+xvsink out ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 50 uA, sets the sinking range
+xvcc drain vdd sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pf sets the loop crossing near 170 mhz
+.ends vmid_follower
+
+.subckt park_follower out gate drain sense pbias ibias vdd vss
+xpsrc drain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA
+xpin drain gate out out sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density of the shift, deep n-well
+xpshunt out sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low vsg as for vmid
+xpsink out ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 25 uA, covers the 10 uA kick current
+xpcc drain vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pf, crossing 33 to 47 mhz with the parked outputs
+.ends park_follower

@@ -188,7 +188,7 @@ def test_sar_search_direction():
     assert trials[0] == 32 and trials[1] == 48
 
 
-# phasor and two_tone_centre
+# phasor
 
 def test_phasor_known():
     time = numpy.linspace(0, 6e-6, 60001)
@@ -206,32 +206,49 @@ def response(frequency, centre, q, gain=0.9):
     return gain / (1 + 1j * q * (frequency / centre - centre / frequency))
 
 
+# three_tone_centre
+
 @pytest.mark.parametrize("centre,q", [(2.0e6, 1.0), (1.7e6, 0.8), (2.3e6, 1.25)])
-def test_two_tone_centre_known(centre, q):
-    found, found_q = measure.two_tone_centre(1.5e6, response(1.5e6, centre, q), 2.5e6, response(2.5e6, centre, q))
+def test_three_tone_centre_known(centre, q):
+    tones = [(f, response(f, centre, q)) for f in (1.5e6, 2.0e6, 2.5e6)]
+    found, found_q = measure.three_tone_centre(tones)
     assert found == pytest.approx(centre, rel=1e-9)
     assert found_q == pytest.approx(q, rel=1e-9)
+    found_reversed, _ = measure.three_tone_centre(tones[::-1])
+    assert found_reversed == pytest.approx(centre, rel=1e-9)
 
 
-def test_two_tone_centre_swapped_and_outside():
-    low, high = response(1.5e6, 2e6, 1), response(2.5e6, 2e6, 1)
+def test_three_tone_centre_bad():
     with pytest.raises(measure.MeasureError):
-        measure.two_tone_centre(1.5e6, high, 2.5e6, low)
+        measure.three_tone_centre([(1.5e6, 1.0), (2.5e6, 1.0)])
     with pytest.raises(measure.MeasureError):
-        measure.two_tone_centre(1.5e6, response(1.5e6, 3e6, 1), 2.5e6, response(2.5e6, 3e6, 1))
+        measure.three_tone_centre([(1.5e6, 1.0), (1.5e6, 1.0), (2.5e6, 1.0)])
+    with pytest.raises(measure.MeasureError, match="bracket"):
+        measure.three_tone_centre([(f, response(f, 3.5e6, 1)) for f in (1.5e6, 2.0e6, 2.5e6)])
     with pytest.raises(measure.MeasureError):
-        measure.two_tone_centre(2.5e6, low, 1.5e6, high)
-    with pytest.raises(measure.MeasureError):
-        measure.two_tone_centre(1.5e6, -low, 2.5e6, -high)
+        measure.three_tone_centre([(1.5e6, 1.0), (2.0e6, 0.5), (2.5e6, 1.0)])
 
 
-def test_two_tone_from_waveforms():
-    time = numpy.linspace(0, 8e-6, 80001)
-    source = 2e-6 * numpy.sin(2 * math.pi * 1.5e6 * time) + 2e-6 * numpy.sin(2 * math.pi * 2.5e6 * time)
-    low_h, high_h = response(1.5e6, 1.9e6, 1.1), response(2.5e6, 1.9e6, 1.1)
-    output = (2e-6 * abs(low_h) * numpy.sin(2 * math.pi * 1.5e6 * time + numpy.angle(low_h))
-              + 2e-6 * abs(high_h) * numpy.sin(2 * math.pi * 2.5e6 * time + numpy.angle(high_h)))
-    ratios = [measure.phasor(time, output, f, 2e-6, n) / measure.phasor(time, source, f, 2e-6, n) for f, n in ((1.5e6, 6), (2.5e6, 10))]
-    centre, q = measure.two_tone_centre(1.5e6, ratios[0], 2.5e6, ratios[1])
-    assert centre == pytest.approx(1.9e6, rel=1e-3)
-    assert q == pytest.approx(1.1, rel=1e-2)
+# device_table
+
+def test_device_table(tmp_path):
+    path = tmp_path / "devices.txt"
+    path.write_text(" BSIM4v5: Berkeley Short Channel IGFET Model-4\n"
+                    "     device m.xdut.x1.msky m.xdut.x2.msky\n"
+                    "      model nlowvt plowvt\n"
+                    "         id 1e-05 -2e-05\n        vgs 0.6 -0.7\n        vds 0.5 -0.05\n      vdsat 0.1 -0.1\n")
+    devices = measure.device_table(path)
+    assert devices["m.xdut.x1.msky"]["vds"] == 0.5
+    assert devices["m.xdut.x2.msky"]["id"] == -2e-05
+
+
+def test_device_table_garbled(tmp_path):
+    path = tmp_path / "devices.txt"
+    path.write_text("     device a b\n         id 1 2\n        vgs 1\n")
+    with pytest.raises(measure.MeasureError, match="values"):
+        measure.device_table(path)
+    path.write_text("     device a\n         id 1\n")
+    with pytest.raises(measure.MeasureError, match="complete"):
+        measure.device_table(path)
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.device_table(tmp_path / "none.txt")
