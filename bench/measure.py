@@ -232,3 +232,19 @@ def device_table(path):
     if not devices or any(len(values) != 4 for values in devices.values()):
         raise MeasureError(f"{path}: no complete device table")
     return devices
+
+
+def fit_power(codes, frequencies, offset, centre=32):
+    """Least-squares fit of f = fc ((offset + code) / (offset + centre))^k on log axes."""
+    if len(codes) != len(frequencies) or len(codes) < 2 or len(set(codes)) < 2:
+        raise MeasureError("fit_power needs two or more distinct codes with frequencies")
+    if any(value <= 0 or not math.isfinite(value) for value in frequencies):
+        raise MeasureError("fit_power needs positive frequencies")
+    x = numpy.log((offset + numpy.asarray(codes, float)) / (offset + centre))
+    y = numpy.log(numpy.asarray(frequencies, float))
+    k, intercept = numpy.polyfit(x, y, 1)
+    return math.exp(intercept), k
+
+
+def power_law(code, fc, k, offset, centre=32):
+    return fc * ((offset + code) / (offset + centre)) ** k

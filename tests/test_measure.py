@@ -252,3 +252,25 @@ def test_device_table_garbled(tmp_path):
         measure.device_table(path)
     with pytest.raises(measure.MeasureError, match="no such file"):
         measure.device_table(tmp_path / "none.txt")
+
+
+# fit_power
+
+def test_fit_power_known():
+    codes = [0, 16, 32, 48, 63]
+    frequencies = [measure.power_law(code, 2.1e6, 0.74, 36) for code in codes]
+    fc, k = measure.fit_power(codes, frequencies, 36)
+    assert fc == pytest.approx(2.1e6, rel=1e-9)
+    assert k == pytest.approx(0.74, rel=1e-9)
+    assert measure.power_law(40, fc, k, 36) == pytest.approx(2.1e6 * (76 / 68) ** 0.74, rel=1e-9)
+
+
+def test_fit_power_falling_and_bad():
+    fc, k = measure.fit_power([0, 63], [2e6, 1e6], 36)
+    assert k < 0
+    with pytest.raises(measure.MeasureError):
+        measure.fit_power([0], [1e6], 36)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_power([0, 63], [1e6, 0.0], 36)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_power([5, 5], [1e6, 2e6], 36)

@@ -1,0 +1,86 @@
+# Wescaf datasheet
+
+Wescaf is a self-calibrating current-mode band-pass biquad for the current output of a sensor transconductor. It holds a centre frequency of 2.00 MHz within 5 percent at a Q of 1 after a start-up calibration, on SKY130 from 1.71 to 1.89 V and from -40 to 105 C.
+
+The filter is one current controlled current differencing current copy conveyer (CC-CDCCC) with two grounded 30 pF MIM capacitors, wired as the single-input, multiple-output universal filter of "Current controlled current differencing current copy conveyer (CC-CDCCC) with a single-element universal filter and quadrature oscillator" (sections 3.1 and 3.2). Its centre frequency follows the intrinsic resistances Rp and Rn of the conveyer's two class-AB translinear input cells, which follow the bias currents IBp and IBn from a 6-bit current DAC. At reset the calibration logic rewires the same conveyer and capacitors into the paper's quadrature oscillator, counts both edges of its squared output over 256 cycles of the 8 MHz clock, and runs a successive-approximation search of the DAC code toward the target count on its pins. It then holds the code, returns the core to filter mode and asserts done.
+
+Every figure below names the run that made it and whether it comes from the schematic, the model or an extracted layout. No layout has been drawn yet, so every transistor figure is from the schematic, simulated with junction areas and estimated wire loads.
+
+## Filter
+
+With C1 = C2 = C, the band-pass response is
+
+    BP(s) = (s / Rp C) / (s^2 + s / (Rn C) + 1 / (Rp Rn C^2))
+
+so w0 = 1 / (C sqrt(Rp Rn)) and Q = sqrt(Rn / Rp). Rp = Rn = 2.65 kohm with C = 30 pF gives 2.00 MHz at a Q of 1. The low-pass, high-pass and band-reject outputs share the same denominator.
+
+| Output | Current | Response |
+|---|---|---|
+| bp | Ip - In | band-pass, gain Rn/Rp at f0 |
+| lp | In | low-pass |
+| hp | Iin - Ip | high-pass when Rp = Rn |
+| br | Iin - Ip + In | band-reject when Rp = Rn |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| iin | current in | Signal current from the sensor transconductor, held near vmid |
+| bp, lp, hp, br | current out | Class-AB filter outputs into a next-stage NMOS mirror |
+| iref | current in | 10 uA reference |
+| clk | in | 8 MHz calibration clock |
+| rst_n | in | Reset, active low, starts a calibration when released |
+| target[8:0] | in | Target edge count of the oscillator in one window |
+| done | out | Asserted when the calibrated code is held in filter mode |
+| vdd, vss | supply | 1.71 to 1.89 V |
+
+The logic drives the analog block through code[5:0], osc and kick, and reads osc_sq. Reset leaves code at 100000 in filter mode.
+
+## Modes
+
+| Mode | nb takes | zn goes to | kick switch | IBp | Comparator |
+|---|---|---|---|---|---|
+| Filter | input copy | na | open | IBn | off |
+| Kick | nothing (parked) | park | na held at vmid + 150 mV | IBn | off |
+| Oscillator | zp2 | na | open | 1.2 IBn | on |
+
+In oscillator mode zp2, a class-A copy of the band-pass current whose standing current is 0.3 IBn, closes the loop at nb. The 1:5 DAC tap raises IBp to 1.2 IBn, so Rp falls below Rn and the loop grows until zp2 limits at a fixed share of the cell bias.
+
+## Calibration sequence
+
+| Step | Clock cycles | Time at 8 MHz |
+|---|---|---|
+| Reset synchroniser | 3 | 0.375 us |
+| Kick, code 100000 | 16 | 2 us |
+| First settle after switch-over | 96 | 12 us |
+| Count window, both edges | 256 | 32 us |
+| Read after the window | 16 | 2 us |
+| Settle after each later code change | 32 | 4 us |
+| Total, reset release to done | | 238.47 us |
+
+A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 124, which is set in `bench/common.inc`.
+
+## DAC offset
+
+IBp = IBn = (N + code) Iu with Iu = iref/64 and N = 36. N was kept at 36 after the step bench at all four corners (schematic, `signoff sim signoff/wescaf.toml step`):
+
+| Corner | f0 at code 0 (MHz) | f0 at code 32 (MHz) | f0 at code 63 (MHz) | Span | Worst step |
+|---|---|---|---|---|---|
+| tt | 1.323 | 2.178 | 2.844 | 2.15 | 2.26 % |
+| ss_cold | 1.171 | 1.956 | 2.457 | 2.10 | 2.40 % |
+| ss_hot | 1.062 | 1.705 | 2.145 | 2.02 | 2.19 % |
+| ff_cold | 1.717 | 2.881 | 3.820 | 2.22 | 2.34 % |
+
+The window from code 0 to code 63 contains 2.00 MHz at every corner, with the least room at ss_hot, where code 63 gives 2.145 MHz.
+
+## Characterisation
+
+CHARACTERISATION
+
+## Headroom at ss_cold
+
+The operating point of every device at ss_cold, 1.71 V and code 63 is listed in `doc/headroom.md`, from the headroom bench (`signoff sim signoff/wescaf.toml headroom --corner ss_cold --schematic`).
+
+## Known limits
+
+LIMITS
