@@ -17,3 +17,35 @@ The regulated cascode's compensation was an 8 by 8 um NMOS gate capacitor, which
 ## Logic testbench cases with an oscillator edge on the window edge
 
 The first logic testbench run gave 9 failures. The model oscillator's start delay and a round frequency put an edge exactly on the clock edge that opens the window, so the expected count was undecided. The start delays of the cases were moved off the clock grid. The check itself was kept, so a case that cannot tell its count still fails. Shown by `bench/logic.sh` (first run in `runs/logic/README.md`).
+
+## Oscillator latched to a rail after the kick
+
+After the 150 mV kick, na ran to a rail at ss_cold, ff_cold and at tt code 0 instead of oscillating. The one-sided class-A zp2 could sink up to 68 uA, which gave the loop a second stable state. zp2 now limits at plus and minus 0.3 IBn, and no latch was found in either mode afterwards. Shown by the oscillator decks in `runs/conveyer/` (osc.sp and latch.sp).
+
+## Band-pass THD of 2.9 percent at tt
+
+The output copies were 3 to 11 percent high over the signal swing, because the cascodes at L = 0.5 um left about 0.18 V across the mirror devices. The cascodes are now L = 1 um with 0.2 to 0.3 V on the mirrors, and the output pair and its followers were resized so that their curvatures cancel. THD at the calibrated code is now 0.2 to 1.2 percent over the four corners. Shown by `runs/conveyer/thd.sp` and the trim bench.
+
+## Copier output device below Vdsat at ss_cold
+
+The copier's x terminal sat about 80 mV above vmid at ss_cold, which left its output NMOS below Vdsat. The sense input was widened to three units. Shown by the copier decks in `runs/conveyer/`.
+
+## vmid follower compensation with no effect at 2 MHz
+
+A 10 pF capacitor at the follower output was sized with a slip of a factor of 1000 and did nothing at 2 MHz. The followers are now compensated by 0.15 pF at the shunt gate, and their gates are held by 5 pF. Shown by `runs/conveyer/fvf_loops.sp`.
+
+## Park follower with 42 to 45 degrees of phase margin
+
+With the three parked outputs and the kick current as its load, the park follower crossed unity near 70 MHz with 42 to 45 degrees of margin at tt, ss_cold and ff_cold. Its compensation capacitor was raised from 0.2 to 0.45 pF, which gives 56 to 60 degrees at every corner. Shown by the loops bench (`signoff sim signoff/wescaf.toml loops`).
+
+## Oscillator running below the filter f0
+
+The plan expected the oscillator to run 6 to 8 percent above the band-pass f0. The transistor oscillator runs 1.5 to 6 percent below it, because zp2 limits the injected current and so lowers its effective gain over the cycle. The first target count of 137 left f0 at 2.24 MHz at tt. The target count was set to 124 from the trim bench at tt, and f0 after calibration is now 2.03 to 2.09 MHz at the four corners. Shown by the trim and top benches.
+
+## Comparator lost a running oscillator at ff_cold, code 63
+
+At ff_cold and code 63 na oscillated with 12.6 mV of amplitude but osc_sq made a single edge after the enable. The regulated-cascode input stage stood at 5 uA, below the ncmp peak of about 8 uA, so its input device cut off on every half cycle and the slow regulating amplifier could not recover within half a period. The standing current is now 15 uA, and the decision compares the input current with its own low-pass copy (about 0.3 us), so a DC part or a mirror offset of ncmp no longer hides the oscillation. Shown by the startup bench and recorded in `runs/comparator/README.md`.
+
+## Oscillator dies in two mismatch samples (open)
+
+In two of eight fixed-seed mismatch samples at tt the kicked ring decays and the oscillator never starts, at code 0 and at code 63. The class-A zp2 output is built from the difference of four class-AB copies of about 8 uA each against a standing current of 0.3 IBn (1.8 uA at code 0). A few percent of mismatch in those copies, on top of a systematic 0.4 uA offset, pushes zp2 to a limit (sample 7), and weak-inversion mirrors in its path copy at a gain near 0.75 (sample 6). Larger mirror areas alone did not restart either sample. The systematic offset must go first, then longer mirrors in the zp2 path. Recorded in `runs/mismatch/README.md`. The rows stand in `signoff/pending`.
