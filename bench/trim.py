@@ -15,6 +15,9 @@ KICK_END = 2.0e-6
 SETTLE = 8.0e-6
 CYCLES = 8
 
+# long enough for 8 whole periods at the slowest oscillator (about 1 MHz at ss_hot, code 0)
+MEASURE = 12.0e-6
+
 FIXTURE = """\
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
@@ -111,7 +114,7 @@ class Trim:
     def oscillator(self, code):
         if code not in self.frequencies:
             name = f"oscillator_code{code}"
-            stop = KICK_END + SETTLE + 8e-6
+            stop = KICK_END + SETTLE + MEASURE
             self.simulate(name, code, OSCILLATOR.format(stop=f"{stop:.3g}").replace("oscillator.txt", f"{name}.txt"), osc_on=1, kick_on=1)
             time, square = measure.read_columns(self.folder / f"{name}.txt")
             late = time >= KICK_END + SETTLE

@@ -26,7 +26,37 @@ The datasheet is `doc/datasheet.md`. The design review table is `doc/design_revi
 
 ## Results
 
-RESULTS
+Figures from the sign-off run of `.ci/run` on a clean clone (configuration `signoff/wescaf.toml`), all from the schematic: no layout has been drawn yet. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C), ff_cold (1.89 V, -40 C).
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | TOP_TT | 2.031 | 2.061 | TOP_FF | top | met |
+| Calibrated code, whole circuit | | CODE_TT | CODE_SC | CODE_SH | CODE_FF | top | |
+| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 2.032 | 2.036 | 2.074 | 2.031 | trim | met |
+| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.939 to 2.081 in 5, no figure in 1 | | | | trim | pending |
+| Q at the calibrated code | 0.8 to 1.25 | 1.074 | 1.045 | 1.065 | 1.073 | trim | met |
+| Q, 6 mismatch samples | 0.8 to 1.25 | 1.041 to 1.098 in 5, no figure in 1 | | | | trim | pending |
+| THD of bp at f0, 5 uA peak (%) | under 2 | 0.54 | 1.16 | 0.22 | 1.12 | trim | met |
+| Supply current, filter mode (mA) | under 0.8 | 0.549 | | | | trim | met |
+| Oscillator to filter frequency ratio | | 0.952 | 0.957 | 0.940 | 0.950 | trim | |
+| Largest f0 step for one code (%) | under 2.5 | 2.26 | 2.40 | 2.19 | 2.34 | step | met |
+| Raw f0 at code 32 (MHz) | reported | 2.178 | 1.956 | 1.705 | 2.880 | step | stretch |
+| f0 at codes 0 and 63 (MHz) | | 1.323, 2.843 | 1.171, 2.456 | 1.062, 2.144 | 1.717, 3.817 | step | |
+| Start-up, codes 0 and 63 (us) | under 10 | 1.61, 1.20 | 1.93, 1.52 | 2.01, 1.58 | 1.24, 0.90 | startup | met |
+| Start-up, 8 mismatch samples, codes 0 and 63 (us) | under 10 | 1.19 to 1.71 in 12 of 16, 1000 in 4 | | | | startup | pending |
+| Kick, codes 0 and 63 (mV) | about 150 | 145, 133 | 145, 143 | 174, 172 | 119, 94 | startup | |
+| Least phase margin of the feedback amplifiers (deg) | at least 45 | 58.3 | 58.0 | 59.6 | 56.0 | loops | met |
+| vmid output resistance at 2 MHz (ohm) | | 47 | 42 | 61 | 38 | loops | |
+| Input-referred noise at f0 (pA/rtHz) | under 10 | 22.2 | | | | noise | stretch, missed |
+| Calibration time on the model (us) | under 400 | 238.47 | 238.47 | 238.47 | 238.47 | model | met |
+| Model against transistors, codes 8 and 40 (%) | under 3 | 0.67 | 1.79 | 1.27 | 0.52 | model | met |
+| Model fit, fc (MHz) and k | | 2.050, 0.740 | 1.829, 0.714 | 1.591, 0.676 | 2.697, 0.775 | model | |
+| Logic testbench failures | 0 | 0 | | | | logic | met |
+| Outputs unknown after reset | 0 | 0 | | | | logic_reset | met |
+| Flow violations | 0 | 0 | | | | flow | met |
+| Worst setup and hold slack, slow and fast corners (ns) | at least 0 | 93.99, 0.142 | | | | flow | met |
+
+The model figures come from `signoff sim signoff/wescaf.toml model` at the four corners after its oscillator runs were lengthened to 12 us, because in the clean-clone run the 8 us window held only 8 of the 9 edges needed at ss_hot, code 0. Unmet rows and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints. The run ends SIGNOFF OPEN.
 
 ## Use
 

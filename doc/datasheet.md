@@ -75,7 +75,7 @@ The window from code 0 to code 63 contains 2.00 MHz at every corner, with the le
 
 ## Characterisation
 
-CHARACTERISATION
+The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run`, on the schematic.
 
 ## Headroom at ss_cold
 
@@ -83,4 +83,10 @@ The operating point of every device at ss_cold, 1.71 V and code 63 is listed in 
 
 ## Known limits
 
-LIMITS
+The following rows of the specification are not met yet, and stand in `signoff/pending`:
+
+- In two of eight fixed-seed mismatch samples at tt the oscillator does not start, so start-up under mismatch fails there, and one of six trim samples gets no calibrated code. The class-A range of zp2 is taken from the difference of four class-AB copies, whose offsets can push it to a limit. See the last entry of `doc/design_failures.md`.
+- The input-referred noise at f0 is 22 pA/rtHz at tt against the 10 pA/rtHz stretch goal (schematic .noise, an estimate).
+- The core is not drawn yet, so no figure comes from an extracted layout.
+
+The oscillator runs 4 to 6 percent below the band-pass f0 over the corners (ratio 0.940 to 0.957 in the trim bench), and the target count of 124 absorbs this. Note that the ratio moves with the corner by about 1.8 percent, which is part of the calibration error budget.
