@@ -29,7 +29,7 @@ two flipped voltage followers (vmid, park). vkick is park plus 10 uA in 15 kohm.
 | 2 | Body on source, wider x4 and sense mirror | explore/ysweep.sp, window.sh | x window at ss_cold code 63 about 100 mV, centred near vdd/2 at every corner | replica of the x branch for vmid |
 | 3 | Wide-swing cascoded sensing and outputs | explore/filter runs | tt f0 2.05 MHz, Q 1.07; rest offsets 0.25 uA | keep |
 | 4 | vmid with level shift into the divider tap | explore/vm.sp | vmid 40 mV high (narrow-device sink mismatch) | twin mirror returns the shift current |
-| 5 | FVF uncompensated, then 10 pF output cap with RC lead | explore/comp_try.sh | PM fine, but 10 pF is 8 kohm at 2 MHz (arithmetic slip), Zout about 600 ohm | compensate at the shunt gate instead |
+| 5 | FVF uncompensated, then 10 pF output cap with an RC phase-advance zero | explore/comp_try.sh | PM fine, but 10 pF is 8 kohm at 2 MHz (arithmetic slip), Zout about 600 ohm | compensate at the shunt gate instead |
 | 6 | 0.15 pF at the shunt gate, 10 uA/40 uA follower, 5 pF on the gates | fvf_loops.sp, vmid_zout.sp | PM 50 to 58 deg, Zout 37 to 65 ohm | keep |
 | 7 | Cascode L=0.5, mirror vds 0.18 V | gain_chk.sp | copies 3 to 11 percent high, THD 2.9 percent at tt | cascodes L=1, mirror vds 0.25 V |
 | 8 | Oscillator with one-sided class-A zp2 | osc.sp | latch at ss_cold, ff_cold and tt code 0 after the 150 mV kick (na to the rail, zp2 sinking 68 uA) | two-sided limit on zp2 |
