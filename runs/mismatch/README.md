@@ -10,8 +10,29 @@ Decks in `a/` are the startup bench of sample N (seed N, code 0, tt) with the co
 
 ## Attempts
 
-| # | Change | Run | Result |
+| Attempt, step | Change | Run | Result |
 |---|---|---|---|
-| 0 | none | `signoff sim ... startup --samples 8` (stopped after samples 1 and 2, both 0.003 us), `a/op_s{1,6,7}.sp`, `a/op_nom.sp` | Nominal osc-mode point already has zu at 2.24 uA against a 1.80 uA standing current (zu_p0 copies i4p 4 % high), zp2 0.42 uA off. Sample 7: zu 4.43 uA, zl and zp2 sinks cut off, zp2 sources a fixed 1.75 uA, loop gain through zp2 is zero. Sample 6: zl_n/zum 0.82 and zp2_n/zlm 0.91, a_zp2 near 0.75 against about 0.87 needed |
-| 1 | every nfet lvt mirror unit w=5 l=1 to w=10 l=2 (21 devices) | `a/opn_s{6,7}.sp` | sample 7 zu 3.57 uA, still clipped |
-| 2 | as 1, and every pfet lvt mirror unit w=42 l=0.75 nf=3 to w=84 l=1.5 nf=6 (17 devices), `cdccc_attempt1.spice` | `a/opm_s{6,7}.sp`, `a/tr_s{6,7}.sp` | sample 7 zu 3.13 uA, zl 0.31 uA (nearly clipped); sample 6 a_zp2 near 0.86. Both still decay (na 23 to 3 mV pp, 20 to 5 mV pp), toggle_us 1000. Not kept, ip/cdccc.spice restored |
+| 0 | none (the design before any attempt) | `signoff sim ... startup --samples 8` (stopped after samples 1 and 2, both 0.003 us), `a/op_s{1,6,7}.sp`, `a/op_nom.sp` | Nominal osc-mode point already has zu at 2.24 uA against a 1.80 uA standing current (zu_p0 copies i4p 4 % high), zp2 0.42 uA off. Sample 7: zu 4.43 uA, zl and zp2 sinks cut off, zp2 sources a fixed 1.75 uA, loop gain through zp2 is zero. Sample 6: zl_n/zum 0.82 and zp2_n/zlm 0.91, a_zp2 near 0.75 against about 0.87 needed |
+| 1a | every nfet lvt mirror unit w=5 l=1 to w=10 l=2 (21 devices) | `a/opn_s{6,7}.sp` | sample 7 zu 3.57 uA, still clipped |
+| 1b | as 1a, and every pfet lvt mirror unit w=42 l=0.75 nf=3 to w=84 l=1.5 nf=6 (17 devices), `cdccc_attempt1.spice` | `a/opm_s{6,7}.sp`, `a/tr_s{6,7}.sp` | sample 7 zu 3.13 uA, zl 0.31 uA (nearly clipped); sample 6 a_zp2 near 0.86. Both still decay (na 23 to 3 mV pp, 20 to 5 mV pp), toggle_us 1000. Not kept, ip/cdccc.spice restored |
+| 2 | as 1b, and (i) the four zp2 chain mirrors (xzum, xzl_n, xzlm, xzp2_n) w=2 l=6, near ic 10, so Vth mismatch costs 2 to 3 % of current instead of 8 %; (ii) xzu_pc w=84 nf=6 to w=56 nf=4, the current density of the line cascodes, which removes the 0.44 uA systematic zu offset; `cdccc_attempt2.spice` | `attempt2/op_{nom,s6,s7}.sp`, `attempt2/tr_s{6,7}.sp`, `signoff sim ... trim --corner tt` in a scratch copy | nominal zu 1.77 uA against 1.77 standing (offset gone). Sample 7 zu 2.81 uA, sustained 5.3 mV at na. Sample 6 chain gain 0.92, na falls 5.8 to 4.7 mV over 15 us, toggle_us 1000. Trim at tt: all six mismatch samples calibrate, but Q 1.247 and osc_ratio 0.879: the larger pfet copies add phase lag. Not kept |
+| 3 | (i) and (ii) of attempt 2 with the nfet units of step 1a only, pfet units as before; `cdccc_attempt3.spice` | `attempt3/op_{nom,s6,s7}.sp`, `attempt3/tr_s{6,7}.sp`, trim at tt in a scratch copy | sample 7 zu 3.03 uA, sustained 3.1 mV. Sample 6 zu 0.75 uA, na falls 1.9 to 0.16 mV, toggle_us 1000. Trim at tt: Q 1.113, osc_ratio 0.885, all six samples calibrate (osc_ratio 0.845 to 0.905). Sample 6 shows the cause is wider than zp2: see below. Not kept |
+| 4 | attempt 3, and zp2 overdriven by k = 1.1: xzp2_n w=2.2 l=6 against xzlm w=2, and xzp2_is 0.33 ibn so zp2 stays centred; `cdccc_attempt4.spice` is the kept `ip/cdccc.spice` less its comments | `attempt4/op_nom.sp`, `attempt4/tr_s{6,7}.sp`, startup and trim in scratch copies | samples 6 and 7 both sustain 3.9 mV at na from 7 us on. `signoff sim ... startup --corner tt` in a scratch copy: toggle_us 1.23 to 1.76 in all 16 mismatch runs; with `tests/faults/tap_on_n_cell.patch` applied, code 0 still prints 1000. `trim --samples 0` at the four corners with the old target of 124: osc_ratio 0.876, 0.874, 0.871, 0.867 (tt, ss_cold, ss_hot, ff_cold), Q 1.114, 1.084, 1.106, 1.120. Kept; the benches' target count moves from 124 to 112 |
+
+## Cause, from attempt 3
+
+With y at na and xp at nb, the oscillator's small-signal matrix (C1 = C2 = C) is
+
+    C dnb/dt = -(1 - a_p)/Rp nb + ((1 - a_p)/Rp + a_n/Rn) na
+    C dna/dt = -b_p/Rp nb + (b_p/Rp - b_n/Rn) na
+
+where a_p and a_n are the gains of the ixp and ixn parts of zp2, and b_p and b_n those of zn. The loop grows when
+the trace is positive, b_p/Rp > b_n/Rn + (1 - a_p)/Rp, and the frequency is set by the determinant,
+w^2 = (1 - a_p + a_n)/(Rp Rn C^2). With every gain 1 the margin is Rn/Rp - 1, about 13.6 % for the 1.2 tap at
+k near 0.7. Each class-AB copy of a 9 uA line current through a w=5 l=1 nfet or a w=42 l=0.75 pfet unit in weak
+inversion carries 3 to 5 % of random gain error, and a_p, b_p and b_n each hold two or four of them, so the
+margin's sigma is about 7 to 9 % and one sample in ten or so loses it. The plan's budget counted only Rn/Rp.
+
+A common gain k on both parts of zp2 (a_p = a_n = k) leaves w^2 = 1/(Rp Rn C^2) unchanged and moves the margin
+to k Rn/Rp - 1, 25 % at k = 1.1. k stays below the 1.136 at which the tap moved to the n cell (Rn/Rp near 0.88)
+would still oscillate, so that planted fault stays damped.
