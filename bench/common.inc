@@ -2,7 +2,7 @@
 
 * code bits and target count
 .param code=32
-.param cal_target=112
+.param cal_target=115
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)}

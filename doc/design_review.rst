@@ -28,7 +28,11 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
        A sigma(Rn/Rp) of 7 percent leaves the damping margin at two sigma.
      - high
      - toggle_us is the start of an unbroken run of edges lasting to the end of a 25 us run, else 1000.
-       Loop devices sized for sigma(Rn/Rp) under 3.5 percent.
+       Loop devices sized for sigma(Rn/Rp) under 3.5 percent. The random gain errors of the class-AB
+       copies in zp2 and zn eat the same margin, which the plan did not count: zp2 runs at a gain of 1.1
+       on both its parts, which leaves the oscillation frequency unchanged and raises the growth margin
+       from about 14 to about 25 percent. The gain stays under 1.136, at which the loop with the tap on
+       the n cell would start to grow.
      - startup, startup_mismatch. The planted fault ``tests/faults/tap_on_n_cell.patch`` must fail startup.
    * - F3
      - zp2 limited at a fixed current while the cell bias follows the code, so the oscillator runs up to

@@ -120,7 +120,7 @@ xncmp_n0 ncmp_ns rn3_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.
 xncmp_nc ncmp vcn ncmp_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 
 * zp2, class a with both ends limited
-* The zu line carries 0.3 ibn + (ixp - ixn), the zl line 0.6 ibn minus a copy
+* The zu line carries 2 (0.3 ibn + ixp - ixn), the zl line 0.6 ibn minus half
 * of zu, and zp2 gives 0.33 ibn minus 1.1 copies of zl. zp2 therefore follows
 * 1.1 (ixp - ixn) within +-0.33 ibn and cannot sink or source more, which
 * bounds the oscillator and removes the latched state with na at the rail.
@@ -129,18 +129,29 @@ xncmp_nc ncmp vcn ncmp_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9
 * Rn/Rp - 1 (about 14 % with the 1.2 tap) to 1.1 Rn/Rp - 1 (about 25 %), which
 * covers the random gain errors of the class-ab copies in zp2 and zn. It stays
 * under 1.136, so a tap on the wrong cell still leaves the loop damped.
-xzu_p0 zu_ps rp4_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ copy of i4p
-xzu_p1 zu_ps sp3_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ copy of i3n
-xzu_is zu_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.3 ibn standing current
-xzu_pc zu vcp zu_ps vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ cascode for three sources at the current density of the line cascodes, so each copy sees the vds of its input
-xzu_n0 zu_ns rn3_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i3p
-xzu_n1 zu_ns sn4_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i4n
-xzu_nc zu vcn zu_ns vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
-xzum zus zu vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ zu line input, ic near 10 at 1.8 uA so vth mismatch costs about 2 % of current, pole near 20 mhz
-xzuc zu vcn zus vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
+* The oscillator frequency goes as the square root of 1 + k (a_n - a_p), where
+* a_p and a_n are the gains of zu's copies of ixp and ixn, and the filter does
+* not use them, so their random errors move the oscillator-to-filter ratio that
+* the target count assumes. The four zu copies are therefore two units each
+* (gain 2: the zu line carries 2 (0.3 ibn + ixp - ixn) and xzl_n takes half of
+* it), which cuts their error by the square root of 2 for one unit more of gate
+* load on each line. xzu_cl holds zu up when the line is cut off: without it
+* zu_ns fell from 0.3 to 0.12 v on each negative peak in filter mode, and the
+* copies' drain swing, coupled back onto the conveyer's lines, added to the
+* THD (0.89 % without the clamp, 0.62 % with it, at tt with one-unit copies).
+xzu_p0 zu_ps rp4_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.75 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i4p, two units for half the mismatch error power
+xzu_p1 zu_ps sp3_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.75 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i3n, two units as xzu_p0
+xzu_is zu_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 2 x 0.3 ibn standing current
+xzu_pc zu vcp zu_ps vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1 nf=8 ad=32.48 as=32.48 pd=225.2 ps=225.2 $ cascode for three sources of twice the line current at the current density of the line cascodes, so each copy sees the vds of its input
+xzu_n0 zu_ns rn3_p vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of i3p, two units
+xzu_n1 zu_ns sn4_n vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of i4n, two units
+xzu_nc zu vcn zu_ns vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ cascode at the line density
+xzum zus zu vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=6 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ zu line input, two units of w=2 l=6 at 1.8 uA each, ic near 10, so vth mismatch costs about 2 % of current, pole near 20 mhz
+xzuc zu vcn zus vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, two units
+xzu_cl vdd vcn zu vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ clamp, off while xzum conducts; sources the copies' excess when the zu line is cut off, so zu stays near vcn - vgs and the copies stay saturated
 xzl_is zl_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 0.6 ibn
 xzl_pc zl vcp zl_ps vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
-xzl_n zl_ns zu vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the zu line, as xzum
+xzl_n zl_ns zu vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half copy of the zu line (one unit of xzum's two)
 xzl_nc zl vcn zl_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 xzlm zls zl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ zl line input, as xzum
 xzlc zl vcn zls vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode

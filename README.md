@@ -30,8 +30,8 @@ Figures from the sign-off run of `.ci/run` on a clean clone (configuration `sign
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | TOP_TT | 2.031 | 2.061 | TOP_FF | top | met |
-| Calibrated code, whole circuit | | CODE_TT | CODE_SC | CODE_SH | CODE_FF | top | |
+| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 2.037 | 2.031 | 2.061 | TOP_FF | top | met |
+| Calibrated code, whole circuit | | 26 | 36 | 56 | CODE_FF | top | |
 | f0 at the calibrated code (MHz) | 1.90 to 2.10 | 2.032 | 2.036 | 2.074 | 2.031 | trim | met |
 | f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.939 to 2.081 in 5, no figure in 1 | | | | trim | pending |
 | Q at the calibrated code | 0.8 to 1.25 | 1.074 | 1.045 | 1.065 | 1.073 | trim | met |

@@ -44,7 +44,7 @@ The logic drives the analog block through code[5:0], osc and kick, and reads osc
 | Kick | nothing (parked) | park | na held at vmid + 150 mV | IBn | off |
 | Oscillator | zp2 | na | open | 1.2 IBn | on |
 
-In oscillator mode zp2, a class-A copy of the band-pass current whose standing current is 0.3 IBn, closes the loop at nb. The 1:5 DAC tap raises IBp to 1.2 IBn, so Rp falls below Rn and the loop grows until zp2 limits at a fixed share of the cell bias.
+In oscillator mode zp2, a class-A copy of the band-pass current at a gain of 1.1 whose range is set by a standing current of 0.3 IBn, closes the loop at nb. The 1:5 DAC tap raises IBp to 1.2 IBn, so Rp falls below Rn and the loop grows until zp2 limits at a fixed share of the cell bias (0.33 IBn). The gain of 1.1 raises the growth margin from about 14 to about 25 percent without moving the oscillation frequency, so that the random gain errors of the conveyer's copies under mismatch cannot damp the loop.
 
 ## Calibration sequence
 
@@ -58,7 +58,7 @@ In oscillator mode zp2, a class-A copy of the band-pass current whose standing c
 | Settle after each later code change | 32 | 4 us |
 | Total, reset release to done | | 238.47 us |
 
-A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 124, which is set in `bench/common.inc`.
+A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 112, which is set in `bench/common.inc`: 2.00 MHz times the mean oscillator-to-filter ratio of the four corners (0.872, from the trim bench with `--samples 0` on the schematic) times the 64 us of edges counted.
 
 ## DAC offset
 

@@ -1,110 +1,111 @@
 # Headroom at ss_cold
 
-Operating point of every device of the analog top at ss_cold (ss devices, 1.71 V, -40 C, res and cap high), filter mode, code 63 (IBp = IBn = 15.5 uA), from the schematic. It was made by the headroom bench with `signoff sim signoff/wescaf.toml headroom --corner ss_cold --schematic`, which writes this table as `headroom.md` in its run folder. Margin is |Vds| less Vdsat as the device model reports it. Devices meant to run in triode are marked: the mode switches (xs), the comparator (xq), which is disabled in filter mode, the DAC steering switches and logic, and the lower device of each cascode bias stack in the conveyer (xcbnb, xcbpb). The DAC's bcmp output (xmfbcmp, xmcbcmp) carries no current while the comparator is disabled.
+Operating point of every device of the analog top at ss_cold (ss devices, 1.71 V, -40 C, res and cap high), filter mode, code 63 (IBp = IBn = 15.5 uA), from the schematic. It was made for the conveyer of 20 um2 nmos copy units, the zp2 gain of 1.1, the two-unit zu copies and the zu clamp by the headroom bench with `signoff sim signoff/wescaf.toml headroom --corner ss_cold --schematic`, which writes this table as `headroom.md` in its run folder. Margin is |Vds| less Vdsat as the device model reports it. Devices meant to run in triode are marked: the mode switches (xs), the comparator (xq), which is disabled in filter mode, the DAC steering switches and logic, and the lower device of each cascode bias stack in the conveyer (xcbnb, xcbpb). The DAC's bcmp output (xmfbcmp, xmcbcmp) carries no current while the comparator is disabled.
 
 Instances: xc core (xconv is the conveyer inside it), xk copier, xv vmid, xd DAC, xs mode switches, xq comparator.
 
-One device that should be saturated is below its Vdsat: the NMOS cascode of the ncmp output (xc.xconv.xncmp_nc), by 9 mV, because the comparator holds its input at 0.69 to 0.75 V. It degrades only the accuracy of the ncmp copy, whose sign is all the comparator uses. The least margin among the conveyer's loop devices is 28 mV (the followers' current sinks xsk_n and xsk_p) and 33 mV (the output pair x3_n and x3_p).
+One device that should be saturated is below its Vdsat: the NMOS cascode of the ncmp output (xc.xconv.xncmp_nc), by 22 mV, because the comparator holds its input at 0.69 to 0.75 V. It degrades only the accuracy of the ncmp copy, whose sign is all the comparator uses. The least margin among the conveyer's loop devices is 28 mV (the followers' current sinks xsk_n and xsk_p) and 32 mV (the output pair x3_n and x3_p). The strong-inversion mirrors of the zp2 chain (xzum, xzl_n, xzlm, xzp2_n, units of w=2 l=6) keep 108 to 129 mV, the zu copies 116 mV (pmos) and 194 mV (nmos), and the zu clamp xzu_cl carries no current at this point.
 
 | Device | Id (uA) | Vds (V) | Vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|
-| xc.xconv.x1_n | 13.60 | 1.593 | 0.091 | 1.502 |  |
-| xc.xconv.x1_p | 13.60 | 1.593 | 0.091 | 1.502 |  |
-| xc.xconv.x2_n | 15.05 | 1.458 | 0.077 | 1.381 |  |
-| xc.xconv.x2_p | 15.05 | 1.458 | 0.077 | 1.381 |  |
-| xc.xconv.x3_n | 16.66 | 0.122 | 0.089 | 0.033 |  |
-| xc.xconv.x3_p | 16.64 | 0.122 | 0.089 | 0.033 |  |
-| xc.xconv.x4_n | 16.57 | 0.164 | 0.079 | 0.085 |  |
-| xc.xconv.x4_p | 16.59 | 0.164 | 0.079 | 0.085 |  |
+| xc.xconv.x1_n | 13.61 | 1.592 | 0.091 | 1.501 |  |
+| xc.xconv.x1_p | 13.61 | 1.592 | 0.091 | 1.501 |  |
+| xc.xconv.x2_n | 15.05 | 1.459 | 0.077 | 1.382 |  |
+| xc.xconv.x2_p | 15.05 | 1.459 | 0.077 | 1.382 |  |
+| xc.xconv.x3_n | 16.87 | 0.121 | 0.089 | 0.032 |  |
+| xc.xconv.x3_p | 16.86 | 0.121 | 0.089 | 0.032 |  |
+| xc.xconv.x4_n | 16.78 | 0.195 | 0.079 | 0.116 |  |
+| xc.xconv.x4_p | 16.80 | 0.195 | 0.079 | 0.116 |  |
 | xc.xconv.xbd_n | 15.21 | 0.618 | 0.089 | 0.528 |  |
 | xc.xconv.xbd_p | 15.21 | 0.618 | 0.089 | 0.528 |  |
-| xc.xconv.xc3i_n | 16.66 | 0.531 | 0.114 | 0.417 |  |
-| xc.xconv.xc3i_p | 16.64 | 0.530 | 0.114 | 0.417 |  |
-| xc.xconv.xc4i_n | 16.57 | 0.376 | 0.090 | 0.286 |  |
-| xc.xconv.xc4i_p | 16.59 | 0.376 | 0.090 | 0.286 |  |
+| xc.xconv.xc3i_n | 16.87 | 0.532 | 0.114 | 0.418 |  |
+| xc.xconv.xc3i_p | 16.86 | 0.532 | 0.114 | 0.418 |  |
+| xc.xconv.xc4i_n | 16.78 | 0.346 | 0.090 | 0.256 |  |
+| xc.xconv.xc4i_p | 16.80 | 0.346 | 0.090 | 0.256 |  |
 | xc.xconv.xcbk | 3.79 | 0.660 | 0.089 | 0.571 |  |
 | xc.xconv.xcbnb | 3.89 | 0.300 | 0.383 | -0.083 | triode by design |
 | xc.xconv.xcbnt | 3.89 | 0.684 | 0.090 | 0.594 |  |
 | xc.xconv.xcbpb | 3.79 | 0.220 | 0.279 | -0.059 | triode by design |
 | xc.xconv.xcbpt | 3.79 | 0.830 | 0.107 | 0.723 |  |
 | xc.xconv.xcbs | 3.89 | 0.725 | 0.131 | 0.594 |  |
-| xc.xconv.xcr3_n | 16.71 | 0.813 | 0.111 | 0.702 |  |
-| xc.xconv.xcr3_p | 16.69 | 0.813 | 0.111 | 0.702 |  |
-| xc.xconv.xcr3i_n. | 16.71 | 0.377 | 0.090 | 0.287 |  |
-| xc.xconv.xcr3i_p. | 16.69 | 0.376 | 0.090 | 0.287 |  |
-| xc.xconv.xcr4_n | 16.58 | 0.659 | 0.088 | 0.572 |  |
-| xc.xconv.xcr4_p | 16.60 | 0.659 | 0.088 | 0.572 |  |
-| xc.xconv.xcr4i_n. | 16.58 | 0.530 | 0.114 | 0.416 |  |
-| xc.xconv.xcr4i_p. | 16.60 | 0.530 | 0.114 | 0.416 |  |
-| xc.xconv.xm3i_n | 16.66 | 0.213 | 0.091 | 0.122 |  |
-| xc.xconv.xm3i_p | 16.64 | 0.213 | 0.091 | 0.122 |  |
-| xc.xconv.xm4i_n | 16.57 | 0.304 | 0.114 | 0.190 |  |
-| xc.xconv.xm4i_p | 16.59 | 0.304 | 0.114 | 0.190 |  |
-| xc.xconv.xmr3_n | 16.71 | 0.216 | 0.091 | 0.125 |  |
-| xc.xconv.xmr3_p | 16.69 | 0.216 | 0.091 | 0.125 |  |
-| xc.xconv.xmr3i_n. | 16.71 | 0.304 | 0.115 | 0.189 |  |
-| xc.xconv.xmr3i_p. | 16.69 | 0.304 | 0.115 | 0.189 |  |
-| xc.xconv.xmr4_n | 16.58 | 0.307 | 0.114 | 0.192 |  |
-| xc.xconv.xmr4_p | 16.60 | 0.307 | 0.114 | 0.192 |  |
-| xc.xconv.xmr4i_n. | 16.58 | 0.213 | 0.091 | 0.122 |  |
-| xc.xconv.xmr4i_p. | 16.60 | 0.213 | 0.091 | 0.122 |  |
-| xc.xconv.xnc_n0 | 16.71 | 0.304 | 0.115 | 0.189 |  |
-| xc.xconv.xnc_nc | 16.71 | 0.388 | 0.090 | 0.299 |  |
-| xc.xconv.xnc_p0 | 16.62 | 0.216 | 0.091 | 0.125 |  |
-| xc.xconv.xnc_pc | 16.62 | 0.801 | 0.111 | 0.690 |  |
-| xc.xconv.xncmp_n0 | 16.67 | 0.294 | 0.115 | 0.179 |  |
-| xc.xconv.xncmp_nc | 16.67 | 0.087 | 0.097 | -0.009 | below vdsat |
-| xc.xconv.xncmp_p0 | 16.67 | 0.219 | 0.091 | 0.129 |  |
-| xc.xconv.xncmp_pc | 16.67 | 1.109 | 0.108 | 1.000 |  |
-| xc.xconv.xpcn_n0. | 16.59 | 0.304 | 0.114 | 0.190 |  |
-| xc.xconv.xpcn_nc. | 16.59 | 0.389 | 0.089 | 0.299 |  |
-| xc.xconv.xpcn_p0. | 16.69 | 0.216 | 0.091 | 0.125 |  |
-| xc.xconv.xpcn_pc. | 16.69 | 0.801 | 0.111 | 0.689 |  |
+| xc.xconv.xcr3_n | 16.92 | 0.844 | 0.112 | 0.732 |  |
+| xc.xconv.xcr3_p | 16.91 | 0.844 | 0.111 | 0.732 |  |
+| xc.xconv.xcr3i_n. | 16.92 | 0.347 | 0.090 | 0.257 |  |
+| xc.xconv.xcr3i_p. | 16.91 | 0.347 | 0.090 | 0.256 |  |
+| xc.xconv.xcr4_n | 16.79 | 0.659 | 0.088 | 0.571 |  |
+| xc.xconv.xcr4_p | 16.81 | 0.659 | 0.088 | 0.571 |  |
+| xc.xconv.xcr4i_n. | 16.79 | 0.531 | 0.114 | 0.417 |  |
+| xc.xconv.xcr4i_p. | 16.81 | 0.532 | 0.114 | 0.417 |  |
+| xc.xconv.xm3i_n | 16.87 | 0.212 | 0.091 | 0.120 |  |
+| xc.xconv.xm3i_p | 16.86 | 0.212 | 0.091 | 0.121 |  |
+| xc.xconv.xm4i_n | 16.78 | 0.303 | 0.110 | 0.193 |  |
+| xc.xconv.xm4i_p | 16.80 | 0.303 | 0.110 | 0.193 |  |
+| xc.xconv.xmr3_n | 16.92 | 0.215 | 0.091 | 0.124 |  |
+| xc.xconv.xmr3_p | 16.91 | 0.215 | 0.091 | 0.124 |  |
+| xc.xconv.xmr3i_n. | 16.92 | 0.303 | 0.111 | 0.192 |  |
+| xc.xconv.xmr3i_p. | 16.91 | 0.303 | 0.111 | 0.192 |  |
+| xc.xconv.xmr4_n | 16.79 | 0.306 | 0.110 | 0.196 |  |
+| xc.xconv.xmr4_p | 16.81 | 0.306 | 0.110 | 0.196 |  |
+| xc.xconv.xmr4i_n. | 16.79 | 0.212 | 0.091 | 0.121 |  |
+| xc.xconv.xmr4i_p. | 16.81 | 0.212 | 0.091 | 0.121 |  |
+| xc.xconv.xnc_n0 | 16.92 | 0.303 | 0.111 | 0.193 |  |
+| xc.xconv.xnc_nc | 16.92 | 0.389 | 0.090 | 0.299 |  |
+| xc.xconv.xnc_p0 | 16.84 | 0.215 | 0.091 | 0.124 |  |
+| xc.xconv.xnc_pc | 16.84 | 0.802 | 0.112 | 0.690 |  |
+| xc.xconv.xncmp_n0 | 16.89 | 0.290 | 0.111 | 0.180 |  |
+| xc.xconv.xncmp_nc | 16.89 | 0.077 | 0.099 | -0.022 | below vdsat |
+| xc.xconv.xncmp_p0 | 16.89 | 0.219 | 0.091 | 0.127 |  |
+| xc.xconv.xncmp_pc | 16.89 | 1.123 | 0.109 | 1.014 |  |
+| xc.xconv.xpcn_n0. | 16.80 | 0.304 | 0.110 | 0.193 |  |
+| xc.xconv.xpcn_nc. | 16.80 | 0.389 | 0.090 | 0.299 |  |
+| xc.xconv.xpcn_p0. | 16.90 | 0.215 | 0.091 | 0.124 |  |
+| xc.xconv.xpcn_pc. | 16.90 | 0.801 | 0.112 | 0.689 |  |
 | xc.xconv.xpd_n | 3.90 | 0.818 | 0.131 | 0.687 |  |
 | xc.xconv.xpd_p | 3.90 | 0.818 | 0.131 | 0.687 |  |
 | xc.xconv.xpf_n | 3.90 | 0.891 | 0.089 | 0.802 |  |
 | xc.xconv.xpf_p | 3.90 | 0.891 | 0.089 | 0.802 |  |
-| xc.xconv.xps_n | 15.05 | 0.252 | 0.131 | 0.121 |  |
-| xc.xconv.xps_p | 15.05 | 0.252 | 0.131 | 0.121 |  |
-| xc.xconv.xsk_n | 13.60 | 0.117 | 0.089 | 0.028 |  |
-| xc.xconv.xsk_p | 13.60 | 0.117 | 0.089 | 0.028 |  |
-| xc.xconv.xzl_is | 9.07 | 0.249 | 0.131 | 0.118 |  |
-| xc.xconv.xzl_n | 5.02 | 0.353 | 0.071 | 0.281 |  |
-| xc.xconv.xzl_nc | 5.02 | 0.243 | 0.061 | 0.182 |  |
-| xc.xconv.xzl_pc | 9.07 | 0.865 | 0.086 | 0.779 |  |
-| xc.xconv.xzlc | 4.05 | 0.235 | 0.057 | 0.178 |  |
-| xc.xconv.xzlm | 4.05 | 0.360 | 0.066 | 0.294 |  |
-| xc.xconv.xzn2_n0. | 16.71 | 0.304 | 0.115 | 0.189 |  |
-| xc.xconv.xzn2_n1. | 16.59 | 0.304 | 0.114 | 0.190 |  |
-| xc.xconv.xzn2_nc. | 33.30 | 0.388 | 0.090 | 0.299 |  |
-| xc.xconv.xzn2_p0. | 16.62 | 0.216 | 0.091 | 0.125 |  |
-| xc.xconv.xzn2_p1. | 16.69 | 0.216 | 0.091 | 0.125 |  |
-| xc.xconv.xzn2_pc. | 33.31 | 0.801 | 0.111 | 0.689 |  |
-| xc.xconv.xzn_n0 | 16.71 | 0.305 | 0.115 | 0.190 |  |
-| xc.xconv.xzn_n1 | 16.59 | 0.305 | 0.114 | 0.190 |  |
-| xc.xconv.xzn_nc | 33.30 | 0.430 | 0.089 | 0.341 |  |
-| xc.xconv.xzn_p0 | 16.61 | 0.215 | 0.091 | 0.125 |  |
-| xc.xconv.xzn_p1 | 16.68 | 0.215 | 0.091 | 0.125 |  |
-| xc.xconv.xzn_pc | 33.30 | 0.759 | 0.112 | 0.648 |  |
-| xc.xconv.xzp1_n0. | 16.69 | 0.304 | 0.115 | 0.189 |  |
-| xc.xconv.xzp1_n1. | 16.57 | 0.304 | 0.114 | 0.190 |  |
-| xc.xconv.xzp1_nc. | 33.26 | 0.389 | 0.090 | 0.299 |  |
-| xc.xconv.xzp1_p0. | 16.64 | 0.216 | 0.091 | 0.125 |  |
-| xc.xconv.xzp1_p1. | 16.71 | 0.216 | 0.091 | 0.125 |  |
-| xc.xconv.xzp1_pc. | 33.35 | 0.800 | 0.111 | 0.689 |  |
-| xc.xconv.xzp2_is. | 4.54 | 0.278 | 0.131 | 0.147 |  |
-| xc.xconv.xzp2_n | 4.05 | 0.363 | 0.066 | 0.297 |  |
-| xc.xconv.xzp2_nc. | 4.05 | 0.483 | 0.056 | 0.427 |  |
-| xc.xconv.xzp2_pc. | 4.54 | 0.586 | 0.068 | 0.518 |  |
-| xc.xconv.xzu_is | 4.49 | 0.232 | 0.131 | 0.101 |  |
-| xc.xconv.xzu_n0 | 16.69 | 0.303 | 0.115 | 0.188 |  |
-| xc.xconv.xzu_n1 | 16.56 | 0.303 | 0.114 | 0.189 |  |
-| xc.xconv.xzu_nc | 33.25 | 0.303 | 0.090 | 0.213 |  |
-| xc.xconv.xzu_p0 | 16.86 | 0.232 | 0.091 | 0.141 |  |
-| xc.xconv.xzu_p1 | 16.92 | 0.232 | 0.091 | 0.141 |  |
-| xc.xconv.xzu_pc | 38.27 | 0.871 | 0.099 | 0.773 |  |
-| xc.xconv.xzuc | 5.02 | 0.254 | 0.060 | 0.193 |  |
-| xc.xconv.xzum | 5.02 | 0.353 | 0.071 | 0.281 |  |
+| xc.xconv.xps_n | 15.05 | 0.251 | 0.131 | 0.120 |  |
+| xc.xconv.xps_p | 15.05 | 0.251 | 0.131 | 0.120 |  |
+| xc.xconv.xsk_n | 13.61 | 0.118 | 0.089 | 0.028 |  |
+| xc.xconv.xsk_p | 13.61 | 0.118 | 0.089 | 0.028 |  |
+| xc.xconv.xzl_is | 9.06 | 0.247 | 0.131 | 0.115 |  |
+| xc.xconv.xzl_n | 4.27 | 0.361 | 0.231 | 0.129 |  |
+| xc.xconv.xzl_nc | 4.27 | 0.446 | 0.057 | 0.389 |  |
+| xc.xconv.xzl_pc | 9.06 | 0.656 | 0.087 | 0.569 |  |
+| xc.xconv.xzlc | 4.79 | 0.450 | 0.059 | 0.392 |  |
+| xc.xconv.xzlm | 4.79 | 0.357 | 0.245 | 0.112 |  |
+| xc.xconv.xzn2_n0. | 16.92 | 0.304 | 0.111 | 0.193 |  |
+| xc.xconv.xzn2_n1. | 16.80 | 0.304 | 0.110 | 0.193 |  |
+| xc.xconv.xzn2_nc. | 33.73 | 0.389 | 0.090 | 0.299 |  |
+| xc.xconv.xzn2_p0. | 16.84 | 0.215 | 0.091 | 0.124 |  |
+| xc.xconv.xzn2_p1. | 16.90 | 0.215 | 0.091 | 0.124 |  |
+| xc.xconv.xzn2_pc. | 33.74 | 0.801 | 0.112 | 0.690 |  |
+| xc.xconv.xzn_n0 | 16.93 | 0.304 | 0.111 | 0.193 |  |
+| xc.xconv.xzn_n1 | 16.80 | 0.304 | 0.110 | 0.194 |  |
+| xc.xconv.xzn_nc | 33.73 | 0.431 | 0.090 | 0.342 |  |
+| xc.xconv.xzn_p0 | 16.83 | 0.215 | 0.091 | 0.124 |  |
+| xc.xconv.xzn_p1 | 16.90 | 0.215 | 0.091 | 0.123 |  |
+| xc.xconv.xzn_pc | 33.73 | 0.759 | 0.112 | 0.647 |  |
+| xc.xconv.xzp1_n0. | 16.91 | 0.304 | 0.111 | 0.193 |  |
+| xc.xconv.xzp1_n1. | 16.78 | 0.304 | 0.110 | 0.193 |  |
+| xc.xconv.xzp1_nc. | 33.69 | 0.389 | 0.090 | 0.299 |  |
+| xc.xconv.xzp1_p0. | 16.85 | 0.215 | 0.091 | 0.124 |  |
+| xc.xconv.xzp1_p1. | 16.92 | 0.215 | 0.091 | 0.124 |  |
+| xc.xconv.xzp1_pc. | 33.77 | 0.801 | 0.112 | 0.689 |  |
+| xc.xconv.xzp2_is. | 4.99 | 0.274 | 0.131 | 0.143 |  |
+| xc.xconv.xzp2_n | 5.34 | 0.353 | 0.245 | 0.108 |  |
+| xc.xconv.xzp2_nc. | 5.34 | 0.490 | 0.060 | 0.430 |  |
+| xc.xconv.xzp2_pc. | 4.99 | 0.592 | 0.070 | 0.522 |  |
+| xc.xconv.xzu_cl | 0.00 | 0.920 | 0.038 | 0.882 |  |
+| xc.xconv.xzu_is | 8.93 | 0.207 | 0.131 | 0.076 |  |
+| xc.xconv.xzu_n0 | 33.89 | 0.305 | 0.111 | 0.194 |  |
+| xc.xconv.xzu_n1 | 33.64 | 0.305 | 0.110 | 0.194 |  |
+| xc.xconv.xzu_nc | 67.53 | 0.485 | 0.089 | 0.395 |  |
+| xc.xconv.xzu_p0 | 33.52 | 0.207 | 0.091 | 0.116 |  |
+| xc.xconv.xzu_p1 | 33.65 | 0.207 | 0.091 | 0.116 |  |
+| xc.xconv.xzu_pc | 76.11 | 0.713 | 0.119 | 0.594 |  |
+| xc.xconv.xzuc | 8.58 | 0.429 | 0.057 | 0.372 |  |
+| xc.xconv.xzum | 8.58 | 0.361 | 0.232 | 0.129 |  |
 | xd.xcn0 | 0.15 | 0.708 | 0.044 | 0.664 |  |
 | xd.xcn1 | 0.31 | 0.683 | 0.044 | 0.639 |  |
 | xd.xcn2 | 0.61 | 0.657 | 0.044 | 0.613 |  |
@@ -570,15 +571,15 @@ One device that should be saturated is below its Vdsat: the NMOS cascode of the 
 | xq.xen1p | 0.00 | 0.000 | 0.598 | -0.598 | triode by design |
 | xq.xfront.xdx | 0.00 | 0.197 | 0.031 | 0.166 | triode by design |
 | xq.xfront.xload | 0.00 | 1.710 | 0.028 | 1.682 | triode by design |
-| xq.xfront.xm1 | 0.00 | 1.131 | 0.032 | 1.099 | triode by design |
+| xq.xfront.xm1 | 0.00 | 1.145 | 0.032 | 1.113 | triode by design |
 | xq.xfront.xm2 | 0.00 | 0.000 | 0.030 | -0.030 | triode by design |
 | xq.xfront.xoff | 0.00 | 0.000 | 0.320 | -0.320 | triode by design |
-| xq.xfront.xsink0. | 0.00 | 0.382 | 0.030 | 0.352 | triode by design |
-| xq.xfront.xsink1. | 0.00 | 0.382 | 0.030 | 0.352 | triode by design |
-| xq.xfront.xsink2. | 0.00 | 0.382 | 0.030 | 0.352 | triode by design |
-| xq.xfront.xsink3. | 0.00 | 0.382 | 0.030 | 0.352 | triode by design |
-| xq.xfront.xsink4. | 0.00 | 0.382 | 0.030 | 0.352 | triode by design |
-| xq.xfront.xsink5. | 0.00 | 0.382 | 0.030 | 0.352 | triode by design |
+| xq.xfront.xsink0. | 0.00 | 0.368 | 0.030 | 0.338 | triode by design |
+| xq.xfront.xsink1. | 0.00 | 0.368 | 0.030 | 0.338 | triode by design |
+| xq.xfront.xsink2. | 0.00 | 0.368 | 0.030 | 0.338 | triode by design |
+| xq.xfront.xsink3. | 0.00 | 0.368 | 0.030 | 0.338 | triode by design |
+| xq.xfront.xsink4. | 0.00 | 0.368 | 0.030 | 0.338 | triode by design |
+| xq.xfront.xsink5. | 0.00 | 0.368 | 0.030 | 0.338 | triode by design |
 | xq.xi1n | 0.00 | 0.000 | 0.528 | -0.528 | triode by design |
 | xq.xi1p | 0.00 | 1.710 | 0.033 | 1.677 | triode by design |
 | xq.xi2n | 0.00 | 1.710 | 0.034 | 1.676 | triode by design |
@@ -616,26 +617,26 @@ One device that should be saturated is below its Vdsat: the NMOS cascode of the 
 | xs.xs1p | 0.02 | 0.000 | 0.128 | -0.128 | triode by design |
 | xs.xs2n | 0.00 | 0.000 | 0.035 | -0.035 | triode by design |
 | xs.xs2p | 0.00 | 0.000 | 0.035 | -0.035 | triode by design |
-| xs.xs3n | 0.27 | 0.001 | 0.122 | -0.120 | triode by design |
-| xs.xs3p | 0.21 | 0.001 | 0.140 | -0.138 | triode by design |
-| xs.xs4n | 0.00 | 0.002 | 0.035 | -0.033 | triode by design |
-| xs.xs4p | 0.00 | 0.002 | 0.036 | -0.034 | triode by design |
-| xs.xs5n | 0.00 | 0.000 | 0.193 | -0.193 | triode by design |
+| xs.xs3n | 0.19 | 0.001 | 0.122 | -0.121 | triode by design |
+| xs.xs3p | 0.15 | 0.001 | 0.138 | -0.138 | triode by design |
+| xs.xs4n | 0.00 | 0.001 | 0.035 | -0.034 | triode by design |
+| xs.xs4p | 0.00 | 0.001 | 0.036 | -0.035 | triode by design |
+| xs.xs5n | 0.00 | 0.000 | 0.192 | -0.192 | triode by design |
 | xs.xs5p | 0.00 | 0.000 | 0.058 | -0.058 | triode by design |
-| xs.xs6n | 0.00 | 0.110 | 0.035 | 0.075 | triode by design |
-| xs.xs6p | 0.00 | 0.110 | 0.035 | 0.075 | triode by design |
-| xs.xs7n | 0.00 | 0.258 | 0.035 | 0.223 | triode by design |
-| xs.xs7p | 0.00 | 0.258 | 0.036 | 0.222 | triode by design |
+| xs.xs6n | 0.00 | 0.109 | 0.035 | 0.074 | triode by design |
+| xs.xs6p | 0.00 | 0.109 | 0.035 | 0.074 | triode by design |
+| xs.xs7n | 0.00 | 0.257 | 0.035 | 0.222 | triode by design |
+| xs.xs7p | 0.00 | 0.257 | 0.036 | 0.221 | triode by design |
 | xv.xbias | 10.26 | 0.628 | 0.097 | 0.531 |  |
 | xv.xbot | 4.98 | 0.695 | 0.064 | 0.631 |  |
 | xv.xbotsrc | 4.73 | 1.015 | 0.111 | 0.904 |  |
 | xv.xfeed | 4.63 | 0.925 | 0.095 | 0.830 |  |
 | xv.xksrc | 9.26 | 0.717 | 0.111 | 0.606 |  |
 | xv.xpbias | 4.63 | 0.785 | 0.111 | 0.674 |  |
-| xv.xpfol.xpin | 4.57 | 0.220 | 0.055 | 0.165 |  |
-| xv.xpfol.xpshunt. | 12.45 | 0.865 | 0.056 | 0.809 |  |
+| xv.xpfol.xpin | 4.57 | 0.216 | 0.055 | 0.161 |  |
+| xv.xpfol.xpshunt. | 13.27 | 0.865 | 0.058 | 0.808 |  |
 | xv.xpfol.xpsink | 26.76 | 0.845 | 0.097 | 0.747 |  |
-| xv.xpfol.xpsrc | 4.57 | 0.645 | 0.111 | 0.534 |  |
+| xv.xpfol.xpsrc | 4.57 | 0.649 | 0.111 | 0.538 |  |
 | xv.xshdiode | 0.70 | 0.620 | 0.085 | 0.535 |  |
 | xv.xshfeed | 0.70 | 1.090 | 0.132 | 0.958 |  |
 | xv.xshift | 0.64 | 0.604 | 0.066 | 0.538 |  |
