@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before design by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases by hand; nothing was simulated in the review.
-A second reading of the plan added cases R1 and R2. Each case below is covered by the bench or run
+A second reading of the plan added cases R1 and R2, and case D1 was met in design, in the trim bench
+under mismatch. Each case below is covered by the bench or run
 named beside it. A case whose bench is not built yet stands in ``signoff/pending``.
 
 .. list-table::
@@ -90,3 +91,13 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
      - The startup bench also prints 1000 when the oscillation amplitude at na falls by more than 3 percent
        from the first to the second half of the last 10 us, so only a sustained limit cycle passes.
      - startup, startup_mismatch.
+   * - D1
+     - The plan gives the oscillator-to-filter ratio 1.0 percent of spread under mismatch, from the tap
+       and the cell matching. The oscillator also closes its loop through zu's four class-AB copies, which
+       the filter does not use, and their random gain errors spread the ratio by 2.5 percent (sigma), so
+       one of six trim samples at tt calibrated to 2.107 MHz.
+     - high
+     - The four zu copies are two units each, and a clamp holds the zu line when it is cut off, so the
+       copies' drains stay still in filter mode. The ratio spreads by 1.4 percent and the six samples
+       calibrate to 1.977 to 2.036 MHz (trim bench, schematic).
+     - f0_calibrated_mismatch. trim prints osc_ratio and thd_pct.

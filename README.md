@@ -26,37 +26,39 @@ The datasheet is `doc/datasheet.md`. The design review table is `doc/design_revi
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone (configuration `signoff/wescaf.toml`), all from the schematic: no layout has been drawn yet. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C), ff_cold (1.89 V, -40 C).
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 5a6bbfb (configuration `signoff/wescaf.toml`), all from the schematic: no layout has been drawn yet. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C), ff_cold (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 2.037 | 2.031 | 2.061 | TOP_FF | top | met |
-| Calibrated code, whole circuit | | 26 | 36 | 56 | CODE_FF | top | |
-| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 2.032 | 2.036 | 2.074 | 2.031 | trim | met |
-| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.939 to 2.081 in 5, no figure in 1 | | | | trim | pending |
-| Q at the calibrated code | 0.8 to 1.25 | 1.074 | 1.045 | 1.065 | 1.073 | trim | met |
-| Q, 6 mismatch samples | 0.8 to 1.25 | 1.041 to 1.098 in 5, no figure in 1 | | | | trim | pending |
-| THD of bp at f0, 5 uA peak (%) | under 2 | 0.54 | 1.16 | 0.22 | 1.12 | trim | met |
-| Supply current, filter mode (mA) | under 0.8 | 0.549 | | | | trim | met |
-| Oscillator to filter frequency ratio | | 0.952 | 0.957 | 0.940 | 0.950 | trim | |
-| Largest f0 step for one code (%) | under 2.5 | 2.26 | 2.40 | 2.19 | 2.34 | step | met |
-| Raw f0 at code 32 (MHz) | reported | 2.178 | 1.956 | 1.705 | 2.880 | step | stretch |
-| f0 at codes 0 and 63 (MHz) | | 1.323, 2.843 | 1.171, 2.456 | 1.062, 2.144 | 1.717, 3.817 | step | |
-| Start-up, codes 0 and 63 (us) | under 10 | 1.61, 1.20 | 1.93, 1.52 | 2.01, 1.58 | 1.24, 0.90 | startup | met |
-| Start-up, 8 mismatch samples, codes 0 and 63 (us) | under 10 | 1.19 to 1.71 in 12 of 16, 1000 in 4 | | | | startup | pending |
+| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 1.994 | 1.976 | 1.988 | 2.003 | top | met |
+| Calibrated code, whole circuit | | 23 | 31 | 47 | 6 | top | |
+| Reset release to done, whole circuit (us) | | 238.47 | 238.47 | 238.47 | 238.47 | top | |
+| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 2.010 | 1.994 | 1.999 | 2.022 | trim | met |
+| Calibrated code, transistor oscillator | | 24 | 32 | 48 | 7 | trim | |
+| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.977 to 2.036 | | | | trim | met |
+| Q at the calibrated code | 0.8 to 1.25 | 1.114 | 1.095 | 1.108 | 1.121 | trim | met |
+| Q, 6 mismatch samples | 0.8 to 1.25 | 1.052 to 1.171 | | | | trim | met |
+| THD of bp at f0, 5 uA peak (%) | at most 2 | 0.51 | 1.33 | 0.49 | 1.45 | trim | met |
+| Supply current, filter mode (mA) | at most 0.8 | 0.571 | | | | trim | met |
+| Oscillator to filter frequency ratio | | 0.902 | 0.903 | 0.904 | 0.891 | trim | |
+| Largest f0 step for one code (%) | at most 2.5 | 2.26 | 2.39 | 2.19 | 2.34 | step | met |
+| Raw f0 at code 32 (MHz) | reported | 2.209 | 1.994 | 1.735 | 2.922 | step | stretch |
+| f0 at codes 0 and 63 (MHz) | | 1.341, 2.893 | 1.192, 2.521 | 1.076, 2.207 | 1.743, 3.875 | step | |
+| Start-up, codes 0 and 63 (us) | at most 10 | 1.63, 1.21 | 1.92, 1.52 | 2.03, 1.59 | 1.26, 0.92 | startup | met |
+| Start-up, 8 mismatch samples, codes 0 and 63 (us) | at most 10 | 1.60 to 1.72, 1.20 to 1.59 | | | | startup | met |
 | Kick, codes 0 and 63 (mV) | about 150 | 145, 133 | 145, 143 | 174, 172 | 119, 94 | startup | |
 | Least phase margin of the feedback amplifiers (deg) | at least 45 | 58.3 | 58.0 | 59.6 | 56.0 | loops | met |
 | vmid output resistance at 2 MHz (ohm) | | 47 | 42 | 61 | 38 | loops | |
-| Input-referred noise at f0 (pA/rtHz) | under 10 | 22.2 | | | | noise | stretch, missed |
-| Calibration time on the model (us) | under 400 | 238.47 | 238.47 | 238.47 | 238.47 | model | met |
-| Model against transistors, codes 8 and 40 (%) | under 3 | 0.67 | 1.79 | 1.27 | 0.52 | model | met |
-| Model fit, fc (MHz) and k | | 2.050, 0.740 | 1.829, 0.714 | 1.591, 0.676 | 2.697, 0.775 | model | |
+| Input-referred noise at f0 (pA/rtHz) | at most 10 | 22.5 | | | | noise | stretch, missed |
+| Calibration time on the model (us) | at most 400 | 238.47 | 238.47 | 238.47 | 238.47 | model | met |
+| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.55 | 1.70 | 1.13 | 0.50 | model | met |
+| Model fit, fc (MHz) and k | | 1.971, 0.741 | 1.758, 0.705 | 1.557, 0.688 | 2.561, 0.770 | model | |
 | Logic testbench failures | 0 | 0 | | | | logic | met |
 | Outputs unknown after reset | 0 | 0 | | | | logic_reset | met |
 | Flow violations | 0 | 0 | | | | flow | met |
 | Worst setup and hold slack, slow and fast corners (ns) | at least 0 | 93.99, 0.142 | | | | flow | met |
 
-The model figures come from `signoff sim signoff/wescaf.toml model` at the four corners after its oscillator runs were lengthened to 12 us, because in the clean-clone run the 8 us window held only 8 of the 9 edges needed at ss_hot, code 0. Unmet rows and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints. The run ends SIGNOFF OPEN.
+Every row of the specification that has a transistor bench is met on the schematic. The parts not built yet (the drawn core and its layout fault, the runs at the specification's crossings, the second range) are listed with their reasons in `signoff/pending`, which CI prints. The run of the configuration `signoff/wescaf.toml` (kind models, schematic benches) ends SIGNOFF PASS, with lock, spec (19 of 19 items) and faults (3 of 3) passed; that verdict covers only what this configuration checks. The rows of `signoff/pending` are the project's own keys for parts not built, which no check of this configuration judges, so Wescaf as specified is not signed off until they are built and judged. The noise row is a stretch goal, printed and not gated.
 
 ## Use
 

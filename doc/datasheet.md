@@ -44,7 +44,7 @@ The logic drives the analog block through code[5:0], osc and kick, and reads osc
 | Kick | nothing (parked) | park | na held at vmid + 150 mV | IBn | off |
 | Oscillator | zp2 | na | open | 1.2 IBn | on |
 
-In oscillator mode zp2, a class-A copy of the band-pass current at a gain of 1.1 whose range is set by a standing current of 0.3 IBn, closes the loop at nb. The 1:5 DAC tap raises IBp to 1.2 IBn, so Rp falls below Rn and the loop grows until zp2 limits at a fixed share of the cell bias (0.33 IBn). The gain of 1.1 raises the growth margin from about 14 to about 25 percent without moving the oscillation frequency, so that the random gain errors of the conveyer's copies under mismatch cannot damp the loop.
+In oscillator mode zp2, a class-A copy of the band-pass current at a gain of 1.1 whose range is set by a standing current of 0.3 IBn, closes the loop at nb. The 1:5 DAC tap raises IBp to 1.2 IBn, so Rp falls below Rn and the loop grows until zp2 limits at a fixed share of the cell bias (0.33 IBn). The gain of 1.1 raises the growth margin from about 14 to about 25 percent without moving the oscillation frequency, so that the random gain errors of the conveyer's copies under mismatch cannot damp the loop. zp2 takes the band-pass current from four class-AB copies of two units each, whose random gain errors would otherwise move the oscillator against the filter, and a clamp holds their line when it is cut off on large filter signals, so the copies stay saturated and do not couple back onto the conveyer.
 
 ## Calibration sequence
 
@@ -58,7 +58,7 @@ In oscillator mode zp2, a class-A copy of the band-pass current at a gain of 1.1
 | Settle after each later code change | 32 | 4 us |
 | Total, reset release to done | | 238.47 us |
 
-A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 112, which is set in `bench/common.inc`: 2.00 MHz times the mean oscillator-to-filter ratio of the four corners (0.872, from the trim bench with `--samples 0` on the schematic) times the 64 us of edges counted.
+A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 115, which is set in `bench/common.inc`: 2.00 MHz times the mean oscillator-to-filter ratio of the four corners (0.901, from the trim bench with `--samples 0` on the schematic, recorded in `runs/mismatch/README.md`, attempt 6) times the 64 us of edges counted.
 
 ## DAC offset
 
@@ -66,12 +66,12 @@ IBp = IBn = (N + code) Iu with Iu = iref/64 and N = 36. N was kept at 36 after t
 
 | Corner | f0 at code 0 (MHz) | f0 at code 32 (MHz) | f0 at code 63 (MHz) | Span | Worst step |
 |---|---|---|---|---|---|
-| tt | 1.323 | 2.178 | 2.844 | 2.15 | 2.26 % |
-| ss_cold | 1.171 | 1.956 | 2.457 | 2.10 | 2.40 % |
-| ss_hot | 1.062 | 1.705 | 2.145 | 2.02 | 2.19 % |
-| ff_cold | 1.717 | 2.881 | 3.820 | 2.22 | 2.34 % |
+| tt | 1.341 | 2.209 | 2.893 | 2.16 | 2.26 % |
+| ss_cold | 1.192 | 1.994 | 2.521 | 2.11 | 2.39 % |
+| ss_hot | 1.076 | 1.735 | 2.207 | 2.05 | 2.19 % |
+| ff_cold | 1.743 | 2.922 | 3.875 | 2.22 | 2.34 % |
 
-The window from code 0 to code 63 contains 2.00 MHz at every corner, with the least room at ss_hot, where code 63 gives 2.145 MHz.
+The window from code 0 to code 63 contains 2.00 MHz at every corner, with the least room at ss_hot, where code 63 gives 2.207 MHz. These figures are from the step bench in the sign-off run of `.ci/run` on a clean clone of commit 5a6bbfb.
 
 ## Characterisation
 
@@ -85,8 +85,10 @@ The operating point of every device at ss_cold, 1.71 V and code 63 is listed in 
 
 The following rows of the specification are not met yet, and stand in `signoff/pending`:
 
-- In two of eight fixed-seed mismatch samples at tt the oscillator does not start, so start-up under mismatch fails there, and one of six trim samples gets no calibrated code. The class-A range of zp2 is taken from the difference of four class-AB copies, whose offsets can push it to a limit. See the last entry of `doc/design_failures.md`.
-- The input-referred noise at f0 is 22 pA/rtHz at tt against the 10 pA/rtHz stretch goal (schematic .noise, an estimate).
-- The core is not drawn yet, so no figure comes from an extracted layout.
+- The core is not drawn yet, so no figure comes from an extracted layout, and the planted layout fault comes with it.
+- The runs at the specification's crossings (slow and cold, fast and hot at low supply, passives against transistors) have not been made.
+- The second, 200 kHz range is not built.
 
-The oscillator runs 4 to 6 percent below the band-pass f0 over the corners (ratio 0.940 to 0.957 in the trim bench), and the target count of 124 absorbs this. Note that the ratio moves with the corner by about 1.8 percent, which is part of the calibration error budget.
+The input-referred noise at f0 is 22 pA/rtHz at tt against the 10 pA/rtHz stretch goal (schematic .noise, an estimate); it is a stretch row, printed and not gated.
+
+The oscillator runs 10 to 11 percent below the band-pass f0 over the corners (ratio 0.891 to 0.904 in the trim bench of the sign-off run on the schematic), and the target count of 115 absorbs this. The ratio moves with the corner by about 1.4 percent and with mismatch by about 1.4 percent (sigma) at tt, which are part of the calibration error budget.

@@ -56,3 +56,12 @@ In two of eight fixed-seed mismatch samples at tt the kicked ring decays and the
 4. As 3, with zp2 at a gain of 1.1 on both its parts. That leaves the oscillation frequency where it is and raises the margin to about 25 %. All 16 start-up samples at tt toggle within 1.23 to 1.76 us, and the tap moved to the n cell still prints 1000 at code 0.
 
 Fix: attempt 4 in `ip/cdccc.spice`. The oscillator now runs 12 to 13 percent below the band-pass f0 instead of 4 to 6, so the benches' target count moves to 112 (from 124).
+
+## Calibrated f0 spread too wide under mismatch
+
+With the oscillator starting in every sample, one of six fixed-seed mismatch samples at tt calibrated to 2.107 MHz (trim bench, schematic; the six gave 1.952 to 2.107). The oscillator-to-filter ratio spread by 2.5 percent (sigma) against the plan's 1.0 percent. The oscillator's frequency goes as the square root of 1 + k (a_n - a_p), where a_p and a_n are the gains of zu's class-AB copies of ixp and ixn, and the filter does not use those copies. The weak-inversion pmos units (w=42 l=0.75) err by about 5 percent each. Two recorded attempts in `runs/mismatch/README.md`:
+
+5. The four zu copies of two units each, with the zu line at twice its current and xzl_n taking half of it. The six samples calibrate to 1.956 to 2.087 MHz (ratio sigma 0.018), but THD rises to 1.59 percent at tt and 2.81 percent at ff_cold. In filter mode the zu line is cut off on each negative peak: zu_ns falls from 0.3 to 0.12 V and the copies' drain swing couples back onto the conveyer's lines, and twice the copy area couples twice as much.
+6. As 5, with a clamp (xzu_cl) that holds zu up when the line is cut off. THD is 0.52 percent at tt and 1.67 at ff_cold, the six samples calibrate to 1.977 to 2.036 MHz (ratio sigma 0.013), and all 16 start-up runs toggle within 1.20 to 1.72 us.
+
+Fix: attempt 6 in `ip/cdccc.spice`. The ratio is now 0.89 to 0.91 over the corners, so the benches' target count moves to 115 (from 112).

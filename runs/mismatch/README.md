@@ -36,3 +36,17 @@ margin's sigma is about 7 to 9 % and one sample in ten or so loses it. The plan'
 A common gain k on both parts of zp2 (a_p = a_n = k) leaves w^2 = 1/(Rp Rn C^2) unchanged and moves the margin
 to k Rn/Rp - 1, 25 % at k = 1.1. k stays below the 1.136 at which the tap moved to the n cell (Rn/Rp near 0.88)
 would still oscillate, so that planted fault stays damped.
+
+## Calibrated f0 under mismatch
+
+After attempt 4 every sample starts, but one of the trim bench's six samples at tt calibrates to 2.107 MHz,
+over the 2.10 limit: the oscillator-to-filter ratio spreads by 2.5 % (sigma), because zu's class-AB copies
+set a_p and a_n (see above) and the filter does not use them. Attempts on that spread, each with the target count
+of the time, schematic, in scratch copies with `signoff sim signoff/wescaf.toml trim --corner C`:
+
+| Attempt | Change | Run | Result |
+|---|---|---|---|
+| 5 | the four zu copies two units each (pmos w=84 l=0.75 nf=6, nmos w=20 l=2 nf=2), zu standing current, cascodes and xzum doubled, xzl_n unchanged so it copies half; `spread/cdccc_attempt5.spice` | trim tt with its 6 samples, trim ff_cold `--samples 0`, target 112 | samples 1.956 to 2.087 MHz, ratio 0.844 to 0.896 (sigma 0.018); tt f0 1.984, Q 1.114, THD 1.59 % (0.89 before); ff_cold THD 2.81 %, over the 2 % limit. Not kept |
+| probe | the trim bench's tone deck at tt saving zu, zu_ps, zu_ns and zl, for the design before attempt 5 and for attempt 5; `spread/thd_probe.sp` | ngspice, one run each | zu 0.15 to 0.94 V and zu_ns 0.12 to 0.32 V (before) and 0.12 to 0.34 V (attempt 5): the zu line is cut off on each negative peak and the copies leave saturation |
+| 6 | attempt 5 and a clamp xzu_cl (nfet lvt w=20 l=1 nf=2, drain vdd, gate vcn, source zu); `spread/cdccc_attempt6.spice`, the kept `ip/cdccc.spice` less its comments | trim at the four corners `--samples 0` (target 112), trim tt with its 6 samples and startup tt (target 115), startup tt with `tests/faults/tap_on_n_cell.patch` applied | ratio 0.9027, 0.9041, 0.9051, 0.8916 (tt, ss_cold, ss_hot, ff_cold), THD 0.52, 1.28, 0.54, 1.67 %; with target 115: tt f0 2.0095, Q 1.114, THD 0.51 %, idd 0.5705 mA, samples 1.977 to 2.036 MHz (ratio sigma 0.013), Q 1.052 to 1.171; startup 1.20 to 1.72 us in all 16 mismatch runs; the planted fault still prints 1000 at code 0. Kept; target count 115 = 2.00 MHz x 0.9009 x 64 us |
+| control | the clamp alone on the design before attempt 5 | trim tt and ff_cold `--samples 0`, target 112 | THD 0.62 % (tt) and 1.36 % (ff_cold) against 0.89 and 1.68 without it, ratio 0.897 and 0.884 |
