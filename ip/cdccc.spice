@@ -138,7 +138,8 @@ xncmp_nc ncmp vcn ncmp_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9
 * load on each line. xzu_cl holds zu up when the line is cut off: without it
 * zu_ns fell from 0.3 to 0.12 v on each negative peak in filter mode, and the
 * copies' drain swing, coupled back onto the conveyer's lines, added to the
-* THD (0.89 % without the clamp, 0.62 % with it, at tt with one-unit copies).
+* THD (0.89 % without the clamp, 0.62 % with it, at tt with one-unit copies:
+* trim bench on the schematic, the control run in runs/mismatch/README.md).
 xzu_p0 zu_ps rp4_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.75 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i4p, two units for half the mismatch error power
 xzu_p1 zu_ps sp3_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.75 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i3n, two units as xzu_p0
 xzu_is zu_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 2 x 0.3 ibn standing current
@@ -146,7 +147,7 @@ xzu_pc zu vcp zu_ps vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1 nf=8 ad=32.48 as=3
 xzu_n0 zu_ns rn3_p vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of i3p, two units
 xzu_n1 zu_ns sn4_n vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of i4n, two units
 xzu_nc zu vcn zu_ns vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ cascode at the line density
-xzum zus zu vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=6 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ zu line input, two units of w=2 l=6 at 1.8 uA each, ic near 10, so vth mismatch costs about 2 % of current, pole near 20 mhz
+xzum zus zu vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=6 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ zu line input, two units of w=2 l=6 at 1.7 uA each at code 0, ic near 10, so vth mismatch costs about 2 % of current, pole near 20 mhz
 xzuc zu vcn zus vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, two units
 xzu_cl vdd vcn zu vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ clamp, off while xzum conducts; sources the copies' excess when the zu line is cut off, so zu stays near vcn - vgs and the copies stay saturated
 xzl_is zl_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 0.6 ibn
