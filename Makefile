@@ -2,12 +2,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/wescaf.toml
 CORES ?= $(shell nproc)
 
-.PHONY: all calibrate test unit signoff cosim logic flow cosim-check clean
+.PHONY: all calibrate test unit signoff cosim logic flow cosim-check crossings clean layout extract
 
 all: calibrate
 
 # whole circuit at typical, logic in co-simulation
-calibrate: cosim
+calibrate: cosim extract
 	$(SIGNOFF) sim $(CONFIG) top --corner tt
 
 test: unit signoff
@@ -16,10 +16,31 @@ unit:
 	python3 -m pytest -q tests flow
 
 # bench times are printed whatever the verdict
-signoff: cosim
-	status=0; $(SIGNOFF) run $(CONFIG) -j $(CORES) || status=$$?; \
+signoff: cosim extract
+	status=0; \
+	$(SIGNOFF) run signoff/core.toml -j $(CORES) || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) -j $(CORES) || status=$$?; \
+	python3 bench/times.py build/signoff/core/report.json; \
 	python3 bench/times.py build/signoff/wescaf/report.json; \
 	cat signoff/pending; exit $$status
+
+# drawn core
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl ip/cdccc.spice
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+
+# Magic's extraction with each device's fingers joined again, as in the schematic
+extract: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.gds ip/core.spice ip/cdccc.spice layout/merge_fingers.py
+	$(SIGNOFF) extract layout/extract.toml core
+	python3 layout/merge_fingers.py build/extracted/core.spice $@
+
+# picture of the drawn core for the datasheet
+doc/layout.png: build/layout/core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py build/layout/core.gds $@
 
 # logic compiled for d_cosim
 cosim: build/cosim/wescaf_cal.vvp
@@ -38,6 +59,19 @@ flow:
 # hand check at tt, reads /tmp/wescaf/header_tt.spice
 cosim-check: cosim
 	ngspice -b bench/cosim_check.sp
+
+# each block's shortest bench at the crossing corners, kept out of CI
+CROSSINGS := runs/crossings/wescaf_crossings.toml
+CROSSING_CORNERS := xs_cold,xf_hot_low,xs_rc_low,xf_rc_high
+CROSSING_BENCHES := step startup loops headroom trim
+
+crossings:
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
+	    --out build/crossings/$$bench > build/crossings/$$bench.txt 2>&1; \
+	  cat build/crossings/$$bench.txt; \
+	done
 
 clean:
 	rm -rf build

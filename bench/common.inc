@@ -1,8 +1,10 @@
 * wescaf bench fixtures
 
 * code bits and target count
+* The target follows the oscillator-to-filter ratio of the extracted core, 0.85
+* to 0.87 over the corners, so the search lands f0 near 2.0 MHz.
 .param code=32
-.param cal_target=115
+.param cal_target=111
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)}

@@ -42,6 +42,8 @@ xhp hp vload 0 nextstage
 xbr br vload 0 nextstage
 xsquare osc_sq sq_out vlogic 0 driver
 
+.option klu
+
 .control
 save v(osc_sq) v(xdut.na) v(xdut.vmid)
 tran 2n 27u 0 4n

@@ -20,7 +20,10 @@ xsensor iin_source 0 sensor
 vsense_in iin_source iin 0
 
 * calibration logic in co-simulation: 8 MHz clock and reset through kit buffers
-vclk clk_in 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+* The clock has 2 ns edges from a smooth source, crossing mid-rail at 0.5 ns and
+* 63 ns of each period, because a pulse source sets four breakpoints a period
+* and each one restarts the time step of the whole circuit.
+bclk clk_in 0 v = vdd/2*(1 + tanh(20*sin(2*pi*8e6*(time - 0.5n))))
 vrst rst_in 0 pwl(0 0 1.03u 0 1.031u {vdd})
 xclk clk_in 0 0 vlogic vlogic clk sky130_fd_sc_hd__buf_2
 xrst rst_in 0 0 vlogic vlogic rst_n sky130_fd_sc_hd__buf_2
@@ -70,6 +73,11 @@ xbp bp_load vload 0 nextstage
 xlp lp vload 0 nextstage
 xhp hp vload 0 nextstage
 xbr br vload 0 nextstage
+
+* KLU factors the matrix in half the time of the default solver. reltol=2e-3
+* halves the time points, which are set by the clock and comparator edges, and
+* moves f0 by 0.02 % at tt.
+.option klu reltol=2e-3
 
 .control
 save i(vsense_in) i(vsense_bp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

@@ -100,6 +100,7 @@ class Trim:
             f".include {self.netlist}\n"
             f".include {ROOT / 'ip' / 'wescaf_analog.spice'}\n"
             f".include {ROOT / 'bench' / 'common.inc'}\n"
+            f".option klu\n"
             f".param code={code} osc_on={osc_on} kick_on={kick_on}\n"
             f".param tone_amplitude={amplitude:.6g} tone_frequency={frequency:.6g}\n"
             f"{FIXTURE}\n.control\nset num_threads=1\n{control}.endc\n.end\n")

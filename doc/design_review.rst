@@ -101,3 +101,86 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
        copies' drains stay still in filter mode. The ratio spreads by 1.4 percent and the six samples
        calibrate to 1.977 to 2.036 MHz (trim bench, schematic).
      - f0_calibrated_mismatch. trim prints osc_ratio and thd_pct.
+   * - R3
+     - The search keeps codes whose count is at most the target, so f0 holds within 5 percent only over a
+       band of about 7 percent of the oscillator-to-filter ratio. The zp2 chain's lag sets much of that
+       ratio, and drawn wiring on zu, zl and zp2 lowers it further.
+     - high
+     - Partly. The chain's lines are stitched between the two buses at their own drops, which cut their
+       wiring from 150 to 99 fF (zu) and 117 to 71 fF (zl), and the target count is set again from the
+       trim bench on the extracted core, where the ratio is 0.868 (tt), 0.861 (ss_cold) and 0.863
+       (ss_hot) against 0.89 to 0.90 on the schematic: 111 in place of 115. The chain's poles were not
+       moved, and the ratio record over 50 mismatch samples is not made yet.
+     - f0_calibrated and function at every corner, on the extracted core.
+   * - R4
+     - MIM units of 30.5 um are clamped to 30 um by the generator, so the drawn core would be 3 percent
+       smaller than the schematic and fail LVS.
+     - high
+     - Each capacitor is 18 units of 28.7 by 28.7 um (30.0 pF) in the schematic and in the layout.
+     - lvs of the core. The step bench at every corner, now on the extracted core.
+   * - R5
+     - Filter mode. The comparator is disabled and its input stage is off, so the conveyer's class-AB
+       ncmp copy drives only its wire and swings from rail to rail under signal (0.08 to 1.71 V at tt
+       and 0.04 to 1.83 V at ff_cold with the 5 uA tone at f0). Its cascode kicks the shared pmos
+       cascode line vcp by 18 mV at tt, while the gate lines rp4_n and rn3_n move as with the node
+       held.
+     - medium
+     - None. The swing is real, but holding ncmp raises THD: 0.51 to 0.64 percent at tt with a diode
+       hold, and 0.51 to 0.65 at tt and 1.45 to 1.60 at ff_cold with the input stage left on. The
+       harm comes with the ncmp copy carrying its signal current, whatever holds the node, and its
+       cause inside the conveyer was not found.
+     - thd at every corner. Tone runs at tt and ff_cold in ``runs/review``.
+   * - R6
+     - The loops bench stood in for the vmid load with 100 fF and 2.65 kohm. The real node carries xn
+       with x3_n and x4_n and their wells, and the copier's input.
+     - medium-high
+     - The loops bench cuts the vmid and park followers with the core and the copier attached, plus
+       110 fF for the wells on xn. The old follower's vmid loop then keeps 52.6 to 59.4 degrees over
+       the corners, and the follower of R7 keeps 68.5 to 74.3.
+     - stability at every corner (loops).
+   * - R7
+     - During the kick the n cell drives 150 mV/Rn into vmid (82 uA at tt and 110 uA at ff_cold,
+       code 63), against a follower sink of 40 uA, so vmid rose and the kick fell to 94 mV at
+       ff_cold, code 63.
+     - medium
+     - The vmid follower sinks 150 uA, with its shunt device widened to keep its density and 1 pF
+       of compensation to keep its margin (68 to 74 degrees with the core attached). The kick
+       resistor is 2 percent longer to centre the kick between ff_cold and ss_hot. The kick is now
+       122 to 179 mV at codes 0 and 63 over the four corners, and the resistor's own spread leaves
+       1 to 2 percent to either end of 120 to 180 mV. Supply current at tt rises from 0.566 to
+       0.670 mA.
+     - startup prints kick_mv at every corner. stability, supply_current.
+   * - L1
+     - The generator's w is the width of one finger, so the schematic's total width would be drawn nf
+       times too wide.
+     - high
+     - The layout script reads w, l and nf from the schematic, passes w/nf and stops on a width that
+       does not split into its fingers.
+     - lvs of the core (sizes within 1 percent).
+   * - L2
+     - 16 units of 30 um give 29.1 pF, 17 break the checkerboard.
+     - high
+     - 18 units of 28.7 um for each capacitor in a 6 by 6 checkerboard.
+     - lvs of the core.
+   * - L3
+     - The generator's array mode straps the top plates of a column on metal 4, which shorts nb to na in a
+       checkerboard.
+     - high
+     - One generator instance a unit. nb and na cross each array row on metal 5 with a via4 onto their own
+       units.
+     - lvs of the core.
+   * - L4
+     - A contact removed from a gate line that poly still joins leaves LVS clean, so such a planted fault
+       proves nothing.
+     - medium
+     - The planted fault removes the via that is the only path from the drain of the diode-connected ibp
+       input (xbd_p) to its track.
+     - faults of the core configuration (``tests/faults/ibp_diode_open.patch``, LVS must fail).
+   * - L5
+     - Signal n-wells beside their twins fall within 4.5 um of a deep n-well, and two deep n-wells need
+       6.3 um between them.
+     - medium
+     - One deep n-well under the nmos row holds the four p-well holes of x1 and x3 of both cells, with
+       n-well strips on vdd between them and each p-tap joined to its source. The four signal n-wells
+       stand in the pmos row, tens of um away.
+     - drc of the core (Magic's nwell.7 and dnwell rules, the PDK's KLayout deck).

@@ -44,15 +44,15 @@ xpfol park gate fpark fpark pbias ibias vdd vss park_follower
 
 * kick level
 xksrc vkick pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA
-xrkick vkick park vss sky130_fd_pr__res_high_po_0p35 l=14 $ 15 kohm, 150 mV at 10 uA
+xrkick vkick park vss sky130_fd_pr__res_high_po_0p35 l=14.3 $ 15.3 kohm, 153 mV at 10 uA centres the kick between ff_cold (res low, cold) and ss_hot (res high, hot)
 .ends vmid
 
 .subckt vmid_follower out gate drain sense pbias ibias vdd vss
 xvsrc drain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 uA
 xvin drain gate out out sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for gm, density of the shift, deep n-well
-xvshunt out sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm near 0.8 ms, low vsg keeps xvin saturated at ss_cold
-xvsink out ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 50 uA, sets the sinking range
-xvcc drain vdd sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pf sets the loop crossing near 170 mhz
+xvshunt out sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=8 ad=69.6 as=69.6 pd=480.6 ps=480.6 $ density of the 50 uA design at 150 uA, so the low vsg keeps xvin saturated at ss_cold
+xvsink out ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=4 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ 150 uA, sinks the kick current of 150 mV in Rn, 110 uA at ff_cold code 63
+xvcc drain vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf, crossing 50 to 80 mhz with the core on vmid
 .ends vmid_follower
 
 .subckt park_follower out gate drain sense pbias ibias vdd vss

@@ -65,3 +65,31 @@ With the oscillator starting in every sample, one of six fixed-seed mismatch sam
 6. As 5, with a clamp (xzu_cl) that holds zu up when the line is cut off. THD is 0.52 percent at tt and 1.67 at ff_cold, the six samples calibrate to 1.977 to 2.036 MHz (ratio sigma 0.013), and all 16 start-up runs toggle within 1.20 to 1.72 us.
 
 Fix: attempt 6 in `ip/cdccc.spice`. The ratio is now 0.89 to 0.91 over the corners, so the benches' target count moves to 115 (from 112).
+
+## Kick shrank at high code because vmid left regulation
+
+At code 63 the kick fell to 133 mV at tt and 94 mV at ff_cold. While y is held above rest the n cell drives 150 mV/Rn into vmid, up to 110 uA, and the vmid follower could sink only 40 uA, so vmid rose by 26 mV at ff_cold. The follower now sinks 150 uA, its shunt device is three times wider so it keeps its current density, and its compensation is 1 pF, because the wider shunt alone moved the loop's crossing from 119 to 166 MHz and left 37 degrees. With vmid held, the kick spans 120 to 179 mV over the corners, which is the spread of 10 uA in a res_high_po from its low corner cold to its high corner hot, so the resistor was made 2 percent longer to centre it. Shown by the startup and loops benches and the kick decks in `runs/review/README.md`.
+
+## Holding ncmp in filter mode raised THD
+
+With the comparator disabled, ncmp swings from rail to rail under signal. Two holds were tried in the comparator, a diode on its bias current and its input stage left on. Both hold ncmp within 107 and 11 mV, and both raise THD, from 0.51 to 0.64 percent at tt and from 1.45 to 1.60 percent at ff_cold, with the same harmonic spectrum. Decoupling the conveyer's cascode bias lines did not help either. The comparator is unchanged, and the attempts are recorded in `runs/review/README.md`.
+
+## P-taps of the isolated p-wells written as n-taps
+
+The first DRC run of the drawn core gave 752 errors of N-well overlap of N-tap (diff/tap.10), all at the taps that join x1 and x3 of each cell to their sources. The taps had been painted before the n-well ring of the deep n-well, and Magic turns p-substrate diffusion under a later n-well into n-substrate diffusion, which cutting the holes does not undo. The deep n-well and its ring are now drawn before the taps. Shown by `signoff run signoff/core.toml --only drc`.
+
+## PMOS more than 15 um from an n-tap
+
+The same run gave 157 errors of P-diff distance to N-tap (LU.3), because the only n-tap of the pmos row ran above its tallest device. An n-tap column now stands between every two PMOS of the row. Shown by `signoff run signoff/core.toml --only drc`.
+
+## Extracted core slower to simulate
+
+Magic's extraction writes every finger as a device of its own, so the conveyer grew from 98 to 210 transistors, and one start-up run at tt took 199 s against 117 s on the schematic. The fingers are joined again by `layout/merge_fingers.py`, and the joined netlist took 147 s against 119 s for the schematic in a run beside it. Its capacitors cost nothing measurable: leaving out the 787 under 1 fF (2 percent of the capacitance) did not change the time. Shown by `signoff sim` of the startup bench at tt, code 0.
+
+## Calibrated f0 above 2.10 MHz on the extracted core
+
+With the target count of 115, the trim bench on the extracted core calibrated to 2.133 MHz at tt, 2.152 at ss_cold, 2.104 at ss_hot (at code 63, the end of the range) and 2.177 at ff_cold. The oscillator-to-filter ratio fell from 0.89 to 0.90 on the schematic to 0.83 to 0.86, because the wiring of the zu, zl and zp2 chain adds lag to the oscillator's loop alone. The chain's lines are now stitched between the buses at their own drops, which raised the ratio to 0.86 to 0.87, and the target count is now 111. Shown by the trim bench on the extracted core at the four corners.
+
+## THD tripled on the extracted core
+
+On the extracted core the trim bench gave THD of 1.48 percent at tt and 2.18 percent at ss_cold (limit 2), against 0.54 and 1.30 on the schematic. In filter mode ncmp swings from rail to rail, because the comparator it drives is off, and its bus tracks ran beside mirror gate lines (4.2 fF to sp3_n, 12 fF to the lp output). The ncmp tracks now run between the vdd and vss tracks at the outer edge of each bus, which leaves under 3 fF to any signal net. THD is 0.96 percent at tt and 1.80 at ss_cold. Shown by the trim bench on the extracted core at tt and ss_cold.

@@ -1,10 +1,10 @@
 # Headroom at ss_cold
 
-Operating point of every device of the analog top at ss_cold (ss devices, 1.71 V, -40 C, res and cap high), filter mode, code 63 (IBp = IBn = 15.5 uA), from the schematic. It was made for the conveyer of 20 um2 nmos copy units, the zp2 gain of 1.1, the two-unit zu copies and the zu clamp by the headroom bench with `signoff sim signoff/wescaf.toml headroom --corner ss_cold --schematic`, which writes this table as `headroom.md` in its run folder. Margin is |Vds| less Vdsat as the device model reports it. Devices meant to run in triode are marked: the mode switches (xs), the comparator (xq), which is disabled in filter mode, the DAC steering switches and logic, and the lower device of each cascode bias stack in the conveyer (xcbnb, xcbpb). The DAC's bcmp output (xmfbcmp, xmcbcmp) carries no current while the comparator is disabled.
+Operating point of every device of the analog top at ss_cold (ss devices, 1.71 V, -40 C, res and cap high), filter mode, code 63 (IBp = IBn = 15.5 uA), from the schematic. It was made for the conveyer of 20 um2 nmos copy units, the zp2 gain of 1.1, the two-unit zu copies and the zu clamp, and the vmid follower that sinks 150 uA, by the headroom bench with `signoff sim signoff/wescaf.toml headroom --corner ss_cold --schematic`, which writes this table as `headroom.md` in its run folder. Margin is |Vds| less Vdsat as the device model reports it. Devices meant to run in triode are marked: the mode switches (xs), the comparator (xq), which is disabled in filter mode, the DAC steering switches and logic, and the lower device of each cascode bias stack in the conveyer (xcbnb, xcbpb). The DAC's bcmp output (xmfbcmp, xmcbcmp) carries no current while the comparator is disabled.
 
 Instances: xc core (xconv is the conveyer inside it), xk copier, xv vmid, xd DAC, xs mode switches, xq comparator.
 
-One device that should be saturated is below its Vdsat: the NMOS cascode of the ncmp output (xc.xconv.xncmp_nc), by 22 mV, because the comparator holds its input at 0.69 to 0.75 V. It degrades only the accuracy of the ncmp copy, whose sign is all the comparator uses. The least margin among the conveyer's loop devices is 28 mV (the followers' current sinks xsk_n and xsk_p) and 32 mV (the output pair x3_n and x3_p). The strong-inversion mirrors of the zp2 chain (xzum, xzl_n, xzlm, xzp2_n, units of w=2 l=6) keep 108 to 129 mV, the zu copies 116 mV (pmos) and 194 mV (nmos), and the zu clamp xzu_cl carries no current at this point.
+One device that should be saturated is below its Vdsat: the NMOS cascode of the ncmp output (xc.xconv.xncmp_nc), by 22 mV. In filter mode the comparator is disabled with its input stage off, so ncmp has no DC load and settles near 0.37 V, where the two halves of its class-AB copy meet. Under the 5 uA tone at f0 it swings from rail to rail (0.08 to 1.71 V at tt, from the tone runs in `runs/review/README.md`), so this copy leaves saturation on every cycle in filter mode. Only in oscillator mode does the comparator hold ncmp near 0.7 V. Holding it in filter mode as well raised THD, as the design review records. The least margin among the conveyer's loop devices is 28 mV (the followers' current sinks xsk_n and xsk_p) and 32 mV (the output pair x3_n and x3_p). The strong-inversion mirrors of the zp2 chain (xzum, xzl_n, xzlm, xzp2_n, units of w=2 l=6) keep 108 to 129 mV, the zu copies 116 mV (pmos) and 194 mV (nmos), and the zu clamp xzu_cl carries no current at this point.
 
 | Device | Id (uA) | Vds (V) | Vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|
@@ -14,8 +14,8 @@ One device that should be saturated is below its Vdsat: the NMOS cascode of the 
 | xc.xconv.x2_p | 15.05 | 1.459 | 0.077 | 1.382 |  |
 | xc.xconv.x3_n | 16.87 | 0.121 | 0.089 | 0.032 |  |
 | xc.xconv.x3_p | 16.86 | 0.121 | 0.089 | 0.032 |  |
-| xc.xconv.x4_n | 16.78 | 0.195 | 0.079 | 0.116 |  |
-| xc.xconv.x4_p | 16.80 | 0.195 | 0.079 | 0.116 |  |
+| xc.xconv.x4_n | 16.78 | 0.194 | 0.079 | 0.115 |  |
+| xc.xconv.x4_p | 16.80 | 0.194 | 0.079 | 0.115 |  |
 | xc.xconv.xbd_n | 15.21 | 0.618 | 0.089 | 0.528 |  |
 | xc.xconv.xbd_p | 15.21 | 0.618 | 0.089 | 0.528 |  |
 | xc.xconv.xc3i_n | 16.87 | 0.532 | 0.114 | 0.418 |  |
@@ -36,7 +36,7 @@ One device that should be saturated is below its Vdsat: the NMOS cascode of the 
 | xc.xconv.xcr4_p | 16.81 | 0.659 | 0.088 | 0.571 |  |
 | xc.xconv.xcr4i_n. | 16.79 | 0.531 | 0.114 | 0.417 |  |
 | xc.xconv.xcr4i_p. | 16.81 | 0.532 | 0.114 | 0.417 |  |
-| xc.xconv.xm3i_n | 16.87 | 0.212 | 0.091 | 0.120 |  |
+| xc.xconv.xm3i_n | 16.87 | 0.212 | 0.091 | 0.121 |  |
 | xc.xconv.xm3i_p | 16.86 | 0.212 | 0.091 | 0.121 |  |
 | xc.xconv.xm4i_n | 16.78 | 0.303 | 0.110 | 0.193 |  |
 | xc.xconv.xm4i_p | 16.80 | 0.303 | 0.110 | 0.193 |  |
@@ -76,13 +76,13 @@ One device that should be saturated is below its Vdsat: the NMOS cascode of the 
 | xc.xconv.xzlm | 4.79 | 0.357 | 0.245 | 0.112 |  |
 | xc.xconv.xzn2_n0. | 16.92 | 0.304 | 0.111 | 0.193 |  |
 | xc.xconv.xzn2_n1. | 16.80 | 0.304 | 0.110 | 0.193 |  |
-| xc.xconv.xzn2_nc. | 33.73 | 0.389 | 0.090 | 0.299 |  |
+| xc.xconv.xzn2_nc. | 33.72 | 0.389 | 0.090 | 0.299 |  |
 | xc.xconv.xzn2_p0. | 16.84 | 0.215 | 0.091 | 0.124 |  |
 | xc.xconv.xzn2_p1. | 16.90 | 0.215 | 0.091 | 0.124 |  |
 | xc.xconv.xzn2_pc. | 33.74 | 0.801 | 0.112 | 0.690 |  |
 | xc.xconv.xzn_n0 | 16.93 | 0.304 | 0.111 | 0.193 |  |
 | xc.xconv.xzn_n1 | 16.80 | 0.304 | 0.110 | 0.194 |  |
-| xc.xconv.xzn_nc | 33.73 | 0.431 | 0.090 | 0.342 |  |
+| xc.xconv.xzn_nc | 33.73 | 0.431 | 0.090 | 0.341 |  |
 | xc.xconv.xzn_p0 | 16.83 | 0.215 | 0.091 | 0.124 |  |
 | xc.xconv.xzn_p1 | 16.90 | 0.215 | 0.091 | 0.123 |  |
 | xc.xconv.xzn_pc | 33.73 | 0.759 | 0.112 | 0.647 |  |
@@ -103,7 +103,7 @@ One device that should be saturated is below its Vdsat: the NMOS cascode of the 
 | xc.xconv.xzu_nc | 67.53 | 0.485 | 0.089 | 0.395 |  |
 | xc.xconv.xzu_p0 | 33.52 | 0.207 | 0.091 | 0.116 |  |
 | xc.xconv.xzu_p1 | 33.65 | 0.207 | 0.091 | 0.116 |  |
-| xc.xconv.xzu_pc | 76.11 | 0.713 | 0.119 | 0.594 |  |
+| xc.xconv.xzu_pc | 76.10 | 0.713 | 0.119 | 0.594 |  |
 | xc.xconv.xzuc | 8.58 | 0.429 | 0.057 | 0.372 |  |
 | xc.xconv.xzum | 8.58 | 0.361 | 0.232 | 0.129 |  |
 | xd.xcn0 | 0.15 | 0.708 | 0.044 | 0.664 |  |
@@ -515,7 +515,7 @@ One device that should be saturated is below its Vdsat: the NMOS cascode of the 
 | xd.xuto_8 | 0.15 | 0.313 | 0.173 | 0.140 |  |
 | xd.xuto_9 | 0.15 | 0.313 | 0.173 | 0.140 |  |
 | xk.x1 | 9.66 | 1.479 | 0.076 | 1.403 |  |
-| xk.x2 | 9.62 | 1.540 | 0.064 | 1.475 |  |
+| xk.x2 | 9.62 | 1.539 | 0.064 | 1.475 |  |
 | xk.x3 | 10.08 | 0.129 | 0.076 | 0.053 |  |
 | xk.x4 | 10.05 | 0.280 | 0.064 | 0.215 |  |
 | xk.xbd | 10.26 | 0.595 | 0.076 | 0.519 |  |
@@ -538,16 +538,16 @@ One device that should be saturated is below its Vdsat: the NMOS cascode of the 
 | xk.xmr4 | 10.06 | 0.260 | 0.094 | 0.166 |  |
 | xk.xmr4i | 10.06 | 0.191 | 0.075 | 0.116 |  |
 | xk.xo1_n | 10.14 | 0.258 | 0.094 | 0.164 |  |
-| xk.xo1_nc | 10.14 | 0.586 | 0.073 | 0.513 |  |
+| xk.xo1_nc | 10.14 | 0.585 | 0.073 | 0.512 |  |
 | xk.xo1_p | 10.08 | 0.193 | 0.075 | 0.117 |  |
 | xk.xo1_pc | 10.08 | 0.673 | 0.092 | 0.581 |  |
 | xk.xo2_n | 10.13 | 0.257 | 0.094 | 0.163 |  |
 | xk.xo2_nc | 10.13 | 0.436 | 0.074 | 0.362 |  |
-| xk.xo2_p | 10.10 | 0.195 | 0.075 | 0.119 |  |
+| xk.xo2_p | 10.10 | 0.194 | 0.075 | 0.119 |  |
 | xk.xo2_pc | 10.10 | 0.822 | 0.090 | 0.732 |  |
 | xk.xo3_n | 10.13 | 0.257 | 0.094 | 0.163 |  |
 | xk.xo3_nc | 10.13 | 0.436 | 0.074 | 0.362 |  |
-| xk.xo3_p | 10.10 | 0.195 | 0.075 | 0.119 |  |
+| xk.xo3_p | 10.10 | 0.194 | 0.075 | 0.119 |  |
 | xk.xo3_pc | 10.10 | 0.822 | 0.090 | 0.732 |  |
 | xk.xpd | 2.66 | 0.796 | 0.117 | 0.678 |  |
 | xk.xpf | 2.66 | 0.914 | 0.076 | 0.838 |  |
@@ -619,22 +619,22 @@ One device that should be saturated is below its Vdsat: the NMOS cascode of the 
 | xs.xs2p | 0.00 | 0.000 | 0.035 | -0.035 | triode by design |
 | xs.xs3n | 0.19 | 0.001 | 0.122 | -0.121 | triode by design |
 | xs.xs3p | 0.15 | 0.001 | 0.138 | -0.138 | triode by design |
-| xs.xs4n | 0.00 | 0.001 | 0.035 | -0.034 | triode by design |
-| xs.xs4p | 0.00 | 0.001 | 0.036 | -0.035 | triode by design |
+| xs.xs4n | 0.00 | 0.000 | 0.035 | -0.035 | triode by design |
+| xs.xs4p | 0.00 | 0.000 | 0.036 | -0.036 | triode by design |
 | xs.xs5n | 0.00 | 0.000 | 0.192 | -0.192 | triode by design |
 | xs.xs5p | 0.00 | 0.000 | 0.058 | -0.058 | triode by design |
 | xs.xs6n | 0.00 | 0.109 | 0.035 | 0.074 | triode by design |
 | xs.xs6p | 0.00 | 0.109 | 0.035 | 0.074 | triode by design |
-| xs.xs7n | 0.00 | 0.257 | 0.035 | 0.222 | triode by design |
-| xs.xs7p | 0.00 | 0.257 | 0.036 | 0.221 | triode by design |
+| xs.xs7n | 0.00 | 0.260 | 0.035 | 0.225 | triode by design |
+| xs.xs7p | 0.00 | 0.260 | 0.036 | 0.224 | triode by design |
 | xv.xbias | 10.26 | 0.628 | 0.097 | 0.531 |  |
 | xv.xbot | 4.98 | 0.695 | 0.064 | 0.631 |  |
 | xv.xbotsrc | 4.73 | 1.015 | 0.111 | 0.904 |  |
 | xv.xfeed | 4.63 | 0.925 | 0.095 | 0.830 |  |
-| xv.xksrc | 9.26 | 0.717 | 0.111 | 0.606 |  |
+| xv.xksrc | 9.26 | 0.714 | 0.111 | 0.603 |  |
 | xv.xpbias | 4.63 | 0.785 | 0.111 | 0.674 |  |
 | xv.xpfol.xpin | 4.57 | 0.216 | 0.055 | 0.161 |  |
-| xv.xpfol.xpshunt. | 13.27 | 0.865 | 0.058 | 0.808 |  |
+| xv.xpfol.xpshunt. | 13.28 | 0.865 | 0.058 | 0.808 |  |
 | xv.xpfol.xpsink | 26.76 | 0.845 | 0.097 | 0.747 |  |
 | xv.xpfol.xpsrc | 4.57 | 0.649 | 0.111 | 0.538 |  |
 | xv.xshdiode | 0.70 | 0.620 | 0.085 | 0.535 |  |
@@ -644,7 +644,7 @@ One device that should be saturated is below its Vdsat: the NMOS cascode of the 
 | xv.xshsrc | 0.64 | 0.297 | 0.132 | 0.165 |  |
 | xv.xtop | 4.98 | 0.750 | 0.094 | 0.656 |  |
 | xv.xtopsink | 4.65 | 0.960 | 0.095 | 0.865 |  |
-| xv.xvfol.xvin | 9.23 | 0.185 | 0.055 | 0.130 |  |
-| xv.xvfol.xvshunt. | 44.49 | 0.865 | 0.070 | 0.795 |  |
-| xv.xvfol.xvsink | 53.81 | 0.844 | 0.097 | 0.747 |  |
-| xv.xvfol.xvsrc | 9.23 | 0.680 | 0.111 | 0.569 |  |
+| xv.xvfol.xvin | 9.24 | 0.177 | 0.055 | 0.122 |  |
+| xv.xvfol.xvshunt. | 151.98 | 0.866 | 0.075 | 0.791 |  |
+| xv.xvfol.xvsink | 161.31 | 0.844 | 0.097 | 0.747 |  |
+| xv.xvfol.xvsrc | 9.24 | 0.689 | 0.111 | 0.578 |  |
