@@ -22,43 +22,44 @@ Wescaf is a self-calibrating current-mode band-pass biquad for the current-outpu
      +-- osc_sq <-- inverter chain <-- regulated-cascode current comparator <-- ncmp
 ```
 
-The datasheet is `doc/datasheet.md`. The design review table is `doc/design_review.rst`, and design failures met so far are in `doc/design_failures.md`.
+The conveyer with its two capacitors (the core) is drawn in Magic and simulated from its extraction in every bench, and the rest stays schematic. The datasheet is `doc/datasheet.md` and the drawn core is described in `doc/layout.md`. The design review table is `doc/design_review.rst`, design failures met so far are in `doc/design_failures.md`, the runs at the specification's crossings are in `doc/crossings.md`, and the CPU time of CI is in `doc/ci_time.md`.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 5a6bbfb (configuration `signoff/wescaf.toml`), all from the schematic: no layout has been drawn yet. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C), ff_cold (1.89 V, -40 C).
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 2d25225 (configurations `signoff/core.toml` and `signoff/wescaf.toml`). Every bench simulates the core (conveyer and capacitors) from its extracted layout, with the fingers of each device joined as in the schematic, and the other blocks from their schematics. signoff's own tables call these figures "on the schematic", because a configuration of kind models does not tell extracted cells apart. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C), ff_cold (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 1.994 | 1.976 | 1.988 | 2.003 | top | met |
-| Calibrated code, whole circuit | | 23 | 31 | 47 | 6 | top | |
-| Reset release to done, whole circuit (us) | | 238.47 | 238.47 | 238.47 | 238.47 | top | |
-| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 2.010 | 1.994 | 1.999 | 2.022 | trim | met |
-| Calibrated code, transistor oscillator | | 24 | 32 | 48 | 7 | trim | |
-| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.977 to 2.036 | | | | trim | met |
-| Q at the calibrated code | 0.8 to 1.25 | 1.114 | 1.095 | 1.108 | 1.121 | trim | met |
-| Q, 6 mismatch samples | 0.8 to 1.25 | 1.052 to 1.171 | | | | trim | met |
-| THD of bp at f0, 5 uA peak (%) | at most 2 | 0.51 | 1.33 | 0.49 | 1.45 | trim | met |
-| Supply current, filter mode (mA) | at most 0.8 | 0.571 | | | | trim | met |
-| Oscillator to filter frequency ratio | | 0.902 | 0.903 | 0.904 | 0.891 | trim | |
-| Largest f0 step for one code (%) | at most 2.5 | 2.26 | 2.39 | 2.19 | 2.34 | step | met |
-| Raw f0 at code 32 (MHz) | reported | 2.209 | 1.994 | 1.735 | 2.922 | step | stretch |
-| f0 at codes 0 and 63 (MHz) | | 1.341, 2.893 | 1.192, 2.521 | 1.076, 2.207 | 1.743, 3.875 | step | |
-| Start-up, codes 0 and 63 (us) | at most 10 | 1.63, 1.21 | 1.92, 1.52 | 2.03, 1.59 | 1.26, 0.92 | startup | met |
-| Start-up, 8 mismatch samples, codes 0 and 63 (us) | at most 10 | 1.60 to 1.72, 1.20 to 1.59 | | | | startup | met |
-| Kick, codes 0 and 63 (mV) | about 150 | 145, 133 | 145, 143 | 174, 172 | 119, 94 | startup | |
-| Least phase margin of the feedback amplifiers (deg) | at least 45 | 58.3 | 58.0 | 59.6 | 56.0 | loops | met |
-| vmid output resistance at 2 MHz (ohm) | | 47 | 42 | 61 | 38 | loops | |
-| Input-referred noise at f0 (pA/rtHz) | at most 10 | 22.5 | | | | noise | stretch, missed |
+| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 2.007 | 2.004 | 1.985 | 2.019 | top | met |
+| Calibrated code, whole circuit | | 28 | 37 | 53 | 10 | top | |
+| Reset release to done, whole circuit (us) | | 238.48 | 238.48 | 238.47 | 238.47 | top | |
+| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 2.003 | 2.017 | 1.997 | 2.046 | trim | met |
+| Calibrated code, transistor oscillator | | 28 | 37 | 54 | 11 | trim | |
+| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.996 to 2.031 | | | | trim | met |
+| Q at the calibrated code | 0.8 to 1.25 | 1.163 | 1.141 | 1.151 | 1.179 | trim | met |
+| Q, 6 mismatch samples | 0.8 to 1.25 | 1.137 to 1.227 | | | | trim | met |
+| THD of bp at f0, 5 uA peak (%) | at most 2 | 0.94 | 1.70 | 0.68 | 1.57 | trim | met |
+| Supply current, filter mode (mA) | at most 0.8 | 0.695 | | | | trim | met |
+| Oscillator to filter frequency ratio | | 0.869 | 0.863 | 0.874 | 0.854 | trim | |
+| Largest f0 step for one code (%) | at most 2.5 | 2.25 | 2.41 | 2.19 | 2.33 | step | met |
+| Raw f0 at code 32 (MHz) | reported | 2.097 | 1.918 | 1.660 | 2.749 | step | stretch |
+| f0 at codes 0 and 63 (MHz) | | 1.272, 2.750 | 1.145, 2.425 | 1.028, 2.113 | 1.640, 3.651 | step | |
+| Start-up, codes 0 and 63 (us) | at most 10 | 1.75, 1.30 | 2.03, 1.61 | 2.17, 1.70 | 1.37, 0.98 | startup | met |
+| Start-up, 8 mismatch samples, codes 0 and 63 (us) | at most 10 | 1.15 to 1.80, 1.28 to 1.32 | | | | startup | met |
+| Kick, codes 0 and 63 (mV) | about 150 | 149, 149 | 149, 149 | 179, 178 | 123, 122 | startup | |
+| Least phase margin of the feedback amplifiers (deg) | at least 45 | 54.8 | 54.4 | 56.0 | 52.6 | loops | met |
+| vmid output resistance at 2 MHz (ohm) | | 50 | 39 | 68 | 36 | loops | |
+| Input-referred noise at f0 (pA/rtHz) | at most 10 | 22.8 | | | | noise | stretch, missed |
 | Calibration time on the model (us) | at most 400 | 238.47 | 238.47 | 238.47 | 238.47 | model | met |
-| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.55 | 1.70 | 1.13 | 0.50 | model | met |
-| Model fit, fc (MHz) and k | | 1.971, 0.741 | 1.758, 0.705 | 1.557, 0.688 | 2.561, 0.770 | model | |
+| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.50 | 1.69 | 0.99 | 0.33 | model | met |
+| Model fit, fc (MHz) and k | | 1.806, 0.748 | 1.621, 0.714 | 1.442, 0.695 | 2.319, 0.778 | model | |
+| Q of the core alone, equal bias currents | 0.8 to 1.25 | 1.107 to 1.181 over the four corners | | | | core | met |
 | Logic testbench failures | 0 | 0 | | | | logic | met |
 | Outputs unknown after reset | 0 | 0 | | | | logic_reset | met |
 | Flow violations | 0 | 0 | | | | flow | met |
 | Worst setup and hold slack, slow and fast corners (ns) | at least 0 | 93.99, 0.142 | | | | flow | met |
 
-Every row of the specification that has a transistor bench is met on the schematic. The parts not built yet (the drawn core and its layout fault, the runs at the specification's crossings, the second range) are listed with their reasons in `signoff/pending`, which CI prints. The run of the configuration `signoff/wescaf.toml` (kind models, schematic benches) ends SIGNOFF PASS, with lock, spec (19 of 19 items) and faults (3 of 3) passed; that verdict covers only what this configuration checks. The rows of `signoff/pending` are the project's own keys for parts not built, which no check of this configuration judges, so Wescaf as specified is not signed off until they are built and judged. The noise row is a stretch goal, printed and not gated.
+The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF PASS with lock, spec (19 of 19 items) and faults passed. These verdicts cover what the two configurations check. The second, 200 kHz range is not built and stands in `signoff/pending`, which CI prints, so Wescaf as specified is not signed off until it is built and judged. The noise row is a stretch goal, printed and not gated.
 
 ## Use
 
@@ -67,27 +68,28 @@ Two commands do all the set-up and work:
 | Command | Does |
 |---|---|
 | `make` | Runs the whole circuit at typical (analog blocks as transistors, the logic in co-simulation through ngspice's d_cosim and Icarus): a full calibration, then the band-pass f0 from three tones. It prints the code, the time to done and f0. |
-| `make test` | Runs the tests of the project's own measurement code, then `signoff run signoff/wescaf.toml` whole, prints the wall time of each bench and the pending list. This is what CI runs (`.ci/run`). |
+| `make test` | Runs the tests of the project's own measurement and netlist code, draws and extracts the core, then runs `signoff run` whole on `signoff/core.toml` and `signoff/wescaf.toml`, prints the wall time of each bench and the pending list. This is what CI runs (`.ci/run`), which also prints its CPU total. |
 
-Other targets: `make logic` (logic testbench and reset test), `make flow` (OpenROAD flow of the logic), `make cosim-check` (the logic in co-simulation against a fixed oscillator, run by hand).
+Other targets: `make layout` (the core's GDS in build/layout), `make extract` (its extraction with the fingers joined), `make doc/layout.png` (the layout picture), `make crossings` (the shortest benches at the crossings, outside CI), `make logic` (logic testbench and reset test), `make flow` (OpenROAD flow of the logic), `make cosim-check` (the logic in co-simulation against a fixed oscillator, run by hand).
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the build machine. It judges what the project builds against the locked limits in `signoff/wescaf.limits.toml` (an unchanged copy of the locked file), at the corners tt, ss_cold, ss_hot and ff_cold, with fixed-seed mismatch at tt. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, each with its reason.
+The project needs the `signoff` command, which is installed on the build machine. It judges what the project builds against the locked limits, at the corners tt, ss_cold, ss_hot and ff_cold, with fixed-seed mismatch at tt. There are two configurations. `signoff/core.toml` (kind analog, including `signoff/core.limits.toml`) checks the drawn core's DRC and LVS, its extraction, its layout fault and the Q of the core alone. `signoff/wescaf.toml` (kind models, including `signoff/wescaf.limits.toml`) holds every other row, with the core simulated from its extraction and the other blocks from their schematics. Both limit files are unchanged copies of the locked ones. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, each with its reason.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | ip/ | One hand-written subcircuit a file; `dac.spice` is generated by `dac_gen.py` beside it |
+| layout/ | Magic Tcl script of the core, its extraction configuration, the finger-joining script and the picture script |
 | rtl/, model/, tb/ | Calibration logic, real-number model, SystemVerilog testbenches |
 | bench/ | ngspice decks, their measurement scripts and the command benches |
 | flow/ | OpenROAD configuration and constraints of the logic |
-| signoff/ | Configuration, the copied lock and the pending list |
+| signoff/ | Configurations, the copied lock and the pending list |
 | doc/ | Datasheet, design review table, design failures, headroom table |
 | tests/ | Tests of the measurement code, planted faults, cases and fixtures |
 | runs/ | Records of design attempts |
 
 ## Tools
 
-ngspice 45, Icarus Verilog 13, Yosys with read_slang, the OpenROAD flow scripts, and the sky130A PDK are used where they are installed on the machine. `.ci/run` installs make, patch, NumPy and pytest where they are missing.
+ngspice 45, Icarus Verilog 13, Yosys with read_slang, the OpenROAD flow scripts, Magic, Netgen, KLayout and the sky130A PDK are used where they are installed on the machine. `.ci/run` installs make, patch, NumPy and pytest where they are missing.

@@ -81,3 +81,21 @@ The remaining time sits in oscillator runs of 22 us at a fixed 4 ns step: six a 
 
 - The search could predict the code from its first run and simulate only the two codes around the target, three runs instead of six, where the count rises with code.
 - An oscillator run keeps 12 us for 8 periods at 1 MHz (ss_hot, code 0), while 8 periods at tt take about 4.4 us.
+
+## Clean-clone run with the drawn core
+
+The clean-clone run of `.ci/run` on commit 2d25225, with every bench simulating the extracted core, took 91 minutes on 8 cores and printed a CPU total of 494 minutes. It is green, but it misses the budget of 190 CPU minutes by a factor of 2.6, and on a machine of 2 cores it would not finish within 120 minutes. The wall time of each bench, summed over its runs (`bench/times.py`), from that run:
+
+| Bench | Runs | Sum (s) | Longest (s) |
+|---|---|---|---|
+| top | 4 | 8286 | 3675 (ff_cold) |
+| trim | 10 | 8174 | 1358 |
+| startup | 24 | 3474 | 369 |
+| model | 4 | 3141 | 1176 |
+| step | 4 | 2401 | 893 |
+| loops | 4 | 346 | 103 |
+| flow | 1 | 334 | 334 |
+| core, noise, logic, logic_reset | 7 | 27 | 14 |
+| faults of signoff/wescaf.toml | 3 | 1498 wall | |
+
+The estimate above assumed the schematic core. The extracted core was measured at 1.24 times the schematic on one start-up run, so the rest of the gap is not explained yet: the top bench at ff_cold alone took 61 minutes against 22 at the other corners, and the trim and model oscillator runs with the extracted core were not timed against the schematic. Finding where this time goes, and the two levers listed above, come next.

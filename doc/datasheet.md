@@ -4,7 +4,7 @@ Wescaf is a self-calibrating current-mode band-pass biquad for the current outpu
 
 The filter is one current controlled current differencing current copy conveyer (CC-CDCCC) with two grounded 30 pF MIM capacitors, wired as the single-input, multiple-output universal filter of "Current controlled current differencing current copy conveyer (CC-CDCCC) with a single-element universal filter and quadrature oscillator" (sections 3.1 and 3.2). Its centre frequency follows the intrinsic resistances Rp and Rn of the conveyer's two class-AB translinear input cells, which follow the bias currents IBp and IBn from a 6-bit current DAC. At reset the calibration logic rewires the same conveyer and capacitors into the paper's quadrature oscillator, counts both edges of its squared output over 256 cycles of the 8 MHz clock, and runs a successive-approximation search of the DAC code toward the target count on its pins. It then holds the code, returns the core to filter mode and asserts done.
 
-Every figure below names the run that made it and whether it comes from the schematic, the model or an extracted layout. No layout has been drawn yet, so every transistor figure is from the schematic, simulated with junction areas and estimated wire loads.
+Every figure below names the run that made it and whether it comes from the schematic, the model or an extracted layout. The core (conveyer and capacitors) is drawn and every bench simulates it from its extraction (`doc/layout.md`); the other blocks are simulated from their schematics with junction areas and estimated wire loads. Figures marked schematic below predate the drawn core.
 
 ## Filter
 
@@ -58,7 +58,7 @@ In oscillator mode zp2, a class-A copy of the band-pass current at a gain of 1.1
 | Settle after each later code change | 32 | 4 us |
 | Total, reset release to done | | 238.47 us |
 
-A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 115, which is set in `bench/common.inc`: 2.00 MHz times the mean oscillator-to-filter ratio of the four corners (0.901, from the trim bench with `--samples 0` on the schematic, recorded in `runs/mismatch/README.md`, attempt 6) times the 64 us of edges counted.
+A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 111, which is set in `bench/common.inc`: about 2.02 MHz times the oscillator-to-filter ratio of the extracted core (0.86 to 0.87 at tt, ss_cold and ss_hot, from the trim bench with `--samples 0`, recorded in `runs/layout/README.md`) times the 64 us of edges counted.
 
 ## DAC offset
 
@@ -75,7 +75,7 @@ The window from code 0 to code 63 contains 2.00 MHz at every corner, with the le
 
 ## Characterisation
 
-The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run`, on the schematic.
+The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run` on commit 2d25225, with the core extracted.
 
 ## Headroom at ss_cold
 
@@ -85,10 +85,9 @@ The operating point of every device at ss_cold, 1.71 V and code 63 is listed in 
 
 The following rows of the specification are not met yet, and stand in `signoff/pending`:
 
-- The core is not drawn yet, so no figure comes from an extracted layout, and the planted layout fault comes with it.
 - The runs at the specification's crossings (slow and cold, fast and hot at low supply, passives against transistors) have not been made.
 - The second, 200 kHz range is not built.
 
 The input-referred noise at f0 is 22 pA/rtHz at tt against the 10 pA/rtHz stretch goal (schematic .noise, an estimate); it is a stretch row, printed and not gated.
 
-The oscillator runs 10 to 11 percent below the band-pass f0 over the corners (ratio 0.891 to 0.904 in the trim bench of the sign-off run on the schematic), and the target count of 115 absorbs this. The ratio moves with the corner by about 1.4 percent and with mismatch by about 1.4 percent (sigma) at tt, which are part of the calibration error budget.
+The oscillator runs 13 to 15 percent below the band-pass f0 over the corners (ratio 0.854 to 0.874 in the trim bench of the sign-off run on commit 2d25225, extracted core), and the target count of 111 absorbs this. The ratio moves with the corner by about 1.4 percent and with mismatch by about 1.4 percent (sigma) at tt, which are part of the calibration error budget.
