@@ -73,5 +73,13 @@ crossings:
 	  cat build/crossings/$$bench.txt; \
 	done
 
+# ratio at code 32 under mismatch at typical, kept out of CI
+RATIO := runs/ratio/wescaf_ratio.toml
+
+.PHONY: ratio-mismatch
+ratio-mismatch: extract
+	$(SIGNOFF) sim $(RATIO) ratio --corner tt --samples 50 -j 3 --out build/ratio
+	python3 bench/ratio.py build/ratio/spec/values.csv
+
 clean:
 	rm -rf build

@@ -1,10 +1,10 @@
 * wescaf bench fixtures
 
 * code bits and target count
-* The target follows the oscillator-to-filter ratio of the extracted core, 0.85
-* to 0.87 over the corners, so the search lands f0 near 2.0 MHz.
+* The target centres the band of oscillator-to-filter ratios that keep f0 within
+* 5 percent on the ratio's spread over corners and mismatch of the extracted core.
 .param code=32
-.param cal_target=111
+.param cal_target=110
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)}

@@ -96,6 +96,15 @@ def period(time, value, level, cycles=8):
     return (edges[-1] - edges[-1 - cycles]) / cycles
 
 
+def period_after(time, value, level, start, cycles=8):
+    """Mean period over the first whole cycles after start."""
+    edges = crossings(time, value, level)
+    edges = edges[edges >= start]
+    if edges.size < cycles + 1:
+        raise MeasureError(f"{edges.size} rising crossings after {start:g} s, {cycles + 1} needed")
+    return (edges[cycles] - edges[0]) / cycles
+
+
 def thd(time, value, frequency, cycles=4, harmonics=5, points=1024):
     """Total harmonic distortion of the last whole cycles of a tone, in percent.
 
@@ -170,6 +179,60 @@ def sar_search(count_at, target, bits=6):
         if count_at(trial) <= target:
             code = trial
     return code
+
+
+def bracket_search(count_at, target, rate_at, offset, exponent=0.75, bits=6, limit=16):
+    """The code a successive approximation ends on, from the few codes next to the target.
+
+    Where the count rises with code, the search ends on the largest code from 1
+    up whose count is at most the target, or on 0. The first trial is the
+    search's own, the next ones are predicted from a power law of the unrounded
+    count (rate_at, for a code already tried) against code through the nearest
+    codes tried, until two neighbouring codes straddle the target. Counts that fall with code anywhere among the codes tried hand
+    the decision back to the search itself.
+    """
+    top = (1 << bits) - 1
+    counts = {}
+
+    def look(code):
+        if code not in counts:
+            counts[code] = count_at(code)
+        return counts[code]
+
+    look(1 << (bits - 1))
+    for _ in range(limit):
+        kept = [code for code, count in counts.items() if count <= target]
+        cleared = [code for code, count in counts.items() if count > target]
+        if kept and cleared and max(kept) > min(cleared):
+            return sar_search(look, target, bits)
+        low = max(kept, default=0)
+        high = min(cleared, default=top + 1)
+        if low == top or high == 1 or high == low + 1:
+            return low
+        look(_predict(counts, target, rate_at, offset, exponent, low, high))
+    raise MeasureError(f"no two neighbouring codes straddle the target after {limit} trials")
+
+
+def _predict(counts, target, rate_at, offset, exponent, low, high):
+    near = sorted(counts, key=lambda code: abs(code - (low + high) / 2))[:2]
+    k = exponent
+    if len(near) == 2:
+        rates = [rate_at(code) for code in near]
+        if all(rate > 0 and math.isfinite(rate) for rate in rates) and rates[0] != rates[1]:
+            fitted = math.log(rates[0] / rates[1]) / math.log((offset + near[0]) / (offset + near[1]))
+            if 0.1 < fitted < 3:
+                k = fitted
+    reference = near[0]
+    rate = rate_at(reference)
+    if not (rate > 0 and math.isfinite(rate)):
+        raise MeasureError(f"code {reference} has no positive count to predict from")
+    # the last count still kept is target, so the boundary sits at target + 1 edges
+    ratio = (target + 1) / rate
+    boundary = (offset + reference) * ratio ** (1 / k) - offset
+    code = math.floor(boundary)
+    if code in counts:
+        code = code + 1 if counts[code] <= target else code - 1
+    return min(max(code, low + 1), high - 1)
 
 
 def phasor(time, value, frequency, start, cycles):

@@ -1,5 +1,3 @@
-"""Fit the real-number model to transistor oscillator runs, check it, then run the full search on it."""
-
 import os
 import pathlib
 import re
@@ -13,21 +11,6 @@ import trim  # noqa: E402
 FIT_CODES = (0, 16, 32, 48, 63)
 CHECK_CODES = (8, 40)
 RATIO_CODES = (0, 32, 63)
-
-
-def offset_units():
-    text = (trim.ROOT / "ip" / "dac_gen.py").read_text()
-    found = re.search(r"(?m)^OFFSET_UNITS = (\d+)\s*$", text)
-    if not found:
-        raise measure.MeasureError("ip/dac_gen.py sets no OFFSET_UNITS")
-    return int(found[1])
-
-
-def filter_centre(bench, code):
-    name = f"ac_code{code}"
-    bench.simulate(name, code, trim.AC.replace("ac.txt", f"{name}.txt"))
-    frequency, magnitude = measure.read_columns(bench.folder / f"{name}.txt")
-    return measure.ac_peak(frequency, magnitude)[0]
 
 
 def run_model(folder, corner, target, offset):
@@ -53,15 +36,18 @@ def run_model(folder, corner, target, offset):
 
 
 def main():
+    # A 3 percent agreement needs no 8-period window, so 4 periods will do.
     bench = trim.Trim()
+    bench.cycles = 4
     corner = os.environ["SIGNOFF_CORNER"]
-    offset = offset_units()
+    offset = trim.offset_units()
 
     fit = [bench.oscillator(code) for code in FIT_CODES]
     fc, k = measure.fit_power(FIT_CODES, fit, offset)
     errors = [100.0 * abs(measure.power_law(code, fc, k, offset) / bench.oscillator(code) - 1.0) for code in CHECK_CODES]
 
-    ratios = {code: bench.oscillator(code) / filter_centre(bench, code) for code in RATIO_CODES}
+    ratios = {code: bench.oscillator(code) / bench.filter_response(code)[0] for code in RATIO_CODES}
+    bench.close()
     (bench.folder / "corners.txt").write_text(
         "# corner fc_mhz k ratio start_us, fitted to transistor oscillator runs\n"
         f"{corner} {fc / 1e6:.6f} {k:.6f} {ratios[32]:.6f} {trim.SETTLE * 1e6:.3f}\n")

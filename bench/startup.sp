@@ -15,9 +15,10 @@ vrefrest refrest 0 0.6
 * quiet input
 xsensor iin 0 sensor
 
-* kick for 2 us, then switch-over
-vkick_in kick_in 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
-vosc_in osc_in 0 pwl(0 0 2u 0 2.001u {vdd})
+* kick, then switch-over at 0.5 us
+* The operating point already holds the kicked state, so a longer kick adds nothing.
+vkick_in kick_in 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+vosc_in osc_in 0 pwl(0 0 0.5u 0 0.501u {vdd})
 xkick kick_in kick vlogic 0 driver
 xosc osc_in osc vlogic 0 driver
 vc0 c0_in 0 {vdd*bit0}
@@ -46,9 +47,9 @@ xsquare osc_sq sq_out vlogic 0 driver
 
 .control
 save v(osc_sq) v(xdut.na) v(xdut.vmid)
-tran 2n 27u 0 4n
-meas tran kick_na find v(xdut.na) at=1.9u
-meas tran kick_vmid find v(xdut.vmid) at=1.9u
+tran 2n 15.5u 0 4n
+meas tran kick_na find v(xdut.na) at=0.4u
+meas tran kick_vmid find v(xdut.vmid) at=0.4u
 let kick_mv = 1000*(kick_na - kick_vmid)
 echo "kick_mv = $&kick_mv"
 wrdata startup.txt v(osc_sq) v(xdut.na)

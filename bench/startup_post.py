@@ -7,8 +7,8 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-SWITCH = 2.0e-6
-END = 27.0e-6
+SWITCH = 0.5e-6
+END = 15.5e-6
 
 # an amplitude that falls by more than this share from the first to the second
 # half of the last 10 us is a damped ring, not a limit cycle

@@ -44,12 +44,23 @@ xhp hp vload 0 nextstage
 xbr br vload 0 nextstage
 xsquare osc_sq sq_out vlogic 0 driver
 
+.option klu noopiter gminsteps=0
+
 .control
+* The code is set on the bit sources by alter, because alterparam needs a
+* reset, which reads the kit's models again at every code.
 save i(vbp_sense)
+let supply = @vdd[dc]
 let code_now = 0
 while code_now < 64
-  alterparam code = $&code_now
-  reset
+  let rest = code_now
+  let bit_now = 0
+  while bit_now < 6
+    let level = supply*(rest - 2*floor(rest/2))
+    alter vc{$&bit_now} dc = $&level
+    let rest = floor(rest/2)
+    let bit_now = bit_now + 1
+  end
   ac dec 100 0.3meg 12meg
   let bp_mag = mag(i(vbp_sense))
   wrdata ac_code{$&code_now}.txt bp_mag

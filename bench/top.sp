@@ -80,6 +80,9 @@ xbr br vload 0 nextstage
 .option klu reltol=2e-3
 
 .control
+* The logic's A devices make ngspice cut trtol from 7 to 1, which
+* would take seven times stricter truncation-error steps on every analog node.
+set xtrtol=7
 save i(vsense_in) i(vsense_bp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 5n 248u 0 10n
 meas tran done_at when v(done)=0.9 rise=1

@@ -1,22 +1,21 @@
-"""Calibrate the transistor-level circuit by successive approximation, then measure the filter."""
-
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from spice_session import Session  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 WINDOW = 256 / 8e6
-KICK_END = 2.0e-6
-SETTLE = 8.0e-6
+KICK_END = 0.5e-6
+SETTLE = 3.0e-6
 CYCLES = 8
 
-# long enough for 8 whole periods at the slowest oscillator (about 1 MHz at ss_hot, code 0)
-MEASURE = 12.0e-6
+# The run pauses once it holds 8 whole periods after the settling time, and
+# never goes past 12 us of them, which covers 8 periods at about 0.7 MHz.
+LONGEST = KICK_END + SETTLE + 12.0e-6
 
 FIXTURE = """\
 vdd vdd 0 {vdd}
@@ -33,8 +32,8 @@ isig 0 iin dc 0 ac 1 sin(0 {tone_amplitude} {tone_frequency})
 xsensor iin 0 sensor
 
 * mode and code
-vkick_in kick_in 0 pwl(0 {vdd*kick_on} 2u {vdd*kick_on} 2.001u 0)
-vosc_in osc_in 0 pwl(0 0 2u 0 2.001u {vdd*osc_on})
+vkick_in kick_in 0 pwl(0 {vdd*kick_on} 0.5u {vdd*kick_on} 0.501u 0)
+vosc_in osc_in 0 pwl(0 0 0.5u 0 0.501u {vdd*osc_on})
 xkick kick_in kick vlogic 0 driver
 xosc osc_in osc vlogic 0 driver
 vc0 c0_in 0 {vdd*bit0}
@@ -61,27 +60,6 @@ xbr br vload 0 nextstage
 xsquare osc_sq sq_out vlogic 0 driver
 """
 
-OSCILLATOR = """\
-save v(osc_sq)
-tran 2n {stop} 0 4n
-wrdata oscillator.txt v(osc_sq)
-"""
-
-AC = """\
-save i(vsense_bp)
-ac dec 200 0.3meg 12meg
-let magnitude = mag(i(vsense_bp))
-wrdata ac.txt magnitude
-"""
-
-TONE = """\
-save i(vsense_bp) i(vdd)
-tran 1n {stop} 0 2n
-let supply = -i(vdd)
-wrdata tone.txt i(vsense_bp) supply
-"""
-
-
 class Trim:
     def __init__(self):
         self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -90,63 +68,114 @@ class Trim:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.target = target_count()
         self.frequencies = {}
-        self.runs = 0
+        self.sessions = {}
+        self.cycles = CYCLES
 
-    def simulate(self, name, code, control, osc_on=0, kick_on=0, amplitude=0.0, frequency=1e6):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(
-            f"wescaf trim, {name}\n"
-            f".include {self.header}\n"
-            f".include {self.netlist}\n"
-            f".include {ROOT / 'ip' / 'wescaf_analog.spice'}\n"
-            f".include {ROOT / 'bench' / 'common.inc'}\n"
-            f".option klu\n"
-            f".param code={code} osc_on={osc_on} kick_on={kick_on}\n"
-            f".param tone_amplitude={amplitude:.6g} tone_frequency={frequency:.6g}\n"
-            f"{FIXTURE}\n.control\nset num_threads=1\n{control}.endc\n.end\n")
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
-        self.runs += 1
-        text = log.read_text(errors="replace")
-        if result.returncode != 0 or re.search(r"(?im)^\s*error|singular matrix|timestep too small", text):
-            raise measure.MeasureError(f"ngspice failed in {name}, see {log}")
+    def session(self, mode):
+        """One ngspice session for oscillator mode and one for filter mode."""
+        if mode not in self.sessions:
+            oscillating = int(mode == "oscillator")
+            deck = (
+                f"wescaf trim, {mode} mode\n"
+                f".include {self.header}\n"
+                f".include {self.netlist}\n"
+                f".include {ROOT / 'ip' / 'wescaf_analog.spice'}\n"
+                f".include {ROOT / 'bench' / 'common.inc'}\n"
+                f".option klu\n"
+                f".param osc_on={oscillating} kick_on={oscillating}\n"
+                f".param tone_amplitude=0 tone_frequency=1e6\n"
+                f"{FIXTURE}\n.control\nset num_threads=1\n.endc\n.end\n")
+            self.sessions[mode] = Session(self.folder, mode, deck)
+        return self.sessions[mode]
+
+    def set_code(self, session, code):
+        session.run([f"alter vc{bit} dc = {self.vdd * ((code >> bit) & 1):g}" for bit in range(6)])
 
     def oscillator(self, code):
         if code not in self.frequencies:
+            session = self.session("oscillator")
+            self.set_code(session, code)
             name = f"oscillator_code{code}"
-            stop = KICK_END + SETTLE + MEASURE
-            self.simulate(name, code, OSCILLATOR.format(stop=f"{stop:.3g}").replace("oscillator.txt", f"{name}.txt"), osc_on=1, kick_on=1)
-            time, square = measure.read_columns(self.folder / f"{name}.txt")
-            late = time >= KICK_END + SETTLE
-            self.frequencies[code] = 1.0 / measure.period(time[late], square[late], self.vdd / 2, CYCLES)
+            start = KICK_END + SETTLE
+            pause = start + (self.cycles + 1) / 3e6
+            session.run(["destroy all", "delete all", "save v(osc_sq)", f"stop when time > {pause:.4g}",
+                         "tran 2n {:.4g} 0 4n".format(LONGEST), f"wrdata {name}.txt v(osc_sq)"])
+            while True:
+                time, square = measure.read_columns(self.folder / f"{name}.txt")
+                edges = measure.crossings(time, square, self.vdd / 2)
+                if edges[edges >= start].size >= self.cycles + 1:
+                    break
+                if time[-1] >= LONGEST * (1 - 1e-6):
+                    raise measure.MeasureError(f"{name}: fewer than {self.cycles} periods after {start:g} s")
+                pause = self.next_pause(edges, start, time[-1], self.cycles)
+                session.run(["delete all", f"stop when time > {pause:.4g}", "resume", f"wrdata {name}.txt v(osc_sq)"])
+            self.frequencies[code] = 1.0 / measure.period_after(time, square, self.vdd / 2, start, self.cycles)
         return self.frequencies[code]
+
+    @staticmethod
+    def next_pause(edges, start, now, cycles):
+        """Just past the edge that completes the periods, predicted from those seen so far."""
+        seen = edges[edges >= KICK_END + 0.5e-6]
+        if seen.size < 3:
+            return now + 1e-6
+        period = (seen[-1] - seen[0]) / (seen.size - 1)
+        after = seen[seen >= start]
+        last = after[0] + cycles * period if after.size else start + (cycles + 1) * period
+        return max(last + 0.25 * period, now + 0.1e-6)
 
     def count(self, code):
         return measure.edge_count(self.oscillator(code), WINDOW)
 
-    def run(self):
-        code = measure.sar_search(self.count, self.target)
+    def unrounded_count(self, code):
+        return 2.0 * self.oscillator(code) * WINDOW
 
-        self.simulate("ac", code, AC)
-        frequency, magnitude = measure.read_columns(self.folder / "ac.txt")
-        centre, _, q = measure.ac_peak(frequency, magnitude)
+    def filter_response(self, code):
+        session = self.session("filter")
+        self.set_code(session, code)
+        name = f"ac_code{code}"
+        session.run(["destroy all", "save i(vsense_bp)", "ac dec 200 0.3meg 12meg",
+                     "let magnitude = mag(i(vsense_bp))", f"wrdata {name}.txt magnitude"])
+        frequency, magnitude = measure.read_columns(self.folder / f"{name}.txt")
+        return measure.ac_peak(frequency, magnitude)
 
-        stop = 6e-6 + 4 / centre
-        self.simulate("tone", code, TONE.format(stop=f"{stop:.4g}"), amplitude=5e-6, frequency=centre)
+    def tone(self, code, frequency):
+        session = self.session("filter")
+        self.set_code(session, code)
+        stop = 3e-6 + 4 / frequency
+        session.run(["destroy all", f"alter @isig[sin] = [ 0 5u {frequency:.6g} ]", "save i(vsense_bp) i(vdd)",
+                     f"tran 1n {stop:.4g} 0 2n", "let supply = -i(vdd)", "wrdata tone.txt i(vsense_bp) supply",
+                     "alter @isig[sin] = [ 0 0 1e6 ]"])
         time, output, _, supply = measure.read_columns(self.folder / "tone.txt", 4)
-        distortion = measure.thd(time, output, centre, cycles=4)
-        last = time >= time[-1] - 4 / centre
-        supply_ma = 1e3 * float(supply[last].mean())
+        distortion = measure.thd(time, output, frequency, cycles=4)
+        last = time >= time[-1] - 4 / frequency
+        return distortion, 1e3 * float(supply[last].mean())
 
+    def close(self):
+        for session in self.sessions.values():
+            session.close()
+        self.sessions = {}
+
+    def run(self):
+        code = measure.bracket_search(self.count, self.target, self.unrounded_count, offset_units())
+        centre, _, q = self.filter_response(code)
+        distortion, supply_ma = self.tone(code, centre)
         ratio = self.oscillator(code) / centre
+        self.close()
         print(f"code = {code}")
         print(f"f0_mhz = {centre / 1e6:.5g}")
         print(f"q = {q:.4g}")
         print(f"thd_pct = {distortion:.4g}")
         print(f"idd_ma = {supply_ma:.4g}")
         print(f"osc_ratio = {ratio:.4g}")
-        print(f"simulations = {self.runs}")
+        print(f"oscillator_runs = {len(self.frequencies)}")
+
+
+def offset_units():
+    text = (ROOT / "ip" / "dac_gen.py").read_text()
+    found = re.search(r"(?m)^OFFSET_UNITS = (\d+)\s*$", text)
+    if not found:
+        raise measure.MeasureError("ip/dac_gen.py sets no OFFSET_UNITS")
+    return int(found[1])
 
 
 def target_count():
@@ -158,4 +187,8 @@ def target_count():
 
 
 if __name__ == "__main__":
-    Trim().run()
+    bench = Trim()
+    try:
+        bench.run()
+    finally:
+        bench.close()

@@ -28,7 +28,8 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
        gives comparator edges for about 1 us, so a first-edge start-up figure passes with no oscillator.
        A sigma(Rn/Rp) of 7 percent leaves the damping margin at two sigma.
      - high
-     - toggle_us is the start of an unbroken run of edges lasting to the end of a 25 us run, else 1000.
+     - toggle_us is the start of an unbroken run of edges lasting to the end of the run, 15 us after the
+       switch-over edge, else 1000.
        Loop devices sized for sigma(Rn/Rp) under 3.5 percent. The random gain errors of the class-AB
        copies in zp2 and zn eat the same margin, which the plan did not count: zp2 runs at a gain of 1.1
        on both its parts, which leaves the oscillation frequency unchanged and raises the growth margin
@@ -107,11 +108,13 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
        ratio, and drawn wiring on zu, zl and zp2 lowers it further.
      - high
      - Partly. The chain's lines are stitched between the two buses at their own drops, which cut their
-       wiring from 150 to 99 fF (zu) and 117 to 71 fF (zl), and the target count is set again from the
-       trim bench on the extracted core, where the ratio is 0.868 (tt), 0.861 (ss_cold) and 0.863
-       (ss_hot) against 0.89 to 0.90 on the schematic: 111 in place of 115. The chain's poles were not
-       moved, and the ratio record over 50 mismatch samples is not made yet.
-     - f0_calibrated and function at every corner, on the extracted core.
+       wiring from 150 to 99 fF (zu) and 117 to 71 fF (zl). On the extracted core the ratio is 0.854 to
+       0.874 over the corners, against 0.89 to 0.90 on the schematic. Over 50 mismatch samples at tt it
+       has a mean of 0.8662 and a sigma of 1.92 percent, and 3 samples fell below the band of the
+       target 111 (f0 up to 2.110 MHz). The target is now 110, whose band (0.826 to 0.903) holds all
+       50 samples and is centred on the spread. The chain's poles were not moved.
+     - f0_calibrated and function at every corner, on the extracted core. ``make ratio-mismatch``
+       (``doc/ratio_mismatch.md``).
    * - R4
      - MIM units of 30.5 um are clamped to 30 um by the generator, so the drawn core would be 3 percent
        smaller than the schematic and fail LVS.

@@ -159,6 +159,16 @@ def test_step_max_bad():
         measure.step_max_pct([1.0, -1.0])
 
 
+def test_period_after_known():
+    time = numpy.linspace(0, 10e-6, 100001)
+    value = numpy.sin(2 * math.pi * (1.5e6 * time + 0.2e12 * numpy.clip(time - 5e-6, 0, None) ** 2))
+    assert measure.period_after(time, value, 0.0, 1e-6, 4) == pytest.approx(1 / 1.5e6, rel=1e-4)
+    late = measure.period_after(time, value, 0.0, 6e-6, 2)
+    assert late < 1 / 1.5e6
+    with pytest.raises(measure.MeasureError):
+        measure.period_after(time, value, 0.0, 9e-6, 8)
+
+
 # edge_count and sar_search
 
 def test_edge_count():
@@ -186,6 +196,48 @@ def test_sar_search_direction():
 
     assert measure.sar_search(count_at, 40) == 40
     assert trials[0] == 32 and trials[1] == 48
+
+
+# bracket_search
+
+def power_rates(scale, exponent=0.72):
+    return lambda code: 2 * scale * ((36 + code) / 68) ** exponent * 32e-6
+
+
+@pytest.mark.parametrize("scale", [1.2e6, 1.8e6, 2.6e6])
+@pytest.mark.parametrize("target", [0, 60, 100, 111, 137, 200, 1000])
+def test_bracket_search_matches_sar(scale, target):
+    rate_at = power_rates(scale)
+    trials = []
+
+    def count_at(code):
+        trials.append(code)
+        return math.floor(rate_at(code))
+
+    expected = measure.sar_search(lambda code: math.floor(rate_at(code)), target)
+    assert measure.bracket_search(count_at, target, rate_at, 36) == expected
+    assert trials[0] == 32
+    assert len(trials) == len(set(trials)) <= 4
+
+
+def test_bracket_search_other_exponent():
+    rate_at = power_rates(1.7e6, exponent=1.1)
+    count_at = lambda code: math.floor(rate_at(code))
+    for target in range(60, 200, 7):
+        assert measure.bracket_search(count_at, target, rate_at, 36) == measure.sar_search(count_at, target)
+
+
+def test_bracket_search_falling_counts():
+    rates = {code: 150.0 - code for code in range(64)}
+    rates[33] = 200.0
+    count_at = lambda code: math.floor(rates[code])
+    for target in (100, 120, 140):
+        assert measure.bracket_search(count_at, target, rates.get, 36) == measure.sar_search(count_at, target)
+
+
+def test_bracket_search_bad_rate():
+    with pytest.raises(measure.MeasureError):
+        measure.bracket_search(lambda code: 5, 4, lambda code: float("nan"), 36, limit=3)
 
 
 # phasor

@@ -1,0 +1,127 @@
+import csv
+import math
+import pathlib
+import re
+import statistics
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import trim  # noqa: E402
+
+CODE = 32
+F0_LOW = 1.90e6
+F0_HIGH = 2.10e6
+RATIO_ROW = "osc_ratio_mismatch"
+STEP_ROW = "osc_step_mismatch"
+
+
+def run():
+    bench = trim.Trim()
+    try:
+        oscillator = bench.oscillator(CODE)
+        step = bench.oscillator(CODE + 1) / oscillator - 1
+        centre, _, _ = bench.filter_response(CODE)
+    finally:
+        bench.close()
+    print(f"osc_ratio = {oscillator / centre:.5g}")
+    print(f"osc_mhz = {oscillator / 1e6:.5g}")
+    print(f"f0_mhz = {centre / 1e6:.5g}")
+    print(f"osc_step_pct = {100 * step:.4g}")
+
+
+def ratio_band(target, window, step):
+    """Least and greatest oscillator-to-filter ratio that keeps the calibrated f0 within its limits.
+
+    The search ends on the largest code whose count floor(2 f window) is at
+    most the target, so the calibrated oscillator lies at or above
+    (target + 1) / (2 window) / (1 + step) and below (target + 1) / (2 window).
+    """
+    if target < 0 or window <= 0 or not 0 <= step < 1:
+        raise measure.MeasureError("ratio_band needs a target, a positive window and a step from 0 to 1")
+    top = (target + 1) / (2 * window)
+    return top / F0_HIGH, top / ((1 + step) * F0_LOW)
+
+
+def read_samples(path):
+    """Ratio and fractional DAC step of each mismatch sample, from a run's values.csv."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    found = {RATIO_ROW: {}, STEP_ROW: {}}
+    with open(path, newline="") as source:
+        reader = csv.DictReader(source)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise measure.MeasureError(f"{path}: no row, where and value columns")
+        for line in reader:
+            if line["row"] not in found:
+                continue
+            sample = re.search(r"\bsample (\d+)$", line["where"] or "")
+            if not sample:
+                raise measure.MeasureError(f"{path}: {line['row']} at '{line['where']}' names no sample")
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise measure.MeasureError(f"{path}: {line['row']} sample {sample[1]} is not a number") from None
+            if not math.isfinite(value):
+                raise measure.MeasureError(f"{path}: {line['row']} sample {sample[1]} is not finite")
+            found[line["row"]][int(sample[1])] = value
+    ratios, steps = found[RATIO_ROW], found[STEP_ROW]
+    if len(ratios) < 2:
+        raise measure.MeasureError(f"{path}: {len(ratios)} samples of {RATIO_ROW}, two or more needed")
+    if set(ratios) != set(range(1, len(ratios) + 1)) or set(steps) != set(ratios):
+        raise measure.MeasureError(f"{path}: the samples of {RATIO_ROW} and {STEP_ROW} do not run from 1 to {len(ratios)}")
+    return [(ratios[sample], steps[sample] / 100) for sample in sorted(ratios)]
+
+
+def summary(samples, target, window):
+    ratios = [ratio for ratio, _ in samples]
+    steps = [step for _, step in samples]
+    top = (target + 1) / (2 * window)
+    outside = 0
+    for ratio, step in samples:
+        low, high = ratio_band(target, window, step)
+        if not low <= ratio <= high:
+            outside += 1
+    band_low, band_high = ratio_band(target, window, statistics.mean(steps))
+    return {
+        "samples": len(samples),
+        "mean": statistics.mean(ratios),
+        "sigma": statistics.stdev(ratios),
+        "least": min(ratios),
+        "greatest": max(ratios),
+        "step_mean": statistics.mean(steps),
+        "step_greatest": max(steps),
+        "band_low": band_low,
+        "band_high": band_high,
+        "f0_least": min(top / ((1 + step) * ratio) for ratio, step in samples),
+        "f0_greatest": max(top / ratio for ratio in ratios),
+        "outside": outside,
+        "outside_share": outside / len(samples),
+    }
+
+
+def report(path):
+    figures = summary(read_samples(path), trim.target_count(), trim.WINDOW)
+    print(f"samples = {figures['samples']}")
+    print(f"osc_ratio_mean = {figures['mean']:.5g}")
+    print(f"osc_ratio_sigma = {figures['sigma']:.4g}")
+    print(f"osc_ratio_least = {figures['least']:.5g}")
+    print(f"osc_ratio_greatest = {figures['greatest']:.5g}")
+    print(f"osc_step_pct_mean = {100 * figures['step_mean']:.4g}")
+    print(f"osc_step_pct_greatest = {100 * figures['step_greatest']:.4g}")
+    print(f"band_at_mean_step = {figures['band_low']:.5g} to {figures['band_high']:.5g}")
+    print(f"f0_mhz_span = {figures['f0_least'] / 1e6:.5g} to {figures['f0_greatest'] / 1e6:.5g}")
+    print(f"outside = {figures['outside']} of {figures['samples']} ({100 * figures['outside_share']:.3g} %)")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) == 1:
+        run()
+    elif len(sys.argv) == 2:
+        try:
+            report(sys.argv[1])
+        except measure.MeasureError as error:
+            sys.exit(f"ratio: {error}")
+    else:
+        sys.exit("usage: python3 bench/ratio.py [VALUES_CSV]")

@@ -58,7 +58,7 @@ In oscillator mode zp2, a class-A copy of the band-pass current at a gain of 1.1
 | Settle after each later code change | 32 | 4 us |
 | Total, reset release to done | | 238.47 us |
 
-A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 111, which is set in `bench/common.inc`: about 2.02 MHz times the oscillator-to-filter ratio of the extracted core (0.86 to 0.87 at tt, ss_cold and ss_hot, from the trim bench with `--samples 0`, recorded in `runs/layout/README.md`) times the 64 us of edges counted.
+A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 110, which is set in `bench/common.inc`. It centres the band of oscillator-to-filter ratios that keep f0 within 1.90 to 2.10 MHz (0.826 to 0.903) on the ratio of the extracted core, 0.854 to 0.874 over the corners and 0.8662 with a sigma of 1.92 percent over 50 mismatch samples at tt (`doc/ratio_mismatch.md`).
 
 ## DAC offset
 
@@ -90,4 +90,4 @@ The following rows of the specification are not met yet, and stand in `signoff/p
 
 The input-referred noise at f0 is 22 pA/rtHz at tt against the 10 pA/rtHz stretch goal (schematic .noise, an estimate); it is a stretch row, printed and not gated.
 
-The oscillator runs 13 to 15 percent below the band-pass f0 over the corners (ratio 0.854 to 0.874 in the trim bench of the sign-off run on commit 2d25225, extracted core), and the target count of 111 absorbs this. The ratio moves with the corner by about 1.4 percent and with mismatch by about 1.4 percent (sigma) at tt, which are part of the calibration error budget.
+The oscillator runs 13 to 15 percent below the band-pass f0 over the corners (ratio 0.854 to 0.874 in the trim bench of the sign-off run on commit 2d25225, extracted core), and the target count absorbs this. The ratio moves with the corner by about 2.3 percent and with mismatch by 1.92 percent (sigma, 50 samples at tt, extracted core), which are part of the calibration error budget.
