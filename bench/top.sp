@@ -76,15 +76,23 @@ xbr br vload 0 nextstage
 
 * KLU factors the matrix in half the time of the default solver. reltol=2e-3
 * halves the time points, which are set by the clock and comparator edges, and
-* moves f0 by 0.02 % at tt.
-.option klu reltol=2e-3
+* moves f0 by 0.02 % at tt. XSPICE limits how far a bridge input may move in
+* one Newton step, which adds iterations at every clock and comparator edge, so
+* convabsstep=2 lifts that limit.
+.option klu reltol=2e-3 convabsstep=2
 
 .control
-* The logic's A devices make ngspice cut trtol from 7 to 1, which
-* would take seven times stricter truncation-error steps on every analog node.
+* The logic's A devices make ngspice cut trtol from 7 to 1, which would take
+* seven times stricter truncation-error steps on every analog node. The search
+* runs at trtol 7 and 20 ns, and the run pauses 1.5 us before done to go on at
+* trtol 1, because the tones need the finer steps to hold f0 within 0.1 percent.
 set xtrtol=7
 save i(vsense_in) i(vsense_bp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 5n 248u 0 10n
+stop when time > 238u
+tran 5n 248u 0 20n
+set xtrtol=1
+delete all
+resume
 meas tran done_at when v(done)=0.9 rise=1
 let done_us = 1e6*(done_at - 1.0305u)
 echo "done_us = $&done_us"

@@ -74,3 +74,63 @@ Oscillator runs are those of the trim bench at code 24 (code 23 where named), 22
 | TOP-FINAL | 1332 | code 22, f0_mhz 1.9882, q_three_tone 1.116, done_us 238.48 |
 
 TOP-FINAL ends on code 22 where TRIM-FINAL ends on 23. On these netlists code 23's mean count is 115.56 (TRIM-FINAL), 0.44 below the count at which the search drops it, so the logic's window, which sees whole edges at the phase of the run, can read 116 there. No run of the old top setting was made on these netlists.
+
+## Second round, extracted core
+
+These runs simulate the extracted core of commit 2d25225 (`build/extracted/core_merged.spice`), with the other blocks from their schematics. The old figures are those of the clean-clone sign-off run of 2d25225. The machine ran two to six other simulations at the same time (load 3 to 7 on 8 cores). Commands are run from the project's root. Whole-bench runs are `signoff sim signoff/wescaf.toml BENCH --corner CORNER --samples 0 -j 1 --out build/try/NAME`. Profile runs are run.sp of the clean-clone run's top folder, cut to 30 us with `rusage all` after the tran, in plain ngspice. Waveforms and logs were not kept.
+
+### Top deck cut at 30 us
+
+| Run | Corner | Setting | Time points | Rejected | Iterations |
+|---|---|---|---|---|---|
+| P-TT | tt | as signed off at 2d25225 (trtol forced to 1 by XSPICE, largest step 10 ns) | 5433 | 1292 | 33533 |
+| P-TT-X | tt | `set xtrtol=7` | 3087 | 5 | 20398 |
+| P-TT-NOBUF | tt | xtrtol=7, clock into the bridge through 1 ohm instead of its kit buffer | 3086 | 4 | 15448 |
+| P-TT-M20 | tt | xtrtol=7, largest step 20 ns | 1595 | 7 | 14065 |
+| P-TT-SPLIT | tt | xtrtol=7 and 20 ns to 15 us, then xtrtol=1 from the pause on | 836 to 15 us, 2282 in all | | 22992 |
+| P-FF | ff_cold | as signed off | 8849 | 2383 | 96005 |
+| P-FF-X | ff_cold | `set xtrtol=7` | 4353 | 351 | 60579 |
+| P-FF-NOBUF | ff_cold | xtrtol=7, no clock buffer | 4417 | 363 | 55851 |
+| P-FF-NOTONE | ff_cold | xtrtol=7, the three tones off | 4373 | 355 | 61256 |
+| P-FF-RESET | ff_cold | xtrtol=7, the logic held in reset (filter mode throughout) | 3025 | 1 | 21312 |
+| P-FF-S5 | ff_cold | xtrtol=7, largest step 5 ns | 7248 | 326 | 67279 |
+| P-FF-S4 | ff_cold | xtrtol=7, largest step 4 ns | 8625 | 297 | 68412 |
+
+A trim oscillator run of 12 us at code 29, tt, took 9352 iterations over 3073 time points (3.0 a point), and at code 10, ff_cold, 16391 over 3318 (4.9 a point).
+
+### Step bench
+
+| Run | Setting | CPU or analysis time | Figures |
+|---|---|---|---|
+| STEP-TT | code set by `alter` on the bit sources, Sparse 1.3 | 356 s | f0 at all 64 codes equal to those of 2d25225 to 7 digits; step_max_pct 2.254, f0_mid_mhz 2.0965 |
+| STEP-SSC | as STEP-TT with KLU, ss_cold | 566 s | step_max_pct 2.41, f0_mid_mhz 1.9179, as at 2d25225 |
+| STEP-4 | four codes in plain ngspice, alterparam and reset at each code | 55.8 s wall, 4.1 s analysis | a reset reads the kit's models again, 12 to 18 s a code |
+| OP-SPARSE | four codes by alter, Sparse 1.3 | 19.2 s analysis, 4650 iterations | every operating point needs dynamic gmin stepping |
+| OP-KLU | KLU | 14.8 s, 4407 iterations | |
+| OP-ITL1 | KLU, itl1=400 | 35.4 s, 5607 iterations | not taken |
+| OP-GMIN3 | KLU, gminsteps=3 | 22.5 s, 3453 iterations | spice3 gmin stepping fails, then source stepping |
+| OP-SRC | KLU, gminsteps=0 | 10.7 s, 2576 iterations | source stepping at once |
+| OP-SRC-NOITER | KLU, noopiter gminsteps=0 | 9.3 s, 2172 iterations | AC magnitudes within 4e-5 of OP-KLU |
+| STEP-SRC | KLU, noopiter gminsteps=0, ss_cold and ff_cold | 561 s for both | step_max_pct 2.41 and 2.331, f0_mid_mhz 1.9179 and 2.7488, as at 2d25225 |
+
+### Trim, model and startup
+
+| Run | Setting | CPU (s) | Figures |
+|---|---|---|---|
+| TRIM-TT-1 | sessions, bracket search, settle 4 us, first 8 periods, tone after 6 us | 185 | code 28, f0_mhz 2.0028, q 1.163, thd_pct 0.9352, idd_ma 0.6945, osc_ratio 0.8689, 3 oscillator runs (2d25225: code 28, 2.003, 1.163, 0.94, 0.695, 0.869) |
+| TRIM-TT-2 | as TRIM-TT-1 with settle 3 us, kick to 0.5 us, tone after 3 us | 167 | code 28, f0_mhz 2.0028, q 1.163, thd_pct 0.935, idd_ma 0.6945, osc_ratio 0.8693, 3 oscillator runs |
+| TRIM-FF | as TRIM-TT-1, ff_cold | 368 | code 11, f0_mhz 2.0462, q 1.179, thd_pct 1.574, idd_ma 0.5989, osc_ratio 0.8539, 4 oscillator runs, as at 2d25225 |
+| MODEL-TT-1 | sessions, settle 4 us, first 8 periods | 345 | fc_mhz 1.8063, k 0.7484, freq_error_pct 0.5483, osc_ratio_code32 0.8681, model_code 28 (2d25225: 1.8059, 0.7481, 0.5031, 0.868, 28) |
+| MODEL-TT-2 | settle 3 us, kick to 0.5 us, 4 periods | 254 | fc_mhz 1.8074, k 0.7478, freq_error_pct 0.6345, osc_ratio_code32 0.8681, model_code 28 |
+| STARTUP-1 | 17 us run (15 us after the switch-over edge), tt and ss_hot | 302 for 4 runs | toggle_us 1.753, 1.299, 2.166, 1.698 and kick_mv 149.46, 148.67, 178.59, 177.86 (codes 0 and 63), as at 2d25225 |
+| STARTUP-2 | as STARTUP-1 with the kick released at 0.5 us | 279 for 4 runs | the same figures |
+| TONE-SETTLE | THD of TRIM-TT-1's tone over the 4 periods ending at 3, 4, 5 and 8 us | | 0.9186, 0.9338, 0.9338, 0.9337 percent |
+
+The oscillator's frequency over 8 periods starting 3 us after the switch-over edge lies within 0.06 percent of that starting 8 us after it, at three codes of each corner of 2d25225's trim runs. Four periods instead of eight move the model's fit by under 0.1 percent and its largest error from 1.666 to 1.504 percent at ss_cold (2d25225's model waveforms).
+
+### Top bench
+
+| Run | Setting | CPU (s) | Figures |
+|---|---|---|---|
+| TOP-TT-X | `set xtrtol=7`, tt | 802 | code 28, done_us 238.47, f0_mhz 2.0059, q_three_tone 1.16 (2d25225: 28, 238.47, 2.0068, 1.159) |
+| TOP-TT-M20 | xtrtol=7, largest step 20 ns | 584 | code 28, done_us 238.48, f0_mhz 1.9972 (0.43 percent low, not taken) |
