@@ -2,7 +2,7 @@
 xconv na nb xn zp1 zp2 zn zn2 pcn nc ncmp ibp ibn vdd vss cdccc
 
 * c1 at nb
-xc1_0 nb vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ 16 x 1.67 pf = 26.7 pf, sqrt(c1 c2) = 29.9 pf with rp = 2.65 kohm gives 2 mhz, 28.7 um clears the generator's 30 um clamp
+xc1_0 nb vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ 18 x 1.67 pf = 30 pf with rp = 2.65 kohm gives 2 mhz; 28.7 um clears the generator's 30 um clamp
 xc1_1 nb vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xc1_2 nb vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xc1_3 nb vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
@@ -18,11 +18,11 @@ xc1_12 nb vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xc1_13 nb vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xc1_14 nb vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xc1_15 nb vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xc1_16 nb vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xc1_17 nb vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 
 * c2 at na
-* c2 is larger than c1 because the lag of the conveyer's copies and followers raises q
-* by about 16 percent. q goes as sqrt(c1/c2), while f0 moves by under 0.5 percent.
-xc2_0 na vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ 20 x 1.67 pf = 33.4 pf, c2/c1 = 1.25 for q near 1
+xc2_0 na vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ equal to c1 for q = sqrt(rn/rp)
 xc2_1 na vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xc2_2 na vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xc2_3 na vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
@@ -40,6 +40,4 @@ xc2_14 na vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xc2_15 na vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xc2_16 na vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xc2_17 na vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc2_18 na vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
-xc2_19 na vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 .ends core

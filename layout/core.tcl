@@ -357,9 +357,7 @@ foreach {bus drops} [list p $p_drops n $n_drops] {
     }
 }
 
-# Capacitors: 16 units on nb and 20 on na in a 6 by 6 array. The array is a
-# checkerboard whose two nb units at the centre (2 2 and 3 3) go to na, so both
-# capacitors keep their centroid at the array centre. Each unit is its own
+# Capacitors: 18 units each, a 6 by 6 checkerboard. Each unit is its own
 # generator instance, because the generator's arrays strap their top plates
 # on metal 4. nb and na cross the array on metal 5.
 set stitched {}
@@ -380,13 +378,12 @@ for {set column 0} {$column < 6} {incr column} {
     for {set row 0} {$row < 6} {incr row} {
         set x [expr {$array_x + $column * $unit_x}]
         set y [expr {$array_y + $row * $unit_y}]
-        set on_na [expr {($column + $row) % 2 || ($column == $row && $column in {2 3})}]
-        set name c[expr {$on_na ? 2 : 1}]_${column}_$row
+        set name c[expr {($column + $row) % 2 ? 2 : 1}]_${column}_$row
         box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 28.7 l 28.7 nx 1 ny 1
         set plate_x [expr {$x + 15.28 - 0.73}]
         set plate_y [expr {$y + 14.55 + 0.1}]
-        if {$on_na} {via $plate_x [expr {$plate_y + 6.0}] 4 5} else {via $plate_x [expr {$plate_y - 6.0}] 4 5}
+        if {($column + $row) % 2} {via $plate_x [expr {$plate_y + 6.0}] 4 5} else {via $plate_x [expr {$plate_y - 6.0}] 4 5}
     }
 }
 rect metal3 $array_x $array_y [expr {$array_x + 6 * $unit_x}] [expr {$array_y + 6 * $unit_y - 0.5}]
