@@ -153,6 +153,21 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
        1 to 2 percent to either end of 120 to 180 mV. Supply current at tt rises from 0.566 to
        0.670 mA.
      - startup prints kick_mv at every corner. stability, supply_current.
+   * - R8
+     - Q at the calibrated code is 1.14 to 1.18 at the corners and up to 1.227 over six mismatch samples
+       (trim bench, extracted core), against an ideal of 1.00 and a limit of 1.25. The conveyer's copies
+       and followers lag. The loop through both integrators lags by 0.084 rad at f0, mostly in zn's copy
+       of Ip and in Zp, and zn's copy of In passes two mirror stages where its copy of Ip passes one,
+       which acts as -1.8 pF on na. Half of the excess sits on the n cell's mirror gate lines, whose
+       units are sized by mismatch (D1).
+     - medium
+     - Open. The cause is measured, but no fix inside the conveyer was found that keeps its other
+       figures. Shorter mirror units would take back at most 0.025 of Q at 1.5 times the copy error,
+       and a lower gain of zn's Ip copy trades Q against the oscillator's growth and frequency. C2 at
+       1.25 times C1 brings Q to 1.004 to 1.038 at the corners and to 1.007 to 1.07 under mismatch,
+       but the specification fixes two equal capacitors of 30 pF, so it was not taken.
+     - q_calibrated, q_calibrated_mismatch, core_q. Analysis and the unequal split in
+       ``runs/qlag/README.md``.
    * - L1
      - The generator's w is the width of one finger, so the schematic's total width would be drawn nf
        times too wide.

@@ -1,0 +1,15 @@
+#!/bin/bash
+# runy.sh corner cells out [extra include]
+set -e
+corner=$1; cells=$(readlink -f $2); out=$3; extra=${4:+$(readlink -f $4)}
+here=/work/main/build/qlag
+mkdir -p $out; out=$(readlink -f $out)
+{
+  echo "conveyer admittances, $corner, $cells"
+  tail -n +2 $here/corner_$corner.inc
+  echo ".include $cells"
+  echo ".include $here/caps.inc"
+  [ -n "$extra" ] && echo ".include $extra"
+  cat $here/fixtures.inc $here/y_body.inc
+} > $out/run.sp
+cd $out && SPICE_USERINIT_DIR=$here/init ngspice -b run.sp > run.log 2>&1

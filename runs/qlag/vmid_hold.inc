@@ -1,0 +1,1 @@
+cvmid_hold vmid 0 1
