@@ -26,22 +26,22 @@ The conveyer with its two capacitors (the core) is drawn in Magic and simulated 
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 2d25225 (configurations `signoff/core.toml` and `signoff/wescaf.toml`). Every bench simulates the core (conveyer and capacitors) from its extracted layout, with the fingers of each device joined as in the schematic, and the other blocks from their schematics. signoff's own tables call these figures "on the schematic", because a configuration of kind models does not tell extracted cells apart. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C), ff_cold (1.89 V, -40 C).
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 2c68e3b (configurations `signoff/core.toml` and `signoff/wescaf.toml`). Every bench simulates the core (conveyer and capacitors) from its extracted layout, with the fingers of each device joined as in the schematic, and the other blocks from their schematics. signoff's own tables call these figures "on the schematic", because a configuration of kind models does not tell extracted cells apart. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C), ff_cold (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 2.007 | 2.004 | 1.985 | 2.019 | top | met |
-| Calibrated code, whole circuit | | 28 | 37 | 53 | 10 | top | |
-| Reset release to done, whole circuit (us) | | 238.48 | 238.48 | 238.47 | 238.47 | top | |
-| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 2.003 | 2.017 | 1.997 | 2.046 | trim | met |
-| Calibrated code, transistor oscillator | | 28 | 37 | 54 | 11 | trim | |
-| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.996 to 2.031 | | | | trim | met |
-| Q at the calibrated code | 0.8 to 1.25 | 1.163 | 1.141 | 1.151 | 1.179 | trim | met |
-| Q, 6 mismatch samples | 0.8 to 1.25 | 1.137 to 1.227 | | | | trim | met |
-| THD of bp at f0, 5 uA peak (%) | at most 2 | 0.94 | 1.70 | 0.68 | 1.57 | trim | met |
-| Supply current, filter mode (mA) | at most 0.8 | 0.695 | | | | trim | met |
-| Oscillator to filter frequency ratio | | 0.869 | 0.863 | 0.874 | 0.854 | trim | |
-| Largest f0 step for one code (%) | at most 2.5 | 2.25 | 2.41 | 2.19 | 2.33 | step | met |
+| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 1.979 | 1.982 | 1.967 | 2.016 | top | met |
+| Calibrated code, whole circuit | | 27 | 36 | 52 | 10 | top | |
+| Reset release to done, whole circuit (us) | | 238.48 | 238.48 | 238.48 | 238.47 | top | |
+| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 1.979 | 1.998 | 1.970 | 2.011 | trim | met |
+| Calibrated code, transistor oscillator | | 27 | 36 | 52 | 10 | trim | |
+| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.985 to 2.018 | | | | trim | met |
+| Q at the calibrated code | 0.8 to 1.25 | 1.163 | 1.141 | 1.150 | 1.178 | trim | met |
+| Q, 6 mismatch samples | 0.8 to 1.25 | 1.137 to 1.226 | | | | trim | met |
+| THD of bp at f0, 5 uA peak (%) | at most 2 | 0.93 | 1.67 | 0.70 | 1.62 | trim | met |
+| Supply current, filter mode (mA) | at most 0.8 | 0.690 | | | | trim | met |
+| Oscillator to filter frequency ratio | | 0.870 | 0.863 | 0.875 | 0.854 | trim | |
+| Largest f0 step for one code (%) | at most 2.5 | 2.26 | 2.41 | 2.19 | 2.33 | step | met |
 | Raw f0 at code 32 (MHz) | reported | 2.097 | 1.918 | 1.660 | 2.749 | step | stretch |
 | f0 at codes 0 and 63 (MHz) | | 1.272, 2.750 | 1.145, 2.425 | 1.028, 2.113 | 1.640, 3.651 | step | |
 | Start-up, codes 0 and 63 (us) | at most 10 | 1.75, 1.30 | 2.03, 1.61 | 2.17, 1.70 | 1.37, 0.98 | startup | met |
@@ -51,15 +51,15 @@ Figures from the sign-off run of `.ci/run` on a clean clone of commit 2d25225 (c
 | vmid output resistance at 2 MHz (ohm) | | 50 | 39 | 68 | 36 | loops | |
 | Input-referred noise at f0 (pA/rtHz) | at most 10 | 22.8 | | | | noise | stretch, missed |
 | Calibration time on the model (us) | at most 400 | 238.47 | 238.47 | 238.47 | 238.47 | model | met |
-| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.50 | 1.69 | 0.99 | 0.33 | model | met |
-| Model fit, fc (MHz) and k | | 1.806, 0.748 | 1.621, 0.714 | 1.442, 0.695 | 2.319, 0.778 | model | |
-| Q of the core alone, equal bias currents | 0.8 to 1.25 | 1.107 to 1.181 over the four corners | | | | core | met |
+| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.63 | 1.59 | 1.02 | 0.39 | model | met |
+| Model fit, fc (MHz) and k | | 1.807, 0.748 | 1.623, 0.716 | 1.444, 0.695 | 2.322, 0.780 | model | |
+| Q of the core alone, equal bias currents | 0.8 to 1.25 | 1.156 | 1.107 | 1.133 | 1.180 | core | met |
 | Logic testbench failures | 0 | 0 | | | | logic | met |
 | Outputs unknown after reset | 0 | 0 | | | | logic_reset | met |
 | Flow violations | 0 | 0 | | | | flow | met |
 | Worst setup and hold slack, slow and fast corners (ns) | at least 0 | 93.99, 0.142 | | | | flow | met |
 
-The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF PASS with lock, spec (19 of 19 items) and faults passed. These verdicts cover what the two configurations check. The second, 200 kHz range is not built and stands in `signoff/pending`, which CI prints, so Wescaf as specified is not signed off until it is built and judged. The noise row is a stretch goal, printed and not gated.
+The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF PASS with lock, spec (19 of 19 items) and faults passed. These verdicts cover what the two configurations check. The second, 200 kHz range is not built and stands in `signoff/pending`, which CI prints, so Wescaf as specified is not signed off until it is built and judged. The noise row is a stretch goal, printed and not gated. The run took 206.3 CPU minutes and 57 minutes on 8 cores, which misses CI's budget of 190 CPU minutes (`doc/ci_time.md`).
 
 ## Use
 

@@ -6,14 +6,17 @@ CI runs `.ci/run`, which calls `make test`: the unit tests, then `signoff run` o
 
 Every simulation of the analog circuit evaluates about 700 BSIM4 devices at each Newton iteration, and device evaluation takes about three quarters of the time of a step. The time of a bench is therefore set by how many time points and iterations its runs need, by how many runs it makes, and by the 12 to 18 s that ngspice takes to read the kit's models for each new netlist.
 
-| Bench | Runs in one sign-off | What sets its time |
-|---|---|---|
-| top | 4 corners | 248 us of the whole circuit with the logic in co-simulation, six count windows and the filter's tones |
-| trim | 4 corners and 6 mismatch samples | 3 or 4 oscillator runs of about 8 us, an AC run and a 5 us tone |
-| model | 4 corners, and again under the DAC fault | 7 oscillator runs and 3 AC runs |
-| startup | 2 codes at 4 corners and 16 mismatch runs, and 8 runs under the tap fault | 15.5 us of start-up |
-| step | 4 corners | 64 operating points and AC runs |
-| loops, flow, noise, logic, core | | a few minutes together |
+| Bench | Runs in one sign-off | What sets its time | Wall time summed over its runs (s) | Longest run (s) |
+|---|---|---|---|---|
+| top | 4 corners | 248 us of the whole circuit with the logic in co-simulation, six count windows and the filter's tones | 5302 | 2724 (ff_cold) |
+| trim | 4 corners and 6 mismatch samples | 3 or 4 oscillator runs of about 8 us, an AC run and a 5 us tone | 3594 | 709 |
+| startup | 2 codes at 4 corners and 16 mismatch runs | 15.5 us of start-up | 3051 | 313 |
+| step | 4 corners | 64 operating points and AC runs | 1522 | 553 |
+| model | 4 corners | 7 oscillator runs and 3 AC runs | 1441 | 463 |
+| loops, flow, noise, logic, core | | a few minutes together | 907 | 431 |
+| faults of signoff/wescaf.toml | the model bench at 4 corners (DAC fault), the startup row at 4 corners (tap fault), the logic bench | | 572 wall | |
+
+The times are those of the clean-clone run of commit 2c68e3b below (`bench/times.py`).
 
 The corner ff_cold takes 2 to 2.5 times as long as the others in every transient bench. It needs about 5 Newton iterations a time point in an oscillator run where tt needs 3, and 14 in the top bench where tt needs 7, whatever the largest step (runs in `runs/citime/README.md`).
 
@@ -25,6 +28,7 @@ The corner ff_cold takes 2 to 2.5 times as long as the others in every transient
 | top | the 8 MHz clock is a smooth source with 2.2 ns edges (10 to 90 percent) through its kit buffer | a pulse source sets four breakpoints a period, and each restarts the time step of the whole circuit |
 | top | `.option reltol=2e-3` | the edges set this bench's time points, and a looser reltol halves the iterations at each of them, while f0 moves by 0.02 percent |
 | top | `set xtrtol=7` and a largest step of 20 ns up to 238 us, then `set xtrtol=1` for the return to filter mode and the tones | XSPICE cuts trtol from 7 to 1 when a deck has A devices, which takes seven times stricter truncation-error steps on every analog node. The tones need the finer steps, because trapezoidal integration at 20 ns puts the filter's f0 0.43 percent low. |
+| top | `.option convabsstep=2` | XSPICE limits how far a code model's input may move in one Newton step, which adds iterations at every edge that crosses a bridge. Lifting the limit took 17 percent of the iterations of a whole run at tt with the same figures. |
 | trim, model | one ngspice session in pipe mode for oscillator mode and one for filter mode, with the code set by `alter` | a new netlist per run read the kit's models again |
 | trim, model | the kick is released at 0.5 us, and the period is taken over the first periods from 3 us after the switch-over edge, with the run paused (`stop when`, `resume`) once it holds them | the operating point already holds the kicked state, and the frequency 3 us after switch-over lies within 0.06 percent of its value 8 us after it at every corner. The runs were 22 us long and kept the last 8 periods. |
 | trim | the search simulates code 32 and then the codes next to the target, predicted from a power law through the codes tried, until two neighbours straddle it (`measure.bracket_search`) | 3 or 4 oscillator runs instead of 6. Where the count rises with code this ends on the code of the successive approximation, and counts that fall anywhere hand the decision back to the successive approximation itself. |
@@ -44,7 +48,7 @@ Settings that were tried and not taken:
 | oscillator runs of the trim search at a largest step of 10 ns | code 23 read 0.28 percent low, enough to move the search where a count lies within 0.35 percent of the target |
 | `itl1=400` or `gminsteps=3` for the step bench's operating points | more time than source stepping |
 | a model fit through codes 0, 32 and 63 only | its error at code 40 rose to 2.4 percent at ss_cold |
-| the clock into its bridge without the kit buffer | 24 percent fewer iterations at tt, but the clock must reach the logic through a kit buffer |
+| the clock into its bridge without the kit buffer | 32 percent fewer iterations over a whole run at tt and 16 percent at ff_cold with convabsstep=2, but the clock keeps its kit buffer as the logic's real driver |
 
 Each change was checked against the old setting at tt, and most at a second corner, with the figures agreeing within 0.2 percent (`runs/citime/README.md`).
 
@@ -54,3 +58,6 @@ Each change was checked against the old setting at tt, and most at a second corn
 |---|---|---|---|
 | 5a6bbfb | schematic | 251 | 55 |
 | 2d25225 | extracted | 494 | 91 |
+| 2c68e3b | extracted | 206.3 | 57 |
+
+The run of 2c68e3b is green, with SIGNOFF PASS on both configurations, and took 42 percent of the CPU time of 2d25225. It still misses the budget of 190 CPU minutes by 16 and the 40 minutes on 8 cores by 17. Up to five other simulations ran on the machine beside it (load 8 to 12 on 8 cores), so both of its figures are higher than on a quiet machine, but by how much was not measured. The top bench at ff_cold alone took 45 minutes and set the wall time, because the oscillator mode at ff_cold needs about twice the Newton iterations a time point of the other corners in every bench, and no simulator setting tried changed that.

@@ -75,7 +75,7 @@ The window from code 0 to code 63 contains 2.00 MHz at every corner, with the le
 
 ## Characterisation
 
-The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run` on commit 2d25225, with the core extracted.
+The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run` on commit 2c68e3b, with the core extracted.
 
 ## Headroom at ss_cold
 
@@ -90,4 +90,4 @@ The following rows of the specification are not met yet, and stand in `signoff/p
 
 The input-referred noise at f0 is 22 pA/rtHz at tt against the 10 pA/rtHz stretch goal (schematic .noise, an estimate); it is a stretch row, printed and not gated.
 
-The oscillator runs 13 to 15 percent below the band-pass f0 over the corners (ratio 0.854 to 0.874 in the trim bench of the sign-off run on commit 2d25225, extracted core), and the target count absorbs this. The ratio moves with the corner by about 2.3 percent and with mismatch by 1.92 percent (sigma, 50 samples at tt, extracted core), which are part of the calibration error budget.
+The oscillator runs 13 to 15 percent below the band-pass f0 over the corners (ratio 0.854 to 0.875 in the trim bench of the sign-off run on commit 2c68e3b, extracted core), and the target count absorbs this. The ratio moves with the corner by about 2.3 percent and with mismatch by 1.92 percent (sigma, 50 samples at tt, extracted core), which are part of the calibration error budget.

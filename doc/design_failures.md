@@ -93,3 +93,7 @@ With the target count of 115, the trim bench on the extracted core calibrated to
 ## THD tripled on the extracted core
 
 On the extracted core the trim bench gave THD of 1.48 percent at tt and 2.18 percent at ss_cold (limit 2), against 0.54 and 1.30 on the schematic. In filter mode ncmp swings from rail to rail, because the comparator it drives is off, and its bus tracks ran beside mirror gate lines (4.2 fF to sp3_n, 12 fF to the lp output). The ncmp tracks now run between the vdd and vss tracks at the outer edge of each bus, which leaves under 3 fF to any signal net. THD is 0.96 percent at tt and 1.80 at ss_cold. Shown by the trim bench on the extracted core at tt and ss_cold.
+
+## Ratio spread wider than the target's band allowed
+
+Over 50 mismatch samples at tt on the extracted core, the oscillator-to-filter ratio at code 32 has a mean of 0.8662 and a sigma of 1.92 percent, against 1.4 percent from the trim bench's six samples. With the target count of 111 the band of ratios that keeps every calibrated f0 within 1.90 to 2.10 MHz runs from 0.833 to 0.911, so its lower edge lay 1.97 sigma below the mean, and 3 of the 50 samples fell under it (f0 up to 2.110 MHz). The target count is now 110, whose band of 0.826 to 0.903 holds every sample and lies 2.43 and 2.22 sigma from the mean. Shown by `make ratio-mismatch` (`doc/ratio_mismatch.md`).

@@ -134,3 +134,15 @@ The oscillator's frequency over 8 periods starting 3 us after the switch-over ed
 |---|---|---|---|
 | TOP-TT-X | `set xtrtol=7`, tt | 802 | code 28, done_us 238.47, f0_mhz 2.0059, q_three_tone 1.16 (2d25225: 28, 238.47, 2.0068, 1.159) |
 | TOP-TT-M20 | xtrtol=7, largest step 20 ns | 584 | code 28, done_us 238.48, f0_mhz 1.9972 (0.43 percent low, not taken) |
+| TOP-SPLIT-TT | xtrtol=7 and 20 ns to 238 us, then xtrtol=1 (`stop when`, `resume`), target count 110, tt | 648 | code 27, done_us 238.481, f0_mhz 1.9811. The target of 110 moves the code from 28 to 27, and f0 at code 27 over TOP-TT-X's f0 at code 28 is 0.98764, against 0.98812 from the step bench's AC runs at the same codes |
+| TOP-SPLIT-FF | as TOP-SPLIT-TT at ff_cold | 2377 | code 10, done_us 238.48, f0_mhz 2.0153 (2d25225 with target 111: code 10, f0_mhz 2.019) |
+
+Whole top runs in plain ngspice, run.sp of a `signoff sim` run with target 111 and xtrtol=7 at a largest step of 10 ns, edited:
+
+| Run | Setting | Time points | Iterations | Figures |
+|---|---|---|---|---|
+| FULL-BASE-TT | as signed off with xtrtol=7, tt | 25027 | 166059 | code 28, done_us 238.475, f0_mhz 2.0059, q_three_tone 1.16 |
+| FULL-A-TT | `convabsstep=2` | 25027 | 138405 | the same figures |
+| FULL-B-TT | convabsstep=2, clock source straight into its bridge without the kit buffer | 25026 | 94287 | the same figures (not taken, the clock keeps its kit buffer) |
+| FULL-A-FF | convabsstep=2, ff_cold | 34548 | 446809 | code 10, done_us 238.478, f0_mhz 2.0181, q_three_tone 1.158 |
+| FULL-B-FF | as FULL-B-TT at ff_cold | 34291 | 373868 | code 10, done_us 238.471, f0_mhz 2.0184 |
