@@ -18,7 +18,7 @@ Every simulation of the analog circuit evaluates about 700 BSIM4 devices at each
 
 The times are those of the clean-clone run of commit 2c68e3b below (`bench/times.py`).
 
-The corner ff_cold takes 2 to 2.5 times as long as the others in every transient bench. It needs about 5 Newton iterations a time point in an oscillator run where tt needs 3, and 14 in the top bench where tt needs 7, whatever the largest step (runs in `runs/citime/README.md`).
+The corner ff_cold takes 2 to 2.5 times as long as the others in every transient bench. Most of that is failed Newton solutions, not slow ones: a full top run at ff_cold rejected 2503 time points against 11 at tt, and since ngspice 45 raises any itl4 below 100 to 100, each failure spends about 100 iterations before the step is cut by 8. The failures sit at the falling edges of the comparator's output, in its inverter's NMOS xi3n. They need that device's model bin (nfet_01v8, W of 0.84 um or more and L of 0.15 to 0.17 um) at -40 C: the comparator alone at ff_cold fails 101 time points in 10 us, and none with xi3n at l=0.18, while no simulator option tried removes them. The device was not changed here (runs in `build/topprof`, recorded in `runs/citime/README.md`).
 
 ## Settings
 
@@ -60,4 +60,4 @@ Each change was checked against the old setting at tt, and most at a second corn
 | 2d25225 | extracted | 494 | 91 |
 | 2c68e3b | extracted | 206.3 | 57 |
 
-The run of 2c68e3b is green, with SIGNOFF PASS on both configurations, and took 42 percent of the CPU time of 2d25225. It still misses the budget of 190 CPU minutes by 16 and the 40 minutes on 8 cores by 17. Up to five other simulations ran on the machine beside it (load 8 to 12 on 8 cores), so both of its figures are higher than on a quiet machine, but by how much was not measured. The top bench at ff_cold alone took 45 minutes and set the wall time, because the oscillator mode at ff_cold needs about twice the Newton iterations a time point of the other corners in every bench, and no simulator setting tried changed that.
+The run of 2c68e3b is green, with SIGNOFF PASS on both configurations, and took 42 percent of the CPU time of 2d25225. It still misses the budget of 190 CPU minutes by 16 and the 40 minutes on 8 cores by 17. Up to five other simulations ran on the machine beside it (load 8 to 12 on 8 cores), so both of its figures are higher than on a quiet machine, but by how much was not measured. The top bench at ff_cold alone took 45 minutes and set the wall time, because of the Newton failures at the comparator's edges described above. Moving xi3n out of its model bin is the next step.

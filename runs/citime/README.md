@@ -146,3 +146,18 @@ Whole top runs in plain ngspice, run.sp of a `signoff sim` run with target 111 a
 | FULL-B-TT | convabsstep=2, clock source straight into its bridge without the kit buffer | 25026 | 94287 | the same figures (not taken, the clock keeps its kit buffer) |
 | FULL-A-FF | convabsstep=2, ff_cold | 34548 | 446809 | code 10, done_us 238.478, f0_mhz 2.0181, q_three_tone 1.158 |
 | FULL-B-FF | as FULL-B-TT at ff_cold | 34291 | 373868 | code 10, done_us 238.471, f0_mhz 2.0184 |
+
+### Newton failures at ff_cold
+
+Runs of 10 us, largest step 10 ns, in plain ngspice with signoff's start-up file, in `build/topprof/mb` (not kept in the project).
+
+| Testbench | Corner | Failed time points |
+|---|---|---|
+| comparator alone | ff_cold | 101 |
+| comparator alone | tt, ff at 27 C, tt at -40 C | 0 |
+| the comparator's inverter pair xi2 and xi3 | ff_cold | 57 |
+| xi2 loaded by xi3n and a pull-up resistor | ff_cold | 67 |
+| xi2 loaded by xi3p | ff_cold | 0 |
+| comparator alone, xi3n at w=1 l=0.18 | ff_cold | 0 (3942 iterations against 14688) |
+
+In a 30 us top run at ff_cold, 174 of 208 sudden cuts of the step lie within 20 ns of a falling edge of the comparator's output and 2 near a rising edge. method=gear, maxord=1, xmu, gmin from 1e-11 to 1e-8, abstol, vntol, chgtol, reltol, trtol, gshunt, pivrel and Sparse 1.3 in place of KLU leave the failures, and itl4=20 gives the same run as the default, because ngspice 45 raises itl4 to 100.
