@@ -59,7 +59,7 @@ Figures from the sign-off run of `.ci/run` on a clean clone of commit 2c68e3b (c
 | Flow violations | 0 | 0 | | | | flow | met |
 | Worst setup and hold slack, slow and fast corners (ns) | at least 0 | 93.99, 0.142 | | | | flow | met |
 
-The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF PASS with lock, spec (19 of 19 items) and faults passed. These verdicts cover what the two configurations check. The second, 200 kHz range is not built and stands in `signoff/pending`, which CI prints, so Wescaf as specified is not signed off until it is built and judged. The noise row is a stretch goal, printed and not gated. The run took 206.3 CPU minutes and 57 minutes on 8 cores, which misses CI's budget of 190 CPU minutes (`doc/ci_time.md`).
+The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF PASS with lock, spec (19 of 19 items) and faults passed. These verdicts cover what the two configurations check. The second, 200 kHz range is not built and stands in `signoff/pending`, which CI prints, so Wescaf as specified is not signed off until it is built and judged. The noise row is a stretch goal, printed and not gated. A second clean-clone run of commit 3ef76df, which changes documents only, gave the same figures on a quiet machine in 199.2 CPU minutes and 42 minutes on 8 cores, which misses CI's budget of 190 CPU minutes (`doc/ci_time.md`).
 
 ## Use
 

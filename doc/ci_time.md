@@ -8,15 +8,15 @@ Every simulation of the analog circuit evaluates about 700 BSIM4 devices at each
 
 | Bench | Runs in one sign-off | What sets its time | Wall time summed over its runs (s) | Longest run (s) |
 |---|---|---|---|---|
-| top | 4 corners | 248 us of the whole circuit with the logic in co-simulation, six count windows and the filter's tones | 5302 | 2724 (ff_cold) |
-| trim | 4 corners and 6 mismatch samples | 3 or 4 oscillator runs of about 8 us, an AC run and a 5 us tone | 3594 | 709 |
-| startup | 2 codes at 4 corners and 16 mismatch runs | 15.5 us of start-up | 3051 | 313 |
-| step | 4 corners | 64 operating points and AC runs | 1522 | 553 |
-| model | 4 corners | 7 oscillator runs and 3 AC runs | 1441 | 463 |
-| loops, flow, noise, logic, core | | a few minutes together | 907 | 431 |
-| faults of signoff/wescaf.toml | the model bench at 4 corners (DAC fault), the startup row at 4 corners (tap fault), the logic bench | | 572 wall | |
+| top | 4 corners | 248 us of the whole circuit with the logic in co-simulation, six count windows and the filter's tones | 3370 | 1905 (ff_cold) |
+| trim | 4 corners and 6 mismatch samples | 3 or 4 oscillator runs of about 8 us, an AC run and a 5 us tone | 2120 | 375 |
+| startup | 2 codes at 4 corners and 16 mismatch runs | 15.5 us of start-up | 2082 | 199 |
+| model | 4 corners | 7 oscillator runs and 3 AC runs | 1017 | 341 |
+| step | 4 corners | 64 operating points and AC runs | 1003 | 367 |
+| loops, flow, noise, logic, core | | a few minutes together | 715 | 337 |
+| faults of signoff/wescaf.toml | the model bench at 4 corners (DAC fault), the startup row at 4 corners (tap fault), the logic bench | | 546 wall | |
 
-The times are those of the clean-clone run of commit 2c68e3b below (`bench/times.py`).
+The times are those of the second clean-clone run of commit 3ef76df below, on a quiet machine (`bench/times.py`).
 
 The corner ff_cold takes 2 to 2.5 times as long as the others in every transient bench. Most of that is failed Newton solutions, not slow ones: a full top run at ff_cold rejected 2503 time points against 11 at tt, and since ngspice 45 raises any itl4 below 100 to 100, each failure spends about 100 iterations before the step is cut by 8. The failures sit at the falling edges of the comparator's output, in its inverter's NMOS xi3n. They need that device's model bin (nfet_01v8, W of 0.84 um or more and L of 0.15 to 0.17 um) at -40 C: the comparator alone at ff_cold fails 101 time points in 10 us, and none with xi3n at l=0.18, while no simulator option tried removes them. The device was not changed here (runs in `build/topprof`, recorded in `runs/citime/README.md`).
 
@@ -59,5 +59,6 @@ Each change was checked against the old setting at tt, and most at a second corn
 | 5a6bbfb | schematic | 251 | 55 |
 | 2d25225 | extracted | 494 | 91 |
 | 2c68e3b | extracted | 206.3 | 57 |
+| 3ef76df | extracted | 199.2 | 42 |
 
-The run of 2c68e3b is green, with SIGNOFF PASS on both configurations, and took 42 percent of the CPU time of 2d25225. It still misses the budget of 190 CPU minutes by 16 and the 40 minutes on 8 cores by 17. Up to five other simulations ran on the machine beside it (load 8 to 12 on 8 cores), so both of its figures are higher than on a quiet machine, but by how much was not measured. The top bench at ff_cold alone took 45 minutes and set the wall time, because of the Newton failures at the comparator's edges described above. Moving xi3n out of its model bin is the next step.
+Both runs are green, with SIGNOFF PASS on both configurations, and 3ef76df differs from 2c68e3b in documents only, with the same figures. Up to five other simulations ran on the machine beside the run of 2c68e3b (load 8 to 12 on 8 cores), and none beside that of 3ef76df. The quiet run took 40 percent of the CPU time of 2d25225, but still misses the budget of 190 CPU minutes by 9 and the 40 minutes on 8 cores by 2. The top bench at ff_cold alone took 32 minutes and set the wall time, because of the Newton failures at the comparator's edges described above. Moving xi3n out of its model bin is the next step.
