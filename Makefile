@@ -65,7 +65,7 @@ CROSSINGS := runs/crossings/wescaf_crossings.toml
 CROSSING_CORNERS := xs_cold,xf_hot_low,xs_rc_low,xf_rc_high
 CROSSING_BENCHES := step startup loops headroom trim
 
-crossings:
+crossings: cosim extract
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 3 \

@@ -18,7 +18,7 @@ Every simulation of the analog circuit evaluates about 700 BSIM4 devices at each
 
 The times are those of the second clean-clone run of commit 3ef76df below, on a quiet machine (`bench/times.py`).
 
-The corner ff_cold takes 2 to 2.5 times as long as the others in every transient bench. Most of that is failed Newton solutions, not slow ones: a full top run at ff_cold rejected 2503 time points against 11 at tt, and since ngspice 45 raises any itl4 below 100 to 100, each failure spends about 100 iterations before the step is cut by 8. The failures sit at the falling edges of the comparator's output, in its inverter's NMOS xi3n. They need that device's model bin (nfet_01v8, W of 0.84 um or more and L of 0.15 to 0.17 um) at -40 C: the comparator alone at ff_cold fails 101 time points in 10 us, and none with xi3n at l=0.18, while no simulator option tried removes them. The device was not changed here (runs in `build/topprof`, recorded in `runs/citime/README.md`).
+The corner ff_cold took 2 to 2.5 times as long as the others in every transient bench. Most of that was failed Newton solutions, not slow ones: a full top run at ff_cold rejected 2503 time points against 11 at tt, and since ngspice 45 raises any itl4 below 100 to 100, each failure spent about 100 iterations before the step was cut by 8. The failures sat at the falling edges of the comparator's output, in its inverter's NMOS xi3n, and needed that device's model bin (nfet_01v8, W of 0.84 um or more and L of 0.15 to 0.17 um) at -40 C. No simulator option removed them. xi3n is now 0.18 um long, and a top run at ff_cold takes 667 CPU seconds against 2377, with 13030 time points against 20840 and the same code and f0 within 0.1 percent (`runs/citime/README.md`).
 
 ## Settings
 
@@ -61,4 +61,4 @@ Each change was checked against the old setting at tt, and most at a second corn
 | 2c68e3b | extracted | 206.3 | 57 |
 | 3ef76df | extracted | 199.2 | 42 |
 
-Both runs are green, with SIGNOFF PASS on both configurations, and 3ef76df differs from 2c68e3b in documents only, with the same figures. Up to five other simulations ran on the machine beside the run of 2c68e3b (load 8 to 12 on 8 cores), and none beside that of 3ef76df. The quiet run took 40 percent of the CPU time of 2d25225, but still misses the budget of 190 CPU minutes by 9 and the 40 minutes on 8 cores by 2. The top bench at ff_cold alone took 32 minutes and set the wall time, because of the Newton failures at the comparator's edges described above. Moving xi3n out of its model bin is the next step.
+Both runs are green, with SIGNOFF PASS on both configurations, and 3ef76df differs from 2c68e3b in documents only, with the same figures. Up to five other simulations ran on the machine beside the run of 2c68e3b (load 8 to 12 on 8 cores), and none beside that of 3ef76df. The quiet run took 40 percent of the CPU time of 2d25225, but still missed the budget of 190 CPU minutes by 9 and the 40 minutes on 8 cores by 2. The top bench at ff_cold alone took 32 minutes and set the wall time, because of the Newton failures at the comparator's edges described above.

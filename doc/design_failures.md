@@ -97,3 +97,7 @@ On the extracted core the trim bench gave THD of 1.48 percent at tt and 2.18 per
 ## Ratio spread wider than the target's band allowed
 
 Over 50 mismatch samples at tt on the extracted core, the oscillator-to-filter ratio at code 32 has a mean of 0.8662 and a sigma of 1.92 percent, against 1.4 percent from the trim bench's six samples. With the target count of 111 the band of ratios that keeps every calibrated f0 within 1.90 to 2.10 MHz runs from 0.833 to 0.911, so its lower edge lay 1.97 sigma below the mean, and 3 of the 50 samples fell under it (f0 up to 2.110 MHz). The target count is now 110, whose band of 0.826 to 0.903 holds every sample and lies 2.43 and 2.22 sigma from the mean. Shown by `make ratio-mismatch` (`doc/ratio_mismatch.md`).
+
+## Newton failures at the comparator's edges at ff_cold
+
+Every transient bench took 2 to 2.5 times as long at ff_cold as at the other corners, and the top bench at ff_cold alone took 32 minutes of a 42-minute CI run. The time went to failed Newton solutions at the falling edges of the comparator's output, each about 100 iterations. They came from the model bin of nfet_01v8 with W of 0.84 um or more and L under 0.18 um at -40 C, which held the output NMOS xi3n (w=1 l=0.15). xi3n is now 0.18 um long, and the top run at ff_cold takes 667 CPU seconds against 2377 with the same code and f0 within 0.1 percent. Shown by the comparator alone and the top bench at tt and ff_cold (`runs/citime/README.md`).

@@ -161,3 +161,15 @@ Runs of 10 us, largest step 10 ns, in plain ngspice with signoff's start-up file
 | comparator alone, xi3n at w=1 l=0.18 | ff_cold | 0 (3942 iterations against 14688) |
 
 In a 30 us top run at ff_cold, 174 of 208 sudden cuts of the step lie within 20 ns of a falling edge of the comparator's output and 2 near a rising edge. method=gear, maxord=1, xmu, gmin from 1e-11 to 1e-8, abstol, vntol, chgtol, reltol, trtol, gshunt, pivrel and Sparse 1.3 in place of KLU leave the failures, and itl4=20 gives the same run as the default, because ngspice 45 raises itl4 to 100.
+
+### xi3n out of its model bin
+
+The comparator's output NMOS xi3n was lengthened from l=0.15 to l=0.18 um, so it leaves the model bin of the Newton failures above. Runs of `signoff sim signoff/wescaf.toml BENCH --corner CORNER -j 1 --out build/xi3n/BENCH_CORNER` on the extracted core with target count 110, beside up to five other simulations (load 6 to 8 on 8 cores).
+
+| Run | Corner | CPU (s) | Data rows | Figures | Before (3ef76df, clean-clone run) |
+|---|---|---|---|---|---|
+| TOP-XI3N-TT | tt | 491 | 12990 | code 27, done_us 238.48, f0_mhz 1.9814, q_three_tone 1.159 | 648 s (TOP-SPLIT-TT), 12878 rows, code 27, f0_mhz 1.9811 |
+| TOP-XI3N-FF | ff_cold | 667 | 13030 | code 10, done_us 238.49, f0_mhz 2.0172, q_three_tone 1.158 | 2377 s (TOP-SPLIT-FF), 20840 rows, code 10, f0_mhz 2.0153 |
+| STARTUP-XI3N-FF | ff_cold, codes 0 and 63 | 139 and 139 wall | | toggle_us 1.369 and 0.9849, kick_mv 122.86 and 122.05 | 212 and 312 wall, the same figures |
+
+The top run at ff_cold now takes about as long as the one at tt.
