@@ -129,9 +129,10 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
        held.
      - medium
      - None. The swing is real, but holding ncmp raises THD: 0.51 to 0.64 percent at tt with a diode
-       hold, and 0.51 to 0.65 at tt and 1.45 to 1.60 at ff_cold with the input stage left on. The
-       harm comes with the ncmp copy carrying its signal current, whatever holds the node, and its
-       cause inside the conveyer was not found.
+       hold, and 0.51 to 0.65 at tt and 1.45 to 1.60 at ff_cold with the input stage left on. Cutting
+       the copy off in filter mode through its cascode gates (ideal switches) raises it from 0.57 to
+       0.73 at tt. Of the four ways tried, the floating copy gives the lowest THD, and the cause
+       inside the conveyer was not found. Listed in ``signoff/pending``.
      - thd at every corner. Tone runs at tt and ff_cold in ``runs/review``.
    * - R6
      - The loops bench stood in for the vmid load with 100 fF and 2.65 kohm. The real node carries xn

@@ -26,6 +26,7 @@ that was not found, so the comparator is left as it was.
 | 1 | the comparator's bias steered into four diode units that hold in near 0.72 V while disabled (`r5_attempt1_diode_hold.patch`) | 0.642 %, 0.64 to 0.75 V, 0.577 mA | not run |
 | 2 | the comparator's bias and input stage left on while disabled, so the regulated cascode holds in (`r5_attempt2_input_stage_on.patch`) | 0.652 %, 0.692 to 0.703 V, 0.613 mA | 1.602 %, 0.709 to 0.716 V |
 | 3 | attempt 2, and 1 pF on each cascode bias line of the conveyer (`r5_attempt3_cascode_lines_conveyer.patch`, inside the conveyer, not applied) | 0.696 % | not run |
+| 4 | the copy's cascode gates taken to the rails in filter mode, so the copy carries no current and ncmp is not driven (`r5_attempt4_copy_cascodes_off.patch`, ideal switches, not applied) | 0.728 % against 0.573 % without it, 0.640 mA against 0.650 | not run |
 
 Runs: attempt 0 at tt is the trim bench (`build/review/trim_before`, code 23, f0 1.990 MHz, Q 1.114).
 The trim bench at ff_cold did not finish within its 20 minutes on the loaded machine (the SAR had
@@ -41,6 +42,8 @@ cause: the harm comes with the ncmp copy carrying its signal current. Attempt 0 
 the open node on the pmos cascode line vcp (0.953 to 0.971 V, 18 mV), and attempt 2 removes it
 (2 mV), but THD still rises. The nmos cascode line vcn ripples by 65 to 70 mV in both. Decoupling
 both lines (attempt 3) cut the vcn ripple to 24 mV and did not bring THD down.
+
+Attempt 4 was run later than the others, on the circuit with the 150 uA vmid follower and the comparator's xi3n at l=0.18, with the trim bench on the schematic at tt (`signoff sim signoff/wescaf.toml trim --corner tt --schematic --samples 0 -j 1`, code 19 in both, Q 1.11 in both). A copy that carries nothing raises THD as much as a held one, so the floating copy that swings from rail to rail gives the lowest THD of the four ways tried.
 
 ## R6, vmid and park loops with the core attached
 
