@@ -4,7 +4,7 @@
 * The target centres the band of oscillator-to-filter ratios that keep f0 within
 * 5 percent on the ratio's spread over corners and mismatch of the extracted core.
 .param code=32
-.param cal_target=110
+.param cal_target=115
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)}

@@ -107,12 +107,13 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
        band of about 7 percent of the oscillator-to-filter ratio. The zp2 chain's lag sets much of that
        ratio, and drawn wiring on zu, zl and zp2 lowers it further.
      - high
-     - Partly. The chain's lines are stitched between the two buses at their own drops, which cut their
-       wiring from 150 to 99 fF (zu) and 117 to 71 fF (zl). On the extracted core the ratio is 0.854 to
-       0.874 over the corners, against 0.89 to 0.90 on the schematic. Over 50 mismatch samples at tt it
-       has a mean of 0.8662 and a sigma of 1.92 percent, and 3 samples fell below the band of the
-       target 111 (f0 up to 2.110 MHz). The target is now 110, whose band (0.826 to 0.903) holds all
-       50 samples and is centred on the spread. The chain's poles were not moved.
+     - The chain's mirror units (xzum, xzl_n, xzlm, xzp2_n) are w=1 l=3 instead of w=2 l=6, at the same
+       W/L and current, which moves their poles from near 20 to near 80 MHz. The chain's lines are
+       stitched between the two buses at their own drops, which cut their wiring from 150 to 99 fF (zu)
+       and 117 to 71 fF (zl). On the extracted core the ratio at code 32 rose from 0.869 to 0.912 at
+       tt and from 0.850 to 0.900 at ff_cold. Over 50 mismatch samples at tt it has a mean of 0.9047
+       and a sigma of 1.43 percent (0.8662 and 1.92 percent before), and the target count is now
+       115, whose band (0.863 to 0.944) holds all 50 samples 3.2 and 3.0 sigma from the mean.
      - f0_calibrated and function at every corner, on the extracted core. ``make ratio-mismatch``
        (``doc/ratio_mismatch.md``).
    * - R4
@@ -166,7 +167,8 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
        figures. Shorter mirror units would take back at most 0.025 of Q at 1.5 times the copy error,
        and a lower gain of zn's Ip copy trades Q against the oscillator's growth and frequency. C2 at
        1.25 times C1 brings Q to 1.004 to 1.038 at the corners and to 1.007 to 1.07 under mismatch,
-       but the specification fixes two equal capacitors of 30 pF, so it was not taken.
+       but the specification fixes two equal capacitors of 30 pF, so it was not taken. Q reaches 1.199
+       at the crossing xf_hot_low (``doc/crossings.md``). Listed in ``signoff/pending``.
      - q_calibrated, q_calibrated_mismatch, core_q. Analysis and the unequal split in
        ``runs/qlag/README.md``.
    * - L1

@@ -147,17 +147,17 @@ xzu_pc zu vcp zu_ps vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1 nf=8 ad=32.48 as=3
 xzu_n0 zu_ns rn3_p vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of i3p, two units
 xzu_n1 zu_ns sn4_n vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of i4n, two units
 xzu_nc zu vcn zu_ns vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ cascode at the line density
-xzum zus zu vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=6 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ zu line input, two units of w=2 l=6 at 1.7 uA each at code 0, ic near 10, so vth mismatch costs about 2 % of current, pole near 20 mhz
+xzum zus zu vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ zu line input, two units of w=1 l=3 at 1.7 uA each at code 0, ic near 10, pole near 80 mhz; l=6 units lagged the oscillator alone by 5 % of its frequency
 xzuc zu vcn zus vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, two units
 xzu_cl vdd vcn zu vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ clamp, off while xzum conducts; sources the copies' excess when the zu line is cut off, so zu stays near vcn - vgs and the copies stay saturated
 xzl_is zl_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 0.6 ibn
 xzl_pc zl vcp zl_ps vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
-xzl_n zl_ns zu vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half copy of the zu line (one unit of xzum's two)
+xzl_n zl_ns zu vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half copy of the zu line (one unit of xzum's two)
 xzl_nc zl vcn zl_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-xzlm zls zl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ zl line input, as xzum
+xzlm zls zl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ zl line input, as xzum
 xzlc zl vcn zls vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 xzp2_is zp2_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.4 l=4 ad=7.656 as=7.656 pd=53.38 ps=53.38 $ 0.33 ibn, 1.1 times the zl share it offsets
 xzp2_pc zp2 vcp zp2_ps vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode, keeps nb above 1 mohm
-xzp2_n zp2_ns zl vss vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=6 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ copy of the zl line at 1.1, ic near 10
+xzp2_n zp2_ns zl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=3 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ copy of the zl line at 1.1, ic near 10
 xzp2_nc zp2 vcn zp2_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 .ends cdccc

@@ -106,6 +106,16 @@ proc device {name x base side} {
     set terminals [list $g $centre $gate_via]
 
     # drains on even columns, sources on odd ones
+    # A strap that misses a short finger's contacts is joined to its column
+    # on metal 1.
+    if {$side eq "p"} {
+        set diff0 [expr {$y0 + 0.5}]
+        set diff1 [expr {$y1 - 0.31}]
+    } else {
+        set diff0 [expr {$y0 + 0.13}]
+        set diff1 [expr {$y1 - 0.44}]
+    }
+    set diff_mid [expr {($diff0 + $diff1) / 2.0}]
     if {$nf == 1} {
         set middle [expr {$side eq "p" ? ($y0 + 0.5 + ($y1 - 0.31)) / 2.0 : ($y0 + 0.13 + ($y1 - 0.44)) / 2.0}]
         set straps [list $middle $middle]
@@ -116,6 +126,9 @@ proc device {name x base side} {
             set column_x [expr {$centre + ($column - $nf / 2.0) * $pitch}]
             lappend columns $column_x
             via $column_x $level 1 2
+            if {$level < $diff0 + 0.25 || $level > $diff1 - 0.25} {
+                rect metal1 [expr {$column_x - 0.13}] [expr {min($level, $diff_mid)}] [expr {$column_x + 0.13}] [expr {max($level, $diff_mid)}]
+            }
         }
         set left [expr {min($place, [tcl::mathfunc::min {*}$columns])}]
         set right [expr {max($place, [tcl::mathfunc::max {*}$columns])}]
@@ -425,7 +438,13 @@ foreach net $chain {
     set low [dict get $track_y n,$net]
     set high [dict get $track_y p,$net]
     wire metal3 $best $low $best $high $drop
-    via $best $high 2 3
+    set joined 0
+    foreach place [dict get $p_drops $net] {
+        if {abs([lindex $place 0] - $best) < 0.6} {set joined 1}
+    }
+    # A drop of the net within 0.6 um already lands on the track and overlaps
+    # the stitch on metal 3, and a second via there breaks via2 spacing.
+    if {!$joined} {via $best $high 2 3}
     dict lappend p_drops $net [list $best 0]
 }
 set x $stitch_x0

@@ -15,7 +15,7 @@ The corners are added by `runs/crossings/wescaf_crossings.toml`, which includes 
 
     signoff sim runs/crossings/wescaf_crossings.toml BENCH --corner xs_cold,xf_hot_low,xs_rc_low,xf_rc_high --samples 0 -j 3 --out build/crossings/BENCH
 
-and leaves each bench's printout in `build/crossings/BENCH.txt`. The run recorded here is `make crossings` at commit 47e9a8d (target count 110, the comparator's xi3n at l=0.18), which took 51 CPU minutes and 23 minutes of wall time. Its printouts are kept in `runs/crossings/`.
+and leaves each bench's printout in `build/crossings/BENCH.txt`. The run recorded here is `make crossings` on the core with the zp2 chain's units at w=1 l=3 and the comparator's xi3n at l=0.18, which took 40 CPU minutes and 17 minutes of wall time. Its trim bench ran again with the target count at 115 (12 CPU minutes), and the trim table below is from that run. The printouts are kept in `runs/crossings/`.
 
 | Block | Bench |
 |---|---|
@@ -35,23 +35,23 @@ Each table gives the bench's printed figures at the crossing corners. The limits
 
 | Corner | toggle_us, code 0 | code 63 | kick_mv, code 0 | code 63 |
 |---|---|---|---|---|
-| xs_cold | 1.798 | 1.443 | 131.1 | 130.6 |
-| xf_hot_low | 1.467 | 0.836 | 180.3 | 186.7 |
-| xs_rc_low | 1.588 | 0.962 | 111.9 | 111.4 |
-| xf_rc_high | 1.642 | 0.939 | 201.1 | 202.4 |
+| xs_cold | 1.757 | 1.397 | 131.1 | 130.6 |
+| xf_hot_low | 1.427 | 0.808 | 180.3 | 186.5 |
+| xs_rc_low | 1.544 | 0.952 | 111.9 | 111.4 |
+| xf_rc_high | 1.597 | 1.275 | 201.1 | 202.3 |
 
-The oscillator toggles the comparator within 0.84 to 1.80 us at every crossing, against the specification's 10 us. The kick has no row of its own. It stays within 20 percent of 150 mV at the four sign-off corners but not at three crossings, because it is 10 uA in a res_high_po, which moves with the resistor's corner and with temperature: 111 mV with low resistors cold, and 202 mV with high resistors hot. The oscillator still starts at each of them.
+The oscillator toggles the comparator within 0.81 to 1.76 us at every crossing, against the specification's 10 us. The kick has no row of its own. It stays within 20 percent of 150 mV at the four sign-off corners but not at three crossings, because it is 10 uA in a res_high_po, which moves with the resistor's corner and with temperature: 111 mV with low resistors cold, and 202 mV with high resistors hot. The oscillator still starts at each of them.
 
 ### loops
 
 | Corner | Unity-gain frequencies (MHz) | pm_min_deg | vmid_ohm at 2 MHz |
 |---|---|---|---|
-| xs_cold | 9.3 to 78.8 | 52.2 | 35.9 |
-| xf_hot_low | 8.3 to 48.2 | 60.8 | 76.8 |
-| xs_rc_low | 10.6 to 85.1 | 49.8 | 33.2 |
-| xf_rc_high | 7.6 to 44.7 | 62.9 | 81.0 |
+| xs_cold | 9.3 to 78.9 | 51.8 | 35.9 |
+| xf_hot_low | 8.3 to 48.1 | 60.3 | 76.8 |
+| xs_rc_low | 10.6 to 85.2 | 49.5 | 33.2 |
+| xf_rc_high | 7.6 to 44.5 | 62.4 | 81.0 |
 
-Every loop keeps at least 49.8 degrees against the specification's 45, with the extracted core on the vmid follower. The least margin is the park follower's at the slow cold crossings. The vmid output resistance at 2 MHz rises to 77 and 81 ohm at the fast hot crossings (68 ohm at ss_hot), where the follower's loop gain at 2 MHz is lowest.
+Every loop keeps at least 49.5 degrees against the specification's 45, with the extracted core on the vmid follower. The least margin is the park follower's at the slow cold crossings. The vmid output resistance at 2 MHz rises to 77 and 81 ohm at the fast hot crossings (68 ohm at ss_hot), where the follower's loop gain at 2 MHz is lowest.
 
 ### headroom, code 63
 
@@ -68,21 +68,21 @@ The extraction names its devices by number, so the bench's list of devices that 
 
 | Corner | Code | f0 (MHz) | Q | THD (%) | Supply (mA) | Oscillator to filter ratio |
 |---|---|---|---|---|---|---|
-| xs_cold | 27 | 2.0174 | 1.168 | 1.575 | 0.636 | 0.8555 |
-| xf_hot_low | 36 | 2.0269 | 1.199 | 0.696 | 0.762 | 0.8529 |
-| xs_rc_low | 19 | 2.0334 | 1.197 | 1.541 | 0.603 | 0.8474 |
-| xf_rc_high | 43 | 1.9950 | 1.188 | 0.988 | 0.826 | 0.8673 |
+| xs_cold | 26 | 1.9927 | 1.166 | 1.518 | 0.632 | 0.9004 |
+| xf_hot_low | 35 | 2.0079 | 1.199 | 0.678 | 0.757 | 0.8979 |
+| xs_rc_low | 18 | 2.0036 | 1.195 | 1.459 | 0.599 | 0.8946 |
+| xf_rc_high | 42 | 1.9778 | 1.188 | 0.963 | 0.820 | 0.9089 |
 
-The calibration holds f0 within the specification's 1.90 to 2.10 MHz, Q within 0.8 to 1.25 and THD under 2 percent at each crossing. The ratios lie within the band of 0.826 to 0.903 that the target count of 110 allows (`doc/ratio_mismatch.md`). Q reaches 1.199 at xf_hot_low, which leaves 4 percent to its limit (design review R8). The supply-current row holds at typical only, and the crossing figures are given for reference (0.826 mA at xf_rc_high, 1.89 V and 105 C).
+The calibration holds f0 within the specification's 1.90 to 2.10 MHz, Q within 0.8 to 1.25 and THD under 2 percent at each crossing. The ratios lie within the band of 0.863 to 0.944 that the target count of 115 allows (`doc/ratio_mismatch.md`). Q reaches 1.199 at xf_hot_low, which leaves 4 percent to its limit (design review R8). The supply-current row holds at typical only, and the crossing figures are given for reference (0.820 mA at xf_rc_high, 1.89 V and 105 C).
 
 ### step
 
 | Corner | Largest step (%) | f0 at code 32 (MHz) | f0 at codes 0 and 63 (MHz) |
 |---|---|---|---|
-| xs_cold | 2.404 | 2.1344 | 1.2753, 2.6971 |
-| xf_hot_low | 2.155 | 1.9479 | 1.2126, 2.4914 |
-| xs_rc_low | 2.398 | 2.3884 | 1.4288, 3.0151 |
-| xf_rc_high | 2.149 | 1.7932 | 1.1121, 2.3275 |
+| xs_cold | 2.404 | 2.1340 | 1.2747, 2.6969 |
+| xf_hot_low | 2.156 | 1.9484 | 1.2129, 2.4919 |
+| xs_rc_low | 2.398 | 2.3881 | 1.4283, 3.0152 |
+| xf_rc_high | 2.149 | 1.7937 | 1.1124, 2.3281 |
 
 The largest step for one code stays within the specification's 2.5 percent at every crossing (2.404 percent at xs_cold). The raw f0 at code 32 spans 1.79 to 2.39 MHz over the crossings, inside the span of the sign-off corners (1.660 MHz at ss_hot to 2.749 MHz at ff_cold in the clean-clone CI run of 3ef76df), and the calibration finds a code at every crossing, as the trim runs show.
 
@@ -92,10 +92,10 @@ No block stopped working and no row of the specification was missed at the cross
 
 | Case | Figure | Corner |
 |---|---|---|
-| The kick leaves the window of 150 mV plus and minus 20 percent, which holds at the sign-off corners | 111.4 to 111.9 mV; 180.3 to 186.7 mV; 201.1 to 202.4 mV | xs_rc_low; xf_hot_low; xf_rc_high |
+| The kick leaves the window of 150 mV plus and minus 20 percent, which holds at the sign-off corners | 111.4 to 111.9 mV; 180.3 to 186.5 mV; 201.1 to 202.3 mV | xs_rc_low; xf_hot_low; xf_rc_high |
 | Wide-swing sense-input cascodes of the conveyer and copier below Vdsat | by up to 0.16 V (conveyer) and 0.22 V (copier) | xf_hot_low, xf_rc_high |
-| Q within 5 percent of its upper limit | 1.197 and 1.199 | xs_rc_low, xf_hot_low |
-| Supply current above 0.8 mA, a limit that holds at typical only | 0.826 mA | xf_rc_high |
+| Q within 5 percent of its upper limit | 1.195 and 1.199 | xs_rc_low, xf_hot_low |
+| Supply current above 0.8 mA, a limit that holds at typical only | 0.820 mA | xf_rc_high |
 | The headroom count includes the triode bias devices xcbpb and xcbnb under their extracted names | 2 of each count | all |
 
 The kick only starts the oscillator, which toggles the comparator within 1.8 us at every crossing. Holding it within 20 percent over the crossings would need a kick current that follows the resistor, so that their product stays fixed.

@@ -58,7 +58,7 @@ In oscillator mode zp2, a class-A copy of the band-pass current at a gain of 1.1
 | Settle after each later code change | 32 | 4 us |
 | Total, reset release to done | | 238.47 us |
 
-A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 110, which is set in `bench/common.inc`. It centres the band of oscillator-to-filter ratios that keep f0 within 1.90 to 2.10 MHz (0.826 to 0.903) on the ratio of the extracted core, 0.854 to 0.874 over the corners and 0.8662 with a sigma of 1.92 percent over 50 mismatch samples at tt (`doc/ratio_mismatch.md`).
+A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 115, which is set in `bench/common.inc`. It centres the band of oscillator-to-filter ratios that keep f0 within 1.90 to 2.10 MHz (0.863 to 0.944) on the ratio of the extracted core, 0.9047 with a sigma of 1.43 percent over 50 mismatch samples at tt (`make ratio-mismatch`, `doc/ratio_mismatch.md`).
 
 ## DAC offset
 

@@ -4,12 +4,12 @@ The calibration counts the oscillator and never sees the filter. The calibrated 
 
 ## Ratio band
 
-The counter sees both edges of the oscillator over 256 cycles of the 8 MHz clock, a window W of 32 us, so code c gives the count N(c) = floor(2 f_osc(c) W). The search ends on the largest code whose count is at most the target T. The record below was made with T = 111. For that code c and the step s = f_osc(c+1) / f_osc(c) - 1 to the next code:
+The counter sees both edges of the oscillator over 256 cycles of the 8 MHz clock, a window W of 32 us, so code c gives the count N(c) = floor(2 f_osc(c) W). The search ends on the largest code whose count is at most the target T, which is 115. For that code c and the step s = f_osc(c+1) / f_osc(c) - 1 to the next code:
 
 - N(c) <= T holds only for 2 f_osc(c) W < T + 1, so f_osc(c) < (T + 1) / (2 W).
 - N(c+1) >= T + 1 gives f_osc(c+1) >= (T + 1) / (2 W), so f_osc(c) >= (T + 1) / (2 W (1 + s)).
 
-With f_top = (T + 1) / (2 W) = 112 / 64 us = 1.75 MHz, the calibrated oscillator lies in
+With f_top = (T + 1) / (2 W) = 116 / 64 us = 1.8125 MHz, the calibrated oscillator lies in
 
     f_top / (1 + s) <= f_osc < f_top
 
@@ -21,9 +21,9 @@ Every f0 of that interval lies within 1.90 to 2.10 MHz when
 
     f_top / 2.10 MHz <= r <= f_top / (1.90 MHz (1 + s)).
 
-The lower edge is 0.8333. At the mean step of 1.077 percent measured from code 32 to 33, the upper edge is 0.9112, so the band is 8.9 percent of its centre wide. Note that the calibrated oscillator can lie below T / (2 W) = 1.734 MHz, because the step exceeds 1 / T (0.90 percent) at every sample.
+The lower edge is 0.8631. At the mean step of 1.086 percent measured from code 32 to 33, the upper edge is 0.9437, so the band is 8.9 percent of its centre wide. Note that the calibrated oscillator can lie below T / (2 W) = 1.797 MHz, because the step exceeds 1 / T (0.87 percent) at every sample.
 
-The band holds when the count rises with code and the search ends on a code other than 0 or 63. It takes the ratio and the step at the calibrated code to be those at code 32 and 33. From osc_mhz and the step, the calibrated codes lie between about 24 and 34 over the samples, where a power law through the step at code 32 gives steps of 1.05 to 1.25 percent. That moves the upper edge by less than 0.002.
+The band holds when the count rises with code and the search ends on a code other than 0 or 63. It takes the ratio and the step at the calibrated code to be those at codes 32 and 33. From osc_mhz and the step, the calibrated codes lie between about 24 and 32 over the samples.
 
 A sample is counted outside when its ratio lies outside the band computed with its own step. Such a sample leaves f0 out of limits for part of its interval of f_osc, so the count is the share that can fail, not the share that must.
 
@@ -46,19 +46,21 @@ and then `python3 bench/ratio.py build/ratio/spec/values.csv`, which prints the 
 
 ## Results
 
+The record is of the core with the zp2 chain's mirror units at w=1 l=3 (design review R3).
+
 | Figure | Value |
 |---|---|
 | Samples (seeds 1 to 50) | 50 |
-| Ratio, mean | 0.8662 |
-| Ratio, sigma | 0.0166 (1.92 % of the mean) |
-| Ratio, least | 0.8294 (sample 20) |
-| Ratio, greatest | 0.8939 |
-| Step from code 32 to 33, mean | 1.077 % |
-| Step from code 32 to 33, least and greatest | 0.936 %, 1.223 % |
-| Band at the mean step | 0.8333 to 0.9112 |
-| Calibrated f0, least and greatest bound over the samples | 1.937 MHz, 2.110 MHz |
-| Samples outside their band | 3 of 50 (6 %) |
+| Ratio, mean | 0.9047 |
+| Ratio, sigma | 0.0129 (1.43 % of the mean) |
+| Ratio, least | 0.8724 (sample 35) |
+| Ratio, greatest | 0.9321 (sample 10) |
+| Step from code 32 to 33, mean | 1.086 % |
+| Step from code 32 to 33, least and greatest | 0.872 %, 1.305 % |
+| Band at the mean step | 0.8631 to 0.9437 |
+| Calibrated f0, least and greatest bound over the samples | 1.926 MHz, 2.078 MHz |
+| Samples outside their band | 0 of 50 |
 
-The three samples outside (20, 22 and 39, ratio 0.8294 to 0.8323) lie below the band, where the oscillator runs slow against the filter and f0 can calibrate up to 2.103 to 2.110 MHz. The greatest ratio stays 0.017 below the upper edge. The mean lies 1.97 sigma above the lower edge and 2.71 sigma below the upper one, and a normal distribution of that mean and sigma puts 2.7 percent outside.
+The mean lies 3.22 sigma above the lower edge of the band and 3.02 sigma below its upper one, and a normal distribution of that mean and sigma puts 0.19 percent outside. The corner ratios of the trim bench (0.894 to 0.919 over the sign-off corners and the crossings) lie inside it too. The target of 115 centres the band on the spread better than 116, whose band (0.8705 to 0.9518) leaves the mean 2.64 and 3.65 sigma from its edges and lets the calibrated f0 reach 2.096 MHz.
 
-The sigma of 1.92 percent is larger than the 1.4 percent that the trim bench's six samples gave. The same 50 samples all lie inside the band of a target of 110 (0.8259 to 0.9031 at the mean step), which is centred closer to the mean: 2.43 sigma above its lower edge and 2.22 sigma below its upper one, or 2.1 percent outside for a normal distribution. The corner ratios (0.854 to 0.874) also sit nearer its centre, so the benches now use a target of 110 (`bench/common.inc`).
+With the chain's units at w=2 l=6, the same 50 samples gave a mean of 0.8662 and a sigma of 1.92 percent, and the target was 110 (`runs/chainpole/README.md` compares 20 of them with the shorter units).

@@ -11,7 +11,7 @@ which runs, after `make extract`,
     signoff sim runs/ratio/wescaf_ratio.toml ratio --corner tt --samples 50 -j 3 --out build/ratio
     python3 bench/ratio.py build/ratio/spec/values.csv
 
-signoff accepts no run of one sample, so the first timing check ran two (`--samples 2 -j 2`), at 94 s of CPU a sample. The run of 50 took 81.5 CPU minutes and 28 minutes of wall time on a machine shared with other simulations. Its oscillator runs were those of `bench/trim.py` with the kick released at 2 us and the periods measured from 5 us.
+signoff accepts no run of one sample, so the first timing check ran two (`--samples 2 -j 2`), at 94 s of CPU a sample. The run recorded here is of the core with the zp2 chain's mirror units at w=1 l=3 and the comparator's xi3n at l=0.18. It took 63.1 CPU minutes and 21 minutes of wall time, beside the crossings' runs, with the target count then at 116. `bench/ratio.py` was then run again on the same values.csv with the target at 115, and its figures are given below.
 
 ## Figures
 
@@ -19,24 +19,26 @@ The run's table (`build/ratio/spec/table.md`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| oscillator to filter frequency ratio at code 32, mismatch | no limit | 0.86696 |  | tt sample 1 | 0.82939 | 0.89394 | measured on the schematic (stretch) |
-| oscillator frequency step from code 32 to 33, mismatch | no limit | 1.036 | % | tt sample 1 | 0.9355 | 1.223 | measured on the schematic (stretch) |
+| oscillator to filter frequency ratio at code 32, mismatch | no limit | 0.91265 |  | tt sample 1 | 0.87241 | 0.93212 | measured on the schematic (stretch) |
+| oscillator frequency step from code 32 to 33, mismatch | no limit | 1.087 | % | tt sample 1 | 0.8719 | 1.305 | measured on the schematic (stretch) |
 
 signoff marks the rows as measured on the schematic because only the core is extracted. Every sample's deck includes the extracted core.
 
-The statistics that `bench/ratio.py` printed:
+The statistics that `bench/ratio.py` printed with the target at 115:
 
 | Figure | Value |
 |---|---|
 | samples | 50 |
-| osc_ratio_mean | 0.86616 |
-| osc_ratio_sigma | 0.01662 |
-| osc_ratio_least | 0.82939 |
-| osc_ratio_greatest | 0.89394 |
-| osc_step_pct_mean | 1.077 |
-| osc_step_pct_greatest | 1.223 |
-| band_at_mean_step | 0.83333 to 0.91123 |
-| f0_mhz_span | 1.9372 to 2.11 |
-| outside | 3 of 50 (6 %) |
+| osc_ratio_mean | 0.90466 |
+| osc_ratio_sigma | 0.01292 |
+| osc_ratio_least | 0.87241 |
+| osc_ratio_greatest | 0.93212 |
+| osc_step_pct_mean | 1.086 |
+| osc_step_pct_greatest | 1.305 |
+| band_at_mean_step | 0.8631 to 0.9437 |
+| f0_mhz_span | 1.926 to 2.0776 |
+| outside | 0 of 50 (0 %) |
 
-The samples outside are 20 (ratio 0.82939, step 1.114 %), 22 (0.83000, 1.223 %) and 39 (0.83228, 1.116 %).
+With the target at 116 it printed a band of 0.87054 to 0.95183, an f0 span of 1.9426 to 2.0955 MHz and 0 of 50 outside.
+
+The earlier record, of the core with the chain's units at w=2 l=6 and the kick released at 2 us, gave a mean of 0.86616, a sigma of 0.01662, a least of 0.82939 and a greatest of 0.89394, with 3 of 50 outside the band of the target 111 (samples 20, 22 and 39).
