@@ -156,7 +156,7 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
        0.670 mA.
      - startup prints kick_mv at every corner. stability, supply_current.
    * - R8
-     - Q at the calibrated code is 1.14 to 1.18 at the corners and up to 1.227 over six mismatch samples
+     - Q at the calibrated code is 1.14 to 1.18 at the corners and up to 1.225 over six mismatch samples
        (trim bench, extracted core), against an ideal of 1.00 and a limit of 1.25. The conveyer's copies
        and followers lag. The loop through both integrators lags by 0.084 rad at f0, mostly in zn's copy
        of Ip and in Zp, and zn's copy of In passes two mirror stages where its copy of Ip passes one,

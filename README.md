@@ -26,40 +26,40 @@ The conveyer with its two capacitors (the core) is drawn in Magic and simulated 
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 2c68e3b (configurations `signoff/core.toml` and `signoff/wescaf.toml`). Every bench simulates the core (conveyer and capacitors) from its extracted layout, with the fingers of each device joined as in the schematic, and the other blocks from their schematics. signoff's own tables call these figures "on the schematic", because a configuration of kind models does not tell extracted cells apart. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C), ff_cold (1.89 V, -40 C).
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 5679e27 (configurations `signoff/core.toml` and `signoff/wescaf.toml`). Every bench simulates the core (conveyer and capacitors) from its extracted layout, with the fingers of each device joined as in the schematic, and the other blocks from their schematics. signoff's own tables call these figures "on the schematic", because a configuration of kind models does not tell extracted cells apart. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C), ff_cold (1.89 V, -40 C).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 1.979 | 1.982 | 1.967 | 2.016 | top | met |
-| Calibrated code, whole circuit | | 27 | 36 | 52 | 10 | top | |
-| Reset release to done, whole circuit (us) | | 238.48 | 238.48 | 238.48 | 238.47 | top | |
-| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 1.979 | 1.998 | 1.970 | 2.011 | trim | met |
-| Calibrated code, transistor oscillator | | 27 | 36 | 52 | 10 | trim | |
-| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.985 to 2.018 | | | | trim | met |
-| Q at the calibrated code | 0.8 to 1.25 | 1.163 | 1.141 | 1.150 | 1.178 | trim | met |
-| Q, 6 mismatch samples | 0.8 to 1.25 | 1.137 to 1.226 | | | | trim | met |
-| THD of bp at f0, 5 uA peak (%) | at most 2 | 0.93 | 1.67 | 0.70 | 1.62 | trim | met |
+| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 1.980 | 1.983 | 1.981 | 1.983 | top | met |
+| Calibrated code, whole circuit | | 27 | 36 | 53 | 9 | top | |
+| Reset release to done, whole circuit (us) | | 238.47 | 238.48 | 238.48 | 238.48 | top | |
+| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 1.980 | 1.997 | 1.985 | 1.975 | trim | met |
+| Calibrated code, transistor oscillator | | 27 | 36 | 53 | 9 | trim | |
+| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.924 to 2.016 | | | | trim | met |
+| Q at the calibrated code | 0.8 to 1.25 | 1.162 | 1.140 | 1.150 | 1.176 | trim | met |
+| Q, 6 mismatch samples | 0.8 to 1.25 | 1.108 to 1.225 | | | | trim | met |
+| THD of bp at f0, 5 uA peak (%) | at most 2 | 0.89 | 1.66 | 0.68 | 1.57 | trim | met |
 | Supply current, filter mode (mA) | at most 0.8 | 0.690 | | | | trim | met |
-| Oscillator to filter frequency ratio | | 0.870 | 0.863 | 0.875 | 0.854 | trim | |
+| Oscillator to filter frequency ratio | | 0.913 | 0.905 | 0.913 | 0.904 | trim | |
 | Largest f0 step for one code (%) | at most 2.5 | 2.26 | 2.41 | 2.19 | 2.33 | step | met |
-| Raw f0 at code 32 (MHz) | reported | 2.097 | 1.918 | 1.660 | 2.749 | step | stretch |
-| f0 at codes 0 and 63 (MHz) | | 1.272, 2.750 | 1.145, 2.425 | 1.028, 2.113 | 1.640, 3.651 | step | |
-| Start-up, codes 0 and 63 (us) | at most 10 | 1.75, 1.30 | 2.03, 1.61 | 2.17, 1.70 | 1.37, 0.98 | startup | met |
-| Start-up, 8 mismatch samples, codes 0 and 63 (us) | at most 10 | 1.15 to 1.80, 1.28 to 1.32 | | | | startup | met |
+| Raw f0 at code 32 (MHz) | reported | 2.098 | 1.917 | 1.660 | 2.750 | step | stretch |
+| f0 at codes 0 and 63 (MHz) | | 1.272, 2.752 | 1.144, 2.425 | 1.029, 2.114 | 1.640, 3.654 | step | |
+| Start-up, codes 0 and 63 (us) | at most 10 | 1.71, 1.25 | 1.99, 1.57 | 2.11, 1.64 | 1.33, 0.95 | startup | met |
+| Start-up, 8 mismatch samples, codes 0 and 63 (us) | at most 10 | 1.67 to 1.75, 1.24 to 1.28 | | | | startup | met |
 | Kick, codes 0 and 63 (mV) | about 150 | 149, 149 | 149, 149 | 179, 178 | 123, 122 | startup | |
-| Least phase margin of the feedback amplifiers (deg) | at least 45 | 54.8 | 54.4 | 56.0 | 52.6 | loops | met |
+| Least phase margin of the feedback amplifiers (deg) | at least 45 | 54.3 | 54.0 | 55.6 | 52.0 | loops | met |
 | vmid output resistance at 2 MHz (ohm) | | 50 | 39 | 68 | 36 | loops | |
 | Input-referred noise at f0 (pA/rtHz) | at most 10 | 22.8 | | | | noise | stretch, missed |
 | Calibration time on the model (us) | at most 400 | 238.47 | 238.47 | 238.47 | 238.47 | model | met |
-| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.63 | 1.59 | 1.02 | 0.39 | model | met |
-| Model fit, fc (MHz) and k | | 1.807, 0.748 | 1.623, 0.716 | 1.444, 0.695 | 2.322, 0.780 | model | |
-| Q of the core alone, equal bias currents | 0.8 to 1.25 | 1.156 | 1.107 | 1.133 | 1.180 | core | met |
+| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.45 | 1.87 | 1.16 | 0.39 | model | met |
+| Model fit, fc (MHz) and k | | 1.899, 0.752 | 1.697, 0.715 | 1.505, 0.697 | 2.458, 0.783 | model | |
+| Q of the core alone, equal bias currents | 0.8 to 1.25 | 1.156 | 1.106 | 1.133 | 1.180 | core | met |
 | Logic testbench failures | 0 | 0 | | | | logic | met |
 | Outputs unknown after reset | 0 | 0 | | | | logic_reset | met |
 | Flow violations | 0 | 0 | | | | flow | met |
 | Worst setup and hold slack, slow and fast corners (ns) | at least 0 | 93.99, 0.142 | | | | flow | met |
 
-The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF PASS with lock, spec (19 of 19 items) and faults passed. These verdicts cover what the two configurations check. The second, 200 kHz range is not built and stands in `signoff/pending`, which CI prints, so Wescaf as specified is not signed off until it is built and judged. The noise row is a stretch goal, printed and not gated. A second clean-clone run of commit 3ef76df, which changes documents only, gave the same figures on a quiet machine in 199.2 CPU minutes and 42 minutes on 8 cores, which misses CI's budget of 190 CPU minutes (`doc/ci_time.md`).
+The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF PASS with lock, spec (19 of 19 items) and faults passed. These verdicts cover what the two configurations check. The second, 200 kHz range is not built and stands in `signoff/pending`, which CI prints, so Wescaf as specified is not signed off until it is built and judged. The noise row is a stretch goal, printed and not gated. The run took 171.1 CPU minutes and 31 minutes on 8 cores, within CI's budget of 190 CPU minutes (`doc/ci_time.md`). The open cases R5 and R8 of the design review stand in `signoff/pending` too, though every row of the specification that they touch is met.
 
 ## Use
 

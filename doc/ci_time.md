@@ -8,15 +8,15 @@ Every simulation of the analog circuit evaluates about 700 BSIM4 devices at each
 
 | Bench | Runs in one sign-off | What sets its time | Wall time summed over its runs (s) | Longest run (s) |
 |---|---|---|---|---|
-| top | 4 corners | 248 us of the whole circuit with the logic in co-simulation, six count windows and the filter's tones | 3370 | 1905 (ff_cold) |
-| trim | 4 corners and 6 mismatch samples | 3 or 4 oscillator runs of about 8 us, an AC run and a 5 us tone | 2120 | 375 |
-| startup | 2 codes at 4 corners and 16 mismatch runs | 15.5 us of start-up | 2082 | 199 |
-| model | 4 corners | 7 oscillator runs and 3 AC runs | 1017 | 341 |
-| step | 4 corners | 64 operating points and AC runs | 1003 | 367 |
-| loops, flow, noise, logic, core | | a few minutes together | 715 | 337 |
-| faults of signoff/wescaf.toml | the model bench at 4 corners (DAC fault), the startup row at 4 corners (tap fault), the logic bench | | 546 wall | |
+| top | 4 corners | 248 us of the whole circuit with the logic in co-simulation, six count windows and the filter's tones | 2129 | 711 |
+| trim | 4 corners and 6 mismatch samples | 3 to 5 oscillator runs of about 8 us, an AC run and a 5 us tone | 1829 | 256 |
+| startup | 2 codes at 4 corners and 16 mismatch runs | 15.5 us of start-up | 2150 | 109 |
+| model | 4 corners | 7 oscillator runs and 3 AC runs | 889 | 246 |
+| step | 4 corners | 64 operating points and AC runs | 1047 | 416 |
+| loops, flow, noise, logic, core | | a few minutes together | 747 | 397 |
+| faults of signoff/wescaf.toml | the model bench at 4 corners (DAC fault), the startup row at 4 corners (tap fault), the logic bench | | 433 wall | |
 
-The times are those of the second clean-clone run of commit 3ef76df below, on a quiet machine (`bench/times.py`).
+The times are those of the clean-clone run of commit 5679e27 below, on a quiet machine (`bench/times.py`).
 
 The corner ff_cold took 2 to 2.5 times as long as the others in every transient bench. Most of that was failed Newton solutions, not slow ones: a full top run at ff_cold rejected 2503 time points against 11 at tt, and since ngspice 45 raises any itl4 below 100 to 100, each failure spent about 100 iterations before the step was cut by 8. The failures sat at the falling edges of the comparator's output, in its inverter's NMOS xi3n, and needed that device's model bin (nfet_01v8, W of 0.84 um or more and L of 0.15 to 0.17 um) at -40 C. No simulator option removed them. xi3n is now 0.18 um long, and a top run at ff_cold takes 667 CPU seconds against 2377, with 13030 time points against 20840 and the same code and f0 within 0.1 percent (`runs/citime/README.md`).
 
@@ -60,5 +60,8 @@ Each change was checked against the old setting at tt, and most at a second corn
 | 2d25225 | extracted | 494 | 91 |
 | 2c68e3b | extracted | 206.3 | 57 |
 | 3ef76df | extracted | 199.2 | 42 |
+| 5679e27 | extracted | 171.1 | 31 |
 
-Both runs are green, with SIGNOFF PASS on both configurations, and 3ef76df differs from 2c68e3b in documents only, with the same figures. Up to five other simulations ran on the machine beside the run of 2c68e3b (load 8 to 12 on 8 cores), and none beside that of 3ef76df. The quiet run took 40 percent of the CPU time of 2d25225, but still missed the budget of 190 CPU minutes by 9 and the 40 minutes on 8 cores by 2. The top bench at ff_cold alone took 32 minutes and set the wall time, because of the Newton failures at the comparator's edges described above.
+The runs of 2c68e3b and 3ef76df are green, with SIGNOFF PASS on both configurations, and 3ef76df differs from 2c68e3b in documents only, with the same figures. Up to five other simulations ran on the machine beside the run of 2c68e3b (load 8 to 12 on 8 cores), and none beside that of 3ef76df. The quiet run took 40 percent of the CPU time of 2d25225, but still missed the budget of 190 CPU minutes by 9 and the 40 minutes on 8 cores by 2. The top bench at ff_cold alone took 32 minutes and set the wall time, because of the Newton failures at the comparator's edges described above.
+
+The run of 5679e27 has the comparator's xi3n at l=0.18 and the zp2 chain's shorter units, and ran on a quiet machine. It took 171.1 CPU minutes and 31 minutes on 8 cores, with SIGNOFF PASS on both configurations, which meets the budget of 190 CPU minutes and 40 minutes. The top bench at ff_cold took 711 s against 1905 s, and no bench's longest run now exceeds 12 minutes.

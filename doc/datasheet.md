@@ -62,20 +62,20 @@ A trial bit is cleared when the count exceeds the target. The target count absor
 
 ## DAC offset
 
-IBp = IBn = (N + code) Iu with Iu = iref/64 and N = 36. N was kept at 36 after the step bench at all four corners (schematic, `signoff sim signoff/wescaf.toml step`):
+IBp = IBn = (N + code) Iu with Iu = iref/64 and N = 36. The step bench gives, on the extracted core:
 
 | Corner | f0 at code 0 (MHz) | f0 at code 32 (MHz) | f0 at code 63 (MHz) | Span | Worst step |
 |---|---|---|---|---|---|
-| tt | 1.341 | 2.209 | 2.893 | 2.16 | 2.26 % |
-| ss_cold | 1.192 | 1.994 | 2.521 | 2.11 | 2.39 % |
-| ss_hot | 1.076 | 1.735 | 2.207 | 2.05 | 2.19 % |
-| ff_cold | 1.743 | 2.922 | 3.875 | 2.22 | 2.34 % |
+| tt | 1.272 | 2.098 | 2.752 | 2.16 | 2.26 % |
+| ss_cold | 1.144 | 1.917 | 2.425 | 2.12 | 2.41 % |
+| ss_hot | 1.029 | 1.660 | 2.114 | 2.06 | 2.19 % |
+| ff_cold | 1.640 | 2.750 | 3.654 | 2.23 | 2.33 % |
 
-The window from code 0 to code 63 contains 2.00 MHz at every corner, with the least room at ss_hot, where code 63 gives 2.207 MHz. These figures are from the step bench in the sign-off run of `.ci/run` on a clean clone of commit 5a6bbfb.
+The window from code 0 to code 63 contains 2.00 MHz at every corner, with the least room at ss_hot, where code 63 gives 2.114 MHz. These figures are from the step bench in the sign-off run of `.ci/run` on a clean clone of commit 5679e27.
 
 ## Characterisation
 
-The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run` on commit 2c68e3b, with the core extracted.
+The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run` on commit 5679e27, with the core extracted. The runs at the specification's crossings of supply, temperature, devices and passives are in `doc/crossings.md`.
 
 ## Headroom at ss_cold
 
@@ -85,9 +85,10 @@ The operating point of every device at ss_cold, 1.71 V and code 63 is listed in 
 
 The following rows of the specification are not met yet, and stand in `signoff/pending`:
 
-- The runs at the specification's crossings (slow and cold, fast and hot at low supply, passives against transistors) have not been made.
 - The second, 200 kHz range is not built.
 
 The input-referred noise at f0 is 22 pA/rtHz at tt against the 10 pA/rtHz stretch goal (schematic .noise, an estimate); it is a stretch row, printed and not gated.
 
-The oscillator runs 13 to 15 percent below the band-pass f0 over the corners (ratio 0.854 to 0.875 in the trim bench of the sign-off run on commit 2c68e3b, extracted core), and the target count absorbs this. The ratio moves with the corner by about 2.3 percent and with mismatch by 1.92 percent (sigma, 50 samples at tt, extracted core), which are part of the calibration error budget.
+The oscillator runs 9 to 10 percent below the band-pass f0 over the corners (ratio 0.904 to 0.913 in the trim bench of the sign-off run on commit 5679e27, extracted core), and the target count absorbs this. The ratio moves with the corner by about 1 percent, by 2.1 percent over the crossings and corners together (0.895 to 0.913), and with mismatch by 1.43 percent (sigma, 50 samples at tt, extracted core), which are part of the calibration error budget.
+
+Two cases of the design review stay open and stand in `signoff/pending`. In filter mode the comparator's input ncmp swings from rail to rail, because every way of holding it that was tried raised THD (R5). Q at the calibrated code is 1.14 to 1.18 at the corners and up to 1.225 under mismatch, which leaves less than 10 percent of margin to its limit of 1.25 (R8).

@@ -4,7 +4,7 @@ Operating point of every device of the analog top at ss_cold (ss devices, 1.71 V
 
 Instances: xc core (xconv is the conveyer inside it), xk copier, xv vmid, xd DAC, xs mode switches, xq comparator.
 
-One device that should be saturated is below its Vdsat: the NMOS cascode of the ncmp output (xc.xconv.xncmp_nc), by 22 mV. In filter mode the comparator is disabled with its input stage off, so ncmp has no DC load and settles near 0.37 V, where the two halves of its class-AB copy meet. Under the 5 uA tone at f0 it swings from rail to rail (0.08 to 1.71 V at tt, from the tone runs in `runs/review/README.md`), so this copy leaves saturation on every cycle in filter mode. Only in oscillator mode does the comparator hold ncmp near 0.7 V. Holding it in filter mode as well raised THD, as the design review records. The least margin among the conveyer's loop devices is 28 mV (the followers' current sinks xsk_n and xsk_p) and 32 mV (the output pair x3_n and x3_p). The strong-inversion mirrors of the zp2 chain (xzum, xzl_n, xzlm, xzp2_n, units of w=2 l=6) keep 108 to 129 mV, the zu copies 116 mV (pmos) and 194 mV (nmos), and the zu clamp xzu_cl carries no current at this point.
+One device that should be saturated is below its Vdsat: the NMOS cascode of the ncmp output (xc.xconv.xncmp_nc), by 22 mV. In filter mode the comparator is disabled with its input stage off, so ncmp has no DC load and settles near 0.37 V, where the two halves of its class-AB copy meet. Under the 5 uA tone at f0 it swings from rail to rail (0.08 to 1.71 V at tt, from the tone runs in `runs/review/README.md`), so this copy leaves saturation on every cycle in filter mode. Only in oscillator mode does the comparator hold ncmp near 0.7 V. Holding it in filter mode as well raised THD, as the design review records. The least margin among the conveyer's loop devices is 28 mV (the followers' current sinks xsk_n and xsk_p) and 32 mV (the output pair x3_n and x3_p). The strong-inversion mirrors of the zp2 chain (xzum, xzl_n, xzlm, xzp2_n) kept 108 to 129 mV with units of w=2 l=6, and keep 95 to 121 mV with the present units of w=1 l=3 (`signoff sim signoff/wescaf.toml headroom --corner ss_cold --schematic`, run again for this change only), the zu copies 116 mV (pmos) and 194 mV (nmos), and the zu clamp xzu_cl carries no current at this point.
 
 | Device | Id (uA) | Vds (V) | Vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|

@@ -61,6 +61,6 @@ The record is of the core with the zp2 chain's mirror units at w=1 l=3 (design r
 | Calibrated f0, least and greatest bound over the samples | 1.926 MHz, 2.078 MHz |
 | Samples outside their band | 0 of 50 |
 
-The mean lies 3.22 sigma above the lower edge of the band and 3.02 sigma below its upper one, and a normal distribution of that mean and sigma puts 0.19 percent outside. The corner ratios of the trim bench (0.894 to 0.919 over the sign-off corners and the crossings) lie inside it too. The target of 115 centres the band on the spread better than 116, whose band (0.8705 to 0.9518) leaves the mean 2.64 and 3.65 sigma from its edges and lets the calibrated f0 reach 2.096 MHz.
+The mean lies 3.22 sigma above the lower edge of the band and 3.02 sigma below its upper one, and a normal distribution of that mean and sigma puts 0.19 percent outside. The ratios of the trim bench (0.904 to 0.913 over the sign-off corners in the CI run of 5679e27, 0.895 to 0.909 over the crossings) lie inside it too. The target of 115 centres the band on the spread better than 116, whose band (0.8705 to 0.9518) leaves the mean 2.64 and 3.65 sigma from its edges and lets the calibrated f0 reach 2.096 MHz.
 
 With the chain's units at w=2 l=6, the same 50 samples gave a mean of 0.8662 and a sigma of 1.92 percent, and the target was 110 (`runs/chainpole/README.md` compares 20 of them with the shorter units).
