@@ -101,3 +101,7 @@ Over 50 mismatch samples at tt on the extracted core, the oscillator-to-filter r
 ## Newton failures at the comparator's edges at ff_cold
 
 Every transient bench took 2 to 2.5 times as long at ff_cold as at the other corners, and the top bench at ff_cold alone took 32 minutes of a 42-minute CI run. The time went to failed Newton solutions at the falling edges of the comparator's output, each about 100 iterations. They came from the model bin of nfet_01v8 with W of 0.84 um or more and L under 0.18 um at -40 C, which held the output NMOS xi3n (w=1 l=0.15). xi3n is now 0.18 um long, and the top run at ff_cold takes 667 CPU seconds against 2377 with the same code and f0 within 0.1 percent. Shown by the comparator alone and the top bench at tt and ff_cold (`runs/citime/README.md`).
+
+## Short chain units drawn open
+
+With the zp2 chain's units shortened to w=1 l=3, the first drawing of the core failed LVS and DRC. The second drain and source strap of the two-finger xzum lay below its 1 um fingers and missed their contacts, which left its source open, and the zl stitch's via2 landed 0.335 um from xzl_pc's drop, which broke via2 spacing. layout/core.tcl now joins a strap that misses its fingers' contacts to its column on metal 1, and leaves the stitch's via out where a drop of the same net already lands on the track. The base layout extracts the same with and without the change. Shown by `signoff run signoff/core.toml --only drc,lvs` (`runs/chainpole/README.md`).
