@@ -111,7 +111,7 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
        W/L and current, which moves their poles from near 20 to near 80 MHz. The chain's lines are
        stitched between the two buses at their own drops, which cut their wiring from 150 to 99 fF (zu)
        and 117 to 71 fF (zl). On the extracted core the ratio at code 32 rose from 0.869 to 0.912 at
-       tt and from 0.850 to 0.900 at ff_cold. Over 50 mismatch samples at tt it has a mean of 0.9047
+       tt and from 0.850 to 0.900 at ff_cold (ratio bench, ``runs/chainpole/README.md``). Over 50 mismatch samples at tt it has a mean of 0.9047
        and a sigma of 1.43 percent (0.8662 and 1.92 percent before), and the target count is now
        115, whose band (0.863 to 0.944) holds all 50 samples 3.2 and 3.0 sigma from the mean.
      - f0_calibrated and function at every corner, on the extracted core. ``make ratio-mismatch``

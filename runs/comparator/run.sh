@@ -1,5 +1,8 @@
 #!/bin/sh
 # usage: run.sh corner code comparator_file tag
-sed -e "s/CORNER/$1/" -e "s/CODE/$2/" -e "s#CMPFILE#$3#" -e "s/OUT/$4_$1_$2/" su_template.sp > deck_$4_$1_$2.sp
-ngspice -b deck_$4_$1_$2.sp > log_$4_$1_$2.log 2>&1
-grep -E "^(imean|imax|imin|vinmean|vinmax|vinmin|namax|namin|ymax|ymin) " log_$4_$1_$2.log
+# comparator_file is relative to the project root, for example ip/comparator.spice
+# or runs/comparator/cin_fixed.spice
+set -e
+here=$(cd "$(dirname "$0")" && pwd)
+log=$("$here/../deck.sh" "$here/su_template.sp" "$1" CODE="$2" COMPARATOR="$3" OUT="$4_$1_$2")
+grep -E "^(imean|imax|imin|vinmean|vinmax|vinmin|namax|namin|ymax|ymin) " "$log"

@@ -1,15 +1,15 @@
 startup probe with ncmp current sense
-.include /tmp/wescaf/header_CORNER.spice
+.include header.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../ip/dac.spice
-.include ../../ip/vmid.spice
-.include ../../ip/copier.spice
-.include ../../ip/cdccc.spice
-.include ../../ip/core.spice
-.include ../../ip/modesw.spice
-.include CMPFILE
-.include ../../bench/common.inc
-.param code=CODE
+.include @ROOT@/ip/dac.spice
+.include @ROOT@/ip/vmid.spice
+.include @ROOT@/ip/copier.spice
+.include @ROOT@/ip/cdccc.spice
+.include @ROOT@/ip/core.spice
+.include @ROOT@/ip/modesw.spice
+.include @ROOT@/@COMPARATOR@
+.include @ROOT@/bench/common.inc
+.param code=@CODE@
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
@@ -73,6 +73,6 @@ meas tran namax max v(na) from=17u to=27u
 meas tran namin min v(na) from=17u to=27u
 meas tran ymax max v(xq.y) from=17u to=27u
 meas tran ymin min v(xq.y) from=17u to=27u
-wrdata OUT.txt v(osc_sq) v(na) i(vsense) v(cin) v(xq.y)
+wrdata @OUT@.txt v(osc_sq) v(na) i(vsense) v(cin) v(xq.y)
 .endc
 .end

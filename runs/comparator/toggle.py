@@ -1,5 +1,5 @@
 import sys, pathlib, numpy
-sys.path.insert(0, "/work/main/bench")
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "bench"))
 import measure
 for name in sys.argv[1:]:
     d = numpy.loadtxt(name)

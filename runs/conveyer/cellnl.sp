@@ -1,11 +1,11 @@
 static cell curve and rx
-.include /tmp/wescaf/header_CORNER.spice
-.include loads.spice
-.include CDFILE
+.include header.spice
+.include @HERE@/loads.spice
+.include @ROOT@/ip/cdccc.spice
 vdd vdd 0 {vdd}
-vy y 0 VY
-ibp 0 ibp 10.6u
-ibn 0 ibn 10.6u
+vy y 0 @VY@
+ibp 0 ibp @IB@
+ibn 0 ibn @IB@
 ix 0 xp 0
 ixn 0 xn 0
 xc y xp xn zp1 zp2 zn zn2 pcn nc ncmp ibp ibn vdd 0 cdccc

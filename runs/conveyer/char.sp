@@ -1,5 +1,5 @@
 char
-.include /tmp/wescaf/header_CORNER.spice
+.include header.spice
 in 0 dn 10u
 xn dn dn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=0.58 pd=4.58 ps=8.58
 ip sp 0 10u

@@ -1,8 +1,8 @@
 copier gain and input resistance
-.include /tmp/wescaf/header_CORNER.spice
-.include loads.spice
-.include /work/main/ip/copier.spice
-.include /work/main/ip/vmid.spice
+.include header.spice
+.include @HERE@/loads.spice
+.include @ROOT@/ip/copier.spice
+.include @ROOT@/ip/vmid.spice
 vddk vddk 0 {vdd}
 vddv vddv 0 {vdd}
 ibv 0 ibv 10u
@@ -18,6 +18,7 @@ xlk2 k2 load
 xlk3 k3 load
 .control
 op
+show m : id vgs vds vdsat vth > copier_dump.txt
 echo "OP vmid=$&v(vmid) in=$&v(cin) icopier=$&i(vddk) iq=$&@m.xk.x3.msky130_fd_pr__nfet_01v8_lvt[id] offset_out1=$&i(vk1)"
 ac lin 1 2meg 2meg
 let g = abs(i(vk1))

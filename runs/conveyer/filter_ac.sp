@@ -1,10 +1,10 @@
 filter ac at three bias currents
-.include /tmp/wescaf/header_CORNER.spice
-.include loads.spice
-.include /work/main/ip/cdccc.spice
-.include /work/main/ip/core.spice
-.include /work/main/ip/copier.spice
-.include /work/main/ip/vmid.spice
+.include header.spice
+.include @HERE@/loads.spice
+.include @ROOT@/ip/cdccc.spice
+.include @ROOT@/ip/core.spice
+.include @ROOT@/ip/copier.spice
+.include @ROOT@/ip/vmid.spice
 
 * separate supplies so each block's current can be read
 vddc vddc 0 {vdd}
@@ -42,7 +42,7 @@ xl6 nc load
 xl7 ncmp load
 
 .control
-foreach ib 5.6u 10.6u 15.5u
+foreach ib @IBS@
   alter ibp dc=$ib
   alter ibn dc=$ib
   op

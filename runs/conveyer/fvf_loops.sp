@@ -1,9 +1,9 @@
 vmid and park follower loop gain, cut at the shunt gate
-.include /tmp/wescaf/header_CORNER.spice
-.include loads.spice
-.include /work/main/ip/cdccc.spice
-.include /work/main/ip/core.spice
-.include VMIDCUT
+.include header.spice
+.include @HERE@/loads.spice
+.include @ROOT@/ip/cdccc.spice
+.include @ROOT@/ip/core.spice
+.include @ROOT@/build/runs/vmid_cut_@LOOP@.spice
 vddc vddc 0 {vdd}
 vddv vddv 0 {vdd}
 ibv 0 ibv 10u
@@ -22,7 +22,7 @@ xl6 nc load
 xl7 ncmp load
 .control
 ac dec 50 1k 1g
-let t = -v(xv.FNODE)/v(xv.brk)
+let t = -v(xv.f@LOOP@)/v(xv.brk)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac ugf when tdb=0

@@ -1,17 +1,17 @@
 headroom at ss_cold, filter mode at rest
-.include /tmp/wescaf/header_ss_cold.spice
-.include loads.spice
-.include /work/main/ip/cdccc.spice
-.include /work/main/ip/core.spice
-.include /work/main/ip/copier.spice
-.include /work/main/ip/vmid.spice
+.include header.spice
+.include @HERE@/loads.spice
+.include @ROOT@/ip/cdccc.spice
+.include @ROOT@/ip/core.spice
+.include @ROOT@/ip/copier.spice
+.include @ROOT@/ip/vmid.spice
 vddc vddc 0 {vdd}
 vddk vddk 0 {vdd}
 vddv vddv 0 {vdd}
 ibv 0 ibv 10u
 ibk 0 ibk 10u
-ibp 0 ibp IBV
-ibn 0 ibn IBV
+ibp 0 ibp @IB@
+ibn 0 ibn @IB@
 xv vmid park vkick ibv vddv 0 vmid
 rci cin 0 1meg
 cci cin 0 1p
@@ -30,6 +30,6 @@ xl7 ncmp load
 .control
 op
 echo "nodes: vmid=$&v(vmid) na=$&v(na) nb=$&v(nb) cin=$&v(cin) park=$&v(park) vkick=$&v(vkick)"
-show m : id vgs vds vdsat vth > DUMP
+show m : id vgs vds vdsat vth > hr_@IB@.txt
 .endc
 .end

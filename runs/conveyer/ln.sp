@@ -1,10 +1,10 @@
 filter ac at three bias currents
-.include /tmp/wescaf/header_ss_cold.spice
-.include loads.spice
-.include /work/main/ip/cdccc.spice
-.include /work/main/ip/core.spice
-.include /work/main/ip/copier.spice
-.include /work/main/ip/vmid.spice
+.include header.spice
+.include @HERE@/loads.spice
+.include @ROOT@/ip/cdccc.spice
+.include @ROOT@/ip/core.spice
+.include @ROOT@/ip/copier.spice
+.include @ROOT@/ip/vmid.spice
 
 * separate supplies so each block's current can be read
 vddc vddc 0 {vdd}

@@ -1,11 +1,11 @@
 rn/rp mismatch of the conveyer at 10.6 uA
-.include header_tt_mm.spice
-.include loads.spice
-.include /work/main/ip/cdccc.spice
+.include @ROOT@/runs/support/mc/header_mismatch.spice
+.include @HERE@/loads.spice
+.include @ROOT@/ip/cdccc.spice
 vdd vdd 0 {vdd}
 vy y 0 0.955
-ibp 0 ibp IBV
-ibn 0 ibn IBV
+ibp 0 ibp @IB@
+ibn 0 ibn @IB@
 ix 0 xp 0
 ixn 0 xn 0
 xc y xp xn zp1 zp2 zn zn2 pcn nc ncmp ibp ibn vdd 0 cdccc

@@ -1,10 +1,10 @@
 oscillator mode with kick
-.include /tmp/wescaf/header_CORNER.spice
-.include loads.spice
-.include /work/main/ip/cdccc.spice
-.include /work/main/ip/core.spice
-.include /work/main/ip/vmid.spice
-.param ibn_val=IBV
+.include header.spice
+.include @HERE@/loads.spice
+.include @ROOT@/ip/cdccc.spice
+.include @ROOT@/ip/core.spice
+.include @ROOT@/ip/vmid.spice
+.param ibn_val=@IB@
 vddc vddc 0 {vdd}
 vddv vddv 0 {vdd}
 ibv 0 ibv 10u
@@ -35,8 +35,8 @@ save v(na) v(nb) i(vcmp)
 tran 2n 30u 0 2n
 meas tran namean avg v(na) from=20u to=30u
 meas tran ta when v(na)=namean rise=1 td=18u
-meas tran tb when v(na)=namean rise=11 td=18u
-let fosc = 10/(tb-ta)
+meas tran tb when v(na)=namean rise=@LAST@ td=18u
+let fosc = (@LAST@-1)/(tb-ta)
 meas tran napp1 pp v(na) from=10u to=15u
 meas tran napp2 pp v(na) from=25u to=30u
 meas tran icpp pp i(vcmp) from=25u to=30u

@@ -1,10 +1,10 @@
 oscillator mode with kick
-.include /tmp/wescaf/header_CORNER.spice
-.include loads.spice
-.include /work/main/ip/cdccc.spice
-.include /work/main/ip/core.spice
-.include /work/main/ip/vmid.spice
-.param ibn_val=IBV
+.include header.spice
+.include @HERE@/loads.spice
+.include @ROOT@/ip/cdccc.spice
+.include @ROOT@/ip/core.spice
+.include @ROOT@/ip/vmid.spice
+.param ibn_val=@IB@
 vddc vddc 0 {vdd}
 vddv vddv 0 {vdd}
 ibv 0 ibv 10u

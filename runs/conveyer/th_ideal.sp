@@ -1,15 +1,15 @@
 thd of zp1 at f0 with a 5 uA peak input
-.include /tmp/wescaf/header_tt.spice
-.include loads.spice
-.include /work/main/ip/cdccc.spice
-.include /work/main/ip/core.spice
-.include /work/main/ip/vmid.spice
-.param fin=2.05e6
+.include header.spice
+.include @HERE@/loads.spice
+.include @ROOT@/ip/cdccc.spice
+.include @ROOT@/ip/core.spice
+.include @ROOT@/ip/vmid.spice
+.param fin=@FIN@
 vddc vddc 0 {vdd}
 vddv vddv 0 {vdd}
 ibv 0 ibv 10u
-ibp 0 ibp 10.6u
-ibn 0 ibn 10.6u
+ibp 0 ibp @IB@
+ibn 0 ibn @IB@
 vmidsrc vmid 0 0.9077
 vparksrc park 0 0.9077
 iin 0 nb dc 0 sin(0 5u {fin} 0)
@@ -27,8 +27,8 @@ xl7 ncmp load
 .options reltol=1e-4
 .control
 save i(vbp) v(na) v(nb)
-tran 1n 7.804878048780487e-06 2.926829268292683e-06 1n
+tran 1n @TSTOP@ @TSTART@ 1n
 linearize i(vbp)
-fourier 2.05e6 i(vbp)
+fourier @FIN@ i(vbp)
 .endc
 .end

@@ -1,17 +1,17 @@
 thd of zp1 at f0 with a 5 uA peak input
-.include /tmp/wescaf/header_CORNER.spice
-.include loads.spice
-.include /work/main/ip/cdccc.spice
-.include /work/main/ip/core.spice
-.include /work/main/ip/vmid.spice
-.param fin=FIN
+.include header.spice
+.include @HERE@/loads.spice
+.include @ROOT@/ip/cdccc.spice
+.include @ROOT@/ip/core.spice
+.include @ROOT@/ip/vmid.spice
+.param fin=@FIN@
 vddc vddc 0 {vdd}
 vddv vddv 0 {vdd}
 ibv 0 ibv 10u
-ibp 0 ibp IBV
-ibn 0 ibn IBV
+ibp 0 ibp @IB@
+ibn 0 ibn @IB@
 xv vmid park vkick ibv vddv 0 vmid
-iin 0 nb dc 0 sin(0 5u {fin} 0)
+iin 0 nb dc 0 sin(0 @AMP@ {fin} 0)
 rin nb 0 1meg
 cin nb 0 1p
 xc nb na vmid zp1 zp2 zn zn2 pcn nc ncmp ibp ibn vddc 0 core
@@ -26,8 +26,8 @@ xl7 ncmp load
 .options reltol=1e-4
 .control
 save i(vbp) v(na) v(nb)
-tran 1n TSTOP TSTART 1n
+tran 1n @TSTOP@ @TSTART@ 1n
 linearize i(vbp)
-fourier FIN i(vbp)
+fourier @FIN@ i(vbp)
 .endc
 .end

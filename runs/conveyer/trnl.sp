@@ -1,7 +1,7 @@
 static nonlinearity of the p cell
-.include /tmp/wescaf/header_tt.spice
-.include loads.spice
-.include /work/main/ip/cdccc.spice
+.include header.spice
+.include @HERE@/loads.spice
+.include @ROOT@/ip/cdccc.spice
 vdd vdd 0 {vdd}
 vy y 0 0.95
 ibp 0 ibp 10.6u

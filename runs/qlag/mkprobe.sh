@@ -6,7 +6,7 @@ here=/work/main/build/qlag
 mkdir -p $out; out=$(readlink -f $out)
 {
   echo "core q with probe capacitors, $corner"
-  tail -n +2 $here/corner_$corner.inc
+  python3 /work/main/runs/review/header.py $corner | tail -n +2
   cat $here/probe_params.inc
   echo ".include $here/core.spice"
   echo ".include $here/cdccc_probe.spice"

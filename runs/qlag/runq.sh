@@ -6,7 +6,7 @@ here=/work/main/build/qlag
 mkdir -p $out; out=$(readlink -f $out)
 {
   echo "core q, $corner, $cells"
-  tail -n +2 $here/corner_$corner.inc
+  python3 /work/main/runs/review/header.py $corner | tail -n +2
   grep -qi "^.subckt core " $cells || echo ".include ${CORE:-$here/core.spice}"
   echo ".include $cells"
   [ -n "$extra" ] && echo ".include $extra"

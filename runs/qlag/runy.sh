@@ -6,7 +6,7 @@ here=/work/main/build/qlag
 mkdir -p $out; out=$(readlink -f $out)
 {
   echo "conveyer admittances, $corner, $cells"
-  tail -n +2 $here/corner_$corner.inc
+  python3 /work/main/runs/review/header.py $corner | tail -n +2
   echo ".include $cells"
   echo ".include $here/caps.inc"
   [ -n "$extra" ] && echo ".include $extra"

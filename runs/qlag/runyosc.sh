@@ -6,7 +6,7 @@ here=/work/main/build/qlag
 mkdir -p $out; out=$(readlink -f $out)
 {
   echo "conveyer admittances in oscillator mode, $corner, $cells"
-  tail -n +2 $here/corner_$corner.inc
+  python3 /work/main/runs/review/header.py $corner | tail -n +2
   echo ".param ibp_bias=$ibp ibn_bias=$ibn"
   echo ".include $cells"
   echo ".include $caps"

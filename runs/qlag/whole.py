@@ -7,44 +7,19 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE / "frozen"))
 import measure  # noqa: E402
 
-FIXTURE = """\
-vdd vdd 0 {vdd}
-vload vload 0 {vdd}
-vlogic vlogic 0 {vdd}
-iref_source 0 iref 10u
-rref iref refrest 1meg
-vrefrest refrest 0 0.6
-isig 0 iin dc 0 ac 1 sin(0 {tone_amplitude} {tone_frequency})
-xsensor iin 0 sensor
-vkick_in kick_in 0 pwl(0 {vdd*kick_on} 2u {vdd*kick_on} 2.001u 0)
-vosc_in osc_in 0 pwl(0 0 2u 0 2.001u {vdd*osc_on})
-xkick kick_in kick vlogic 0 driver
-xosc osc_in osc vlogic 0 driver
-vc0 c0_in 0 {vdd*bit0}
-vc1 c1_in 0 {vdd*bit1}
-vc2 c2_in 0 {vdd*bit2}
-vc3 c3_in 0 {vdd*bit3}
-vc4 c4_in 0 {vdd*bit4}
-vc5 c5_in 0 {vdd*bit5}
-xc0 c0_in code0 vlogic 0 driver
-xc1 c1_in code1 vlogic 0 driver
-xc2 c2_in code2 vlogic 0 driver
-xc3 c3_in code3 vlogic 0 driver
-xc4 c4_in code4 vlogic 0 driver
-xc5 c5_in code5 vlogic 0 driver
-xdut iin bp lp hp br iref osc kick code0 code1 code2 code3 code4 code5 osc_sq vdd 0 wescaf_analog
-vsense_bp bp bp_load 0
-xbp bp_load vload 0 nextstage
-xlp lp vload 0 nextstage
-xhp hp vload 0 nextstage
-xbr br vload 0 nextstage
-xsquare osc_sq sq_out vlogic 0 driver
-"""
+HEADER = "/work/main/runs/review/header.py"
+
+sys.path.insert(0, "/work/main/bench")
+from trim import FIXTURE as TRIM_FIXTURE  # noqa: E402
+
+# these runs released kick and osc at 2 us, trim releases them at 0.5 us
+FIXTURE = TRIM_FIXTURE.replace(" 0.5u ", " 2u ").replace(" 0.501u ", " 2.001u ")
 
 
 def deck(corner, cells, code, oscillating, tone, control):
     lines = [f"wescaf whole circuit, {corner}, code {code}"]
-    lines += (HERE / f"corner_{corner}.inc").read_text().splitlines()[1:]
+    header = subprocess.run([sys.executable, HEADER, corner], capture_output=True, text=True, check=True).stdout
+    lines += header.splitlines()[1:]
     for name in ["copier", "dac", "vmid", "modesw", "comparator", "wescaf_analog", "common"]:
         suffix = "inc" if name == "common" else "spice"
         lines.append(f".include {HERE / 'frozen' / (name + '.' + suffix)}")

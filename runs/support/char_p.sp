@@ -1,5 +1,5 @@
 char pmos
-.include /tmp/wescaf/header_tt.spice
+.include header.spice
 vs s 0 1.8
 vg g 0 1.0
 vd d 0 1.4

@@ -1,13 +1,13 @@
 comparator loop gain
-.include /tmp/wescaf/header_CORNER.spice
-.include /work/main/ip/comparator.spice
+.include header.spice
+.include @ROOT@/ip/comparator.spice
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
 ven en 0 {vdd}
-cin in 0 CIN
+cin in 0 @CIN@
 xdut in en ibias out vdd 0 comparator
 * split copy of the input stage on the same bias
-cinb inb 0 CIN
+cinb inb 0 @CIN@
 xloop inb sense xb xdut.nbias xdut.pbias xdut.enb vdd 0 comparator_front
 xdy yb xb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=65 ps=65
 vy yb 0 0.9

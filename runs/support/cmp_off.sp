@@ -1,7 +1,7 @@
 comparator disabled, dac side
-.include /tmp/wescaf/header_tt.spice
-.include /work/main/ip/dac.spice
-.include /work/main/ip/comparator.spice
+.include header.spice
+.include @ROOT@/ip/dac.spice
+.include @ROOT@/ip/comparator.spice
 vddd vddd 0 {vdd}
 vddc vddc 0 {vdd}
 iref 0 iref 10u
@@ -10,7 +10,7 @@ vbp ibp 0 0.7
 vbn ibn 0 0.7
 vbc bcopy 0 0.7
 vbv bvmid 0 0.7
-ven en 0 EN
+ven en 0 @EN@
 cin in 0 100f
 xdut in en bcmp out vddc 0 comparator
 .control

@@ -1,10 +1,10 @@
 comparator op
-.include /tmp/wescaf/header_CORNER.spice
-.include /work/main/ip/comparator.spice
+.include header.spice
+.include @ROOT@/ip/comparator.spice
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
 ven en 0 {vdd}
-iin 0 in dc IIN
+iin 0 in dc @IIN@
 cin in 0 100f
 xdut in en ibias out vdd 0 comparator
 .control

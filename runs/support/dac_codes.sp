@@ -1,6 +1,6 @@
 dac all codes
-.include /tmp/wescaf/header_CORNER.spice
-.include /work/main/ip/dac.spice
+.include header.spice
+.include @ROOT@/ip/dac.spice
 vdd vdd 0 {vdd}
 iref 0 irs 10u
 rref irs iref 1meg
@@ -33,22 +33,22 @@ while code < 64
   let b3 = floor(code/8) % 2
   let b4 = floor(code/16) % 2
   let b5 = floor(code/32) % 2
-  alter vc0 dc = $&b0 * VDDV
-  alter vc1 dc = $&b1 * VDDV
-  alter vc2 dc = $&b2 * VDDV
-  alter vc3 dc = $&b3 * VDDV
-  alter vc4 dc = $&b4 * VDDV
-  alter vc5 dc = $&b5 * VDDV
+  alter vc0 dc = $&b0 * @VDD@
+  alter vc1 dc = $&b1 * @VDD@
+  alter vc2 dc = $&b2 * @VDD@
+  alter vc3 dc = $&b3 * @VDD@
+  alter vc4 dc = $&b4 * @VDD@
+  alter vc5 dc = $&b5 * @VDD@
   alter vosc dc = 0
   op
   let ibn_v[code] = i(vsn)
   let ibp_v[code] = i(vsp)
-  alter vosc dc = VDDV
+  alter vosc dc = @VDD@
   op
   let itap_v[code] = i(vsp)
   let code = code + 1
 end
-print ibn_v ibp_v itap_v > dac_codes_CORNER.txt
+print ibn_v ibp_v itap_v > dac_codes_@CORNER@.txt
 op
 print i(vsa) i(vsb) i(vsc)
 print v(ibn) v(ibp) v(iref) v(xdut.vbp)

@@ -1,6 +1,6 @@
 dac transient cost
-.include /tmp/wescaf/header_tt.spice
-.include /work/main/ip/dac.spice
+.include header.spice
+.include @ROOT@/ip/dac.spice
 vdd vdd 0 {vdd}
 iref 0 iref 10u
 vc0 c0 0 0

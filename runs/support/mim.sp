@@ -1,5 +1,5 @@
 mim
-.include /tmp/wescaf/header_tt.spice
+.include header.spice
 vg g 0 dc 1.25 ac 1
 xc g 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .control

@@ -1,6 +1,6 @@
 modesw connection map
-.include /tmp/wescaf/header_tt.spice
-.include /work/main/ip/modesw.spice
+.include header.spice
+.include @ROOT@/ip/modesw.spice
 vdd vdd 0 {vdd}
 vosc osc 0 0
 vkick kick 0 0

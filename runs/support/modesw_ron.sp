@@ -1,6 +1,6 @@
 modesw on resistance
-.include /tmp/wescaf/header_CORNER.spice
-.include /work/main/ip/modesw.spice
+.include header.spice
+.include @ROOT@/ip/modesw.spice
 vdd vdd 0 {vdd}
 vosc osc 0 0
 vkick kick 0 0
@@ -21,42 +21,42 @@ set wr_vecnames
 alter vc1 dc = 1m
 dc vcm 0.6 1.1 0.05
 let r_copy1_nb = 1m/abs(i(vc1))
-wrdata modesw_r_copy1_nb_CORNER.txt r_copy1_nb
+wrdata modesw_r_copy1_nb_@CORNER@.txt r_copy1_nb
 alter vc1 dc = 0
 alter vzn dc = 1m
 dc vcm 0.6 1.1 0.05
 let r_zn_na = 1m/abs(i(vzn))
-wrdata modesw_r_zn_na_CORNER.txt r_zn_na
+wrdata modesw_r_zn_na_@CORNER@.txt r_zn_na
 alter vzn dc = 0
 * oscillator: zp2-nb
-alter vosc dc = VDDV
+alter vosc dc = @VDD@
 alter vz2 dc = 1m
 dc vcm 0.6 1.1 0.05
 let r_zp2_nb = 1m/abs(i(vz2))
-wrdata modesw_r_zp2_nb_CORNER.txt r_zp2_nb
+wrdata modesw_r_zp2_nb_@CORNER@.txt r_zp2_nb
 alter vz2 dc = 0
 alter vc1 dc = 1m
 dc vcm 0.6 1.1 0.05
 let r_copy1_park = 1m/abs(i(vc1))
-wrdata modesw_r_copy1_park_CORNER.txt r_copy1_park
+wrdata modesw_r_copy1_park_@CORNER@.txt r_copy1_park
 alter vc1 dc = 0
 * kick: na-vkick
 alter vosc dc = 0
-alter vkick dc = VDDV
+alter vkick dc = @VDD@
 alter vvk dc = 1m
 dc vcm 0.6 1.1 0.05
 let r_na_vkick = 1m/abs(i(vvk))
-wrdata modesw_r_na_vkick_CORNER.txt r_na_vkick
+wrdata modesw_r_na_vkick_@CORNER@.txt r_na_vkick
 alter vvk dc = 0
 alter vzn dc = 1m
 dc vcm 0.6 1.1 0.05
 let r_zn_park = 1m/abs(i(vzn))
-wrdata modesw_r_zn_park_CORNER.txt r_zn_park
+wrdata modesw_r_zn_park_@CORNER@.txt r_zn_park
 alter vzn dc = 0
 alter vz2 dc = 1m
 dc vcm 0.6 1.1 0.05
 let r_zp2_park = 1m/abs(i(vz2))
-wrdata modesw_r_zp2_park_CORNER.txt r_zp2_park
+wrdata modesw_r_zp2_park_@CORNER@.txt r_zp2_park
 alter vz2 dc = 0
 * leakage in filter mode: nb, na at 0.85 V, zp2 and park 0.1 V off, vkick 0.15 V above
 alter vkick dc = 0

@@ -1,5 +1,5 @@
 nf test
-.include /tmp/wescaf/header_tt.spice
+.include header.spice
 vs s 0 1.8
 ib1 g1 0 0.15625u
 x1 g1 g1 s s sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,4 +1,8 @@
 import subprocess, sys, re, os
+
+HEADER = os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'review', 'header.py')
+
+
 # usage: sz.py type(n|p|nl|pl) W L I_uA corner [vds]
 def run(dev, W, L, I, corner, vds=None):
     pmos = dev.startswith('p')
@@ -9,9 +13,9 @@ def run(dev, W, L, I, corner, vds=None):
     else:
         body = f"vs s 0 0\nvv vv 0 {{vdd}}\nib vv g {I}u\nx1 g g s s sky130_fd_pr__{name} w={W} l={L} ad={ad} as={ad} pd={pd} ps={pd}\n"
     inst = f"m.x1.msky130_fd_pr__{name}"
+    header = subprocess.run([sys.executable, HEADER, corner], capture_output=True, text=True, check=True).stdout
     deck = f"""sz
-.include /tmp/wescaf/header_{corner}.spice
-{body}
+{header}{body}
 .control
 op
 print v(g) v(s) @{inst}[gm] @{inst}[id] @{inst}[vdsat] @{inst}[vth] @{inst}[gds] @{inst}[cgg]

@@ -1,6 +1,6 @@
 tg on resistance
-.include /tmp/wescaf/header_CORNER.spice
-.param wp=WP wn=WN
+.include header.spice
+.param wp=@WP@ wn=@WN@
 vdd vdd 0 {vdd}
 va a 0 0.9
 vdl b a 1m

@@ -1,8 +1,8 @@
 cell op
-.include /tmp/wescaf/header_CORNER.spice
-.include PARAMS
-.include loads.spice
-.include cdccc_par.spice
+.include header.spice
+.include @HERE@/@PARAMS@
+.include @HERE@/loads.spice
+.include @HERE@/cdccc_par.spice
 .param vy=0.9 ib=10.6u
 vdd vdd 0 {vdd}
 vy y 0 {vy}

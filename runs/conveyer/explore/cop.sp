@@ -1,18 +1,18 @@
 cell op cascoded
-.include /tmp/wescaf/header_CORNER.spice
-.include PARAMS
-.include loads.spice
-.include cdccc_cas.spice
+.include header.spice
+.include @HERE@/@PARAMS@
+.include @HERE@/loads.spice
+.include @HERE@/cdccc_cas.spice
 vdd vdd 0 {vdd}
-vy y 0 VY
-ibp 0 ibp IBV
-ibn 0 ibn IBV
+vy y 0 @VY@
+ibp 0 ibp @IB@
+ibn 0 ibn @IB@
 ix 0 xp 0
 ixn 0 xn 0
 xc y xp xn zp1 zp2 zn zn2 pcn nc ncmp ibp ibn vdd 0 cdccc
 vs1 zp1 l1 0
 vs2 zp2 l2 0
-vs3 zn l3 VZN
+vs3 zn l3 @VZN@
 vs4 zn2 l4 0
 vs5 pcn l5 0
 vs6 nc l6 0

@@ -1,16 +1,16 @@
 filter with vmid block
-.include /tmp/wescaf/header_CORNER.spice
-.include PARAMS
-.include loads.spice
-.include cdccc_cas.spice
-.include /work/main/ip/core.spice
-.include VMIDFILE
+.include header.spice
+.include @HERE@/@PARAMS@
+.include @HERE@/loads.spice
+.include @ROOT@/@CELL@
+.include @ROOT@/ip/core.spice
+.include @ROOT@/@VMID@
 vdd vdd 0 {vdd}
 vddv vddv 0 {vdd}
 ibv 0 ibv 10u
 xv vmid park vkick ibv vddv 0 vmid
-ibp 0 ibp IBV
-ibn 0 ibn IBV
+ibp 0 ibp @IB@
+ibn 0 ibn @IB@
 iin 0 nb dc 0 ac 1
 rin nb 0 1meg
 cin nb 0 1p

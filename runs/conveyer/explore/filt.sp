@@ -1,13 +1,13 @@
 filter ac
-.include /tmp/wescaf/header_CORNER.spice
-.include PARAMS
-.include loads.spice
-.include cdccc_cas.spice
-.include /work/main/ip/core.spice
+.include header.spice
+.include @HERE@/@PARAMS@
+.include @HERE@/loads.spice
+.include @HERE@/cdccc_cas.spice
+.include @ROOT@/ip/core.spice
 vdd vdd 0 {vdd}
-vmid xn 0 VY
-ibp 0 ibp IBV
-ibn 0 ibn IBV
+vmid xn 0 @VY@
+ibp 0 ibp @IB@
+ibn 0 ibn @IB@
 iin 0 nb dc 0 ac 1
 rin nb 0 1meg
 cin nb 0 1p

@@ -1,10 +1,10 @@
 fvf loop gain
-.include /tmp/wescaf/header_CORNER.spice
-.include PARAMS
-.include loads.spice
-.include /work/main/ip/cdccc.spice
-.include /work/main/ip/core.spice
-.include VMIDFILE
+.include header.spice
+.include @HERE@/@PARAMS@
+.include @HERE@/loads.spice
+.include @ROOT@/@CELL@
+.include @ROOT@/ip/core.spice
+.include @ROOT@/@VMID@
 vdd vdd 0 {vdd}
 vddv vddv 0 {vdd}
 ibv 0 ibv 10u
@@ -28,7 +28,7 @@ xl6 l6 load
 xl7 l7 load
 .control
 ac dec 50 1k 1g
-let t = -v(xv.FNODE)/v(xv.brk)
+let t = -v(xv.f@LOOP@)/v(xv.brk)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac ugf when tdb=0
@@ -36,5 +36,6 @@ meas ac pm find tph when tdb=0
 meas ac dcgain find tdb at=1k
 meas ac t2m find tdb at=2meg
 print dcgain ugf pm t2m
+wrdata bode.txt tdb tph
 .endc
 .end

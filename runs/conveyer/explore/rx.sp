@@ -1,11 +1,11 @@
 rx vs ib
-.include /tmp/wescaf/header_CORNER.spice
-.include PARAMS
-.include loads.spice
-.include cdccc_cas.spice
+.include header.spice
+.include @HERE@/@PARAMS@
+.include @HERE@/loads.spice
+.include @HERE@/cdccc_cas.spice
 .param ib=10.6u
 vdd vdd 0 {vdd}
-vy y 0 VY
+vy y 0 @VY@
 ibp 0 ibp {ib}
 ibn 0 ibn {ib}
 ix 0 xp 0

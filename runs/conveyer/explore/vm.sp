@@ -1,6 +1,6 @@
 vmid op
-.include /tmp/wescaf/header_CORNER.spice
-.include /work/main/ip/vmid.spice
+.include header.spice
+.include @ROOT@/ip/vmid.spice
 vdd vdd 0 {vdd}
 ib 0 ib 10u
 xv vmid park vkick ib vdd 0 vmid

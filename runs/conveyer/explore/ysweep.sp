@@ -1,9 +1,9 @@
 y sweep
-.include /tmp/wescaf/header_CORNER.spice
-.include PARAMS
-.include loads.spice
-.include CELLFILE
-.param ib=IBV
+.include header.spice
+.include @HERE@/@PARAMS@
+.include @HERE@/loads.spice
+.include @ROOT@/@CELL@
+.param ib=@IB@
 vdd vdd 0 {vdd}
 vy y 0 0.9
 ibp 0 ibp {ib}
@@ -27,7 +27,7 @@ xl6 l6 load
 xl7 l7 load
 .control
 save v(vdd) v(y) v(xp) @m.xc.x3_p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xc.x1_p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xc.x2_p.msky130_fd_pr__pfet_01v8_lvt[id] v(xc.b_p) v(xc.a_p) v(xc.sp3_p) v(xc.sn4_p)
-dc vy 0.6 1.1 0.025
+dc vy @YSWEEP@
 let iq = @m.xc.x3_p.msky130_fd_pr__nfet_01v8_lvt[id]
 let i2 = -@m.xc.x2_p.msky130_fd_pr__pfet_01v8_lvt[id]
 let i1 = @m.xc.x1_p.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -1,10 +1,10 @@
 vmid zout
-.include /tmp/wescaf/header_CORNER.spice
-.include PARAMS
-.include loads.spice
-.include /work/main/ip/cdccc.spice
-.include /work/main/ip/core.spice
-.include /work/main/ip/vmid.spice
+.include header.spice
+.include @HERE@/@PARAMS@
+.include @HERE@/loads.spice
+.include @ROOT@/@CELL@
+.include @ROOT@/ip/core.spice
+.include @ROOT@/ip/vmid.spice
 vdd vdd 0 {vdd}
 vddv vddv 0 {vdd}
 ibv 0 ibv 10u

@@ -1,6 +1,6 @@
 zcheck
-.include /tmp/wescaf/header_tt.spice
-.include /work/main/ip/vmid.spice
+.include header.spice
+.include @ROOT@/ip/vmid.spice
 vddv vddv 0 {vdd}
 ibv 0 ibv 10u
 xv vmid park vkick ibv vddv 0 vmid

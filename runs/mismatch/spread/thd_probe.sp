@@ -1,12 +1,17 @@
-* THD probe: the trim bench's tone deck (tt, code 24) from a signoff sim run folder,
-* with the saved vectors changed to the zu line's nodes. Include paths are those of the run folder.
-wescaf trim, tone
-.include /tmp/ci/main/build/signoff/wescaf/spec/trim/tt/header.spice
-.include /tmp/ci/main/build/signoff/wescaf/spec/trim/tt/cells.spice
-.include /tmp/ci/main/ip/wescaf_analog.spice
-.include /tmp/ci/main/bench/common.inc
-.param code=24 osc_on=0 kick_on=0
-.param tone_amplitude=5e-06 tone_frequency=2.00264e+06
+THD probe, the trim bench tone deck with the zu line nodes saved
+.include header.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include @ROOT@/ip/dac.spice
+.include @ROOT@/ip/vmid.spice
+.include @ROOT@/ip/copier.spice
+.include @ROOT@/ip/cdccc.spice
+.include @ROOT@/ip/core.spice
+.include @ROOT@/ip/modesw.spice
+.include @ROOT@/ip/comparator.spice
+.include @ROOT@/ip/wescaf_analog.spice
+.include @ROOT@/bench/common.inc
+.param code=@CODE@ osc_on=0 kick_on=0
+.param tone_amplitude=5e-06 tone_frequency=@FREQUENCY@
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 vlogic vlogic 0 {vdd}
@@ -51,7 +56,7 @@ xsquare osc_sq sq_out vlogic 0 driver
 .control
 set num_threads=1
 save i(vsense_bp) i(vdd) v(xdut.xc.xconv.zu) v(xdut.xc.xconv.zu_ps) v(xdut.xc.xconv.zu_ns) v(xdut.xc.xconv.zl) v(xdut.xc.xconv.rp4_p) v(xdut.xc.xconv.sp3_n)
-tran 1n 7.997e-06 0 2n
+tran 1n @STOP@ 0 2n
 let supply = -i(vdd)
 wrdata main.txt v(xdut.xc.xconv.zu) v(xdut.xc.xconv.zu_ps) v(xdut.xc.xconv.zu_ns) v(xdut.xc.xconv.zl)
 .endc

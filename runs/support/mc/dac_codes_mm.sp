@@ -1,6 +1,7 @@
 dac all codes
-.include header_tt_mm.spice
-.include /work/main/ip/dac.spice
+.include @HERE@/header_mismatch.spice
+.option seed=@SEED@
+.include @ROOT@/ip/dac.spice
 vdd vdd 0 {vdd}
 iref 0 irs 10u
 rref irs iref 1meg
@@ -48,7 +49,7 @@ while code < 64
   let itap_v[code] = i(vsp)
   let code = code + 1
 end
-print ibn_v ibp_v itap_v > dac_codes_tt.txt
+print ibn_v ibp_v itap_v > dac_codes_mm_s@SEED@.txt
 op
 print i(vsa) i(vsb) i(vsc)
 print v(ibn) v(ibp) v(iref) v(xdut.vbp)

@@ -1,141 +1,0 @@
-.subckt cdccc y xp xn zp1 zp2 zn zn2 pcn nc ncmp ibp ibn vdd vss
-
-* p cell bias
-xbd_p ibp ibp vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ibp input, ic near 1, vgs clears the dac compliance
-xsk_p a_p ibp vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ follower sink, 1:1, vdsat 75 mV at ss_cold
-xpf_p pb_p ibp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the input, ib/4
-xpd_p pb_p pb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one finger of the source, ib/4, l=4 for matching
-xps_p b_p pb_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ follower source, ic near 3, l=4 for matching, 80 mV to spare at ss_cold
-
-* p cell translinear loop
-x1_p vdd y a_p a_p sky130_fd_pr__nfet_01v8_lvt w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ ic near 2, l=2 for matching, deep n-well with body on source
-x2_p vss y b_p b_p sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ ic near 0.5, low vsg for the source headroom
-x3_p sp3_p b_p xp xp sky130_fd_pr__nfet_01v8_lvt w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ ic near 1.3, l=2 for matching, deep n-well, sized against x4_p so the curvatures cancel (hd2)
-x4_p sn4_p a_p xp xp sky130_fd_pr__pfet_01v8_lvt w=84 l=1 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ ic near 0.4, low vsg for the x branch at ss_cold
-
-* p cell sensing, wide-swing cascoded inputs
-xm3i_p s3i_p sp3_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ ic near 0.6, vsg sets the x3_p drain headroom, 126 um2 against vth mismatch
-xc3i_p sp3_p vcp s3i_p vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode, l=1 against dibl, matches vds of every copy
-xm4i_p s4i_p sn4_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ic near 2, plenty of room below x, 20 um2 against vth mismatch
-xc4i_p sn4_p vcn s4i_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-
-* p cell i3 turned into a sink line
-xmr3_p sr3_p sp3_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i3p, 126 um2 against vth mismatch
-xcr3_p rn3_p vcp sr3_p vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
-xmr3i_p sr3i_p rn3_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sink line input, nmos mirror unit, 20 um2 against vth mismatch
-xcr3i_p rn3_p vcn sr3i_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-
-* p cell i4 turned into a source line
-xmr4_p sr4_p sn4_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i4p, 20 um2 against vth mismatch
-xcr4_p rp4_p vcn sr4_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-xmr4i_p sr4i_p rp4_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ source line input, pmos mirror unit, 126 um2 against vth mismatch
-xcr4i_p rp4_p vcp sr4i_p vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
-
-* n cell bias
-xbd_n ibn ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ibn input, as ibp
-xsk_n a_n ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ follower sink, as p cell
-xpf_n pb_n ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of the input, ib/4
-xpd_n pb_n pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one finger of the source, ib/4
-xps_n b_n pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ follower source, as p cell
-
-* n cell translinear loop
-x1_n vdd y a_n a_n sky130_fd_pr__nfet_01v8_lvt w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ as x1_p
-x2_n vss y b_n b_n sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ as x2_p
-x3_n sp3_n b_n xn xn sky130_fd_pr__nfet_01v8_lvt w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ as x3_p
-x4_n sn4_n a_n xn xn sky130_fd_pr__pfet_01v8_lvt w=84 l=1 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ as x4_p
-
-* n cell sensing
-xm3i_n s3i_n sp3_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ as xm3i_p, 126 um2 against vth mismatch
-xc3i_n sp3_n vcp s3i_n vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
-xm4i_n s4i_n sn4_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xm4i_p, 20 um2 against vth mismatch
-xc4i_n sn4_n vcn s4i_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-
-* n cell i3 turned into a sink line
-xmr3_n sr3_n sp3_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i3n, 126 um2 against vth mismatch
-xcr3_n rn3_n vcp sr3_n vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
-xmr3i_n sr3i_n rn3_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sink line input, 20 um2 against vth mismatch
-xcr3i_n rn3_n vcn sr3i_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-
-* n cell i4 turned into a source line
-xmr4_n sr4_n sn4_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i4n, 20 um2 against vth mismatch
-xcr4_n rp4_n vcn sr4_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-xmr4i_n sr4i_n rp4_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ source line input, 126 um2 against vth mismatch
-xcr4i_n rp4_n vcp sr4i_n vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
-
-* cascode bias from ibn
-* The lower device of each stack runs in triode and leaves 0.2 to 0.3 V across
-* every mirror device, so all copies see the vds of their input.
-xcbs vcn pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ib/4
-xcbnt vcn vcn mcn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ cascode density at ib/4
-xcbnb mcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=10 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ triode, sets the mirror vds
-xcbk vcp ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ib/4
-xcbpt vcp vcp mcp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ cascode density at ib/4
-xcbpb mcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ triode, sets the mirror vds
-
-* zp1 = ixp - ixn
-xzp1_p0 zp1_ps rp4_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i4p, 126 um2 against vth mismatch
-xzp1_p1 zp1_ps sp3_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i3n, 126 um2 against vth mismatch
-xzp1_pc zp1 vcp zp1_ps vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ cascode for two copies
-xzp1_n0 zp1_ns rn3_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i3p, 20 um2 against vth mismatch
-xzp1_n1 zp1_ns sn4_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i4n, 20 um2 against vth mismatch
-xzp1_nc zp1 vcn zp1_ns vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode for two copies
-
-* zn = ixn - ixp
-xzn_p0 zn_ps rp4_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i4n, 126 um2 against vth mismatch
-xzn_p1 zn_ps sp3_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i3p, 126 um2 against vth mismatch
-xzn_pc zn vcp zn_ps vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ cascode, keeps na above 1 mohm
-xzn_n0 zn_ns rn3_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i3n, 20 um2 against vth mismatch
-xzn_n1 zn_ns sn4_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i4p, 20 um2 against vth mismatch
-xzn_nc zn vcn zn_ns vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
-
-* zn2 = ixn - ixp
-xzn2_p0 zn2_ps rp4_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i4n, 126 um2 against vth mismatch
-xzn2_p1 zn2_ps sp3_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i3p, 126 um2 against vth mismatch
-xzn2_pc zn2 vcp zn2_ps vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ cascode
-xzn2_n0 zn2_ns rn3_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i3n, 20 um2 against vth mismatch
-xzn2_n1 zn2_ns sn4_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i4p, 20 um2 against vth mismatch
-xzn2_nc zn2 vcn zn2_ns vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
-
-* pcn = -ixp
-xpcn_p0 pcn_ps sp3_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i3p, 126 um2 against vth mismatch
-xpcn_pc pcn vcp pcn_ps vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
-xpcn_n0 pcn_ns sn4_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i4p, 20 um2 against vth mismatch
-xpcn_nc pcn vcn pcn_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-
-* nc = ixn
-xnc_p0 nc_ps rp4_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i4n, 126 um2 against vth mismatch
-xnc_pc nc vcp nc_ps vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
-xnc_n0 nc_ns rn3_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i3n, 20 um2 against vth mismatch
-xnc_nc nc vcn nc_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-
-* ncmp = ixn
-xncmp_p0 ncmp_ps rp4_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i4n, 126 um2 against vth mismatch
-xncmp_pc ncmp vcp ncmp_ps vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
-xncmp_n0 ncmp_ns rn3_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i3n, 20 um2 against vth mismatch
-xncmp_nc ncmp vcn ncmp_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-
-* zp2, class a with both ends limited
-* The zu line carries 0.3 ibn + (ixp - ixn), the zl line 0.6 ibn minus a copy
-* of zu, and zp2 gives 0.3 ibn minus a copy of zl. zp2 therefore follows
-* ixp - ixn within +-0.3 ibn and cannot sink or source more, which bounds the
-* oscillator and removes the latched state with na at the rail.
-xzu_p0 zu_ps rp4_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i4p, 126 um2 against vth mismatch
-xzu_p1 zu_ps sp3_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1.5 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i3n, 126 um2 against vth mismatch
-xzu_is zu_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.3 ibn standing current
-xzu_pc zu vcp zu_ps vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ cascode for three sources
-xzu_n0 zu_ns rn3_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i3p, 20 um2 against vth mismatch
-xzu_n1 zu_ns sn4_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i4n, 20 um2 against vth mismatch
-xzu_nc zu vcn zu_ns vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
-xzum zus zu vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ zu line input, nmos mirror unit, 20 um2 against vth mismatch
-xzuc zu vcn zus vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-xzl_is zl_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 0.6 ibn
-xzl_pc zl vcp zl_ps vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
-xzl_n zl_ns zu vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the zu line, 20 um2 against vth mismatch
-xzl_nc zl vcn zl_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-xzlm zls zl vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ zl line input, nmos mirror unit, 20 um2 against vth mismatch
-xzlc zl vcn zls vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-xzp2_is zp2_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.3 ibn
-xzp2_pc zp2 vcp zp2_ps vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode, keeps nb above 1 mohm
-xzp2_n zp2_ns zl vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the zl line, 20 um2 against vth mismatch
-xzp2_nc zp2 vcn zp2_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-.ends cdccc

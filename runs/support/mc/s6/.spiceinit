@@ -1,4 +1,0 @@
-set num_threads=1
-set ng_nomodcheck
-set ngbehavior=hsa
-set rndseed=6

@@ -8,7 +8,7 @@ The DAC output current fell and then reversed for output voltages above about 1.
 
 ## DAC reference 4 percent off at the outer corners
 
-A reference mirror made of one 64-finger device was 4 percent off the unit cells at ss_cold and ff_cold, because the kit scales its corner threshold shift with the total width of a device. The reference is now built of repeated unit devices like the cells it feeds. Shown by `runs/support/dac_codes_*` at ss_cold and ff_cold.
+A reference mirror made of one 64-finger device was 4 percent off the unit cells at ss_cold and ff_cold, because the kit scales its corner threshold shift with the total width of a device. The reference is now built of repeated unit devices like the cells it feeds. Shown by `runs/support/dac_codes.sp` at ss_cold and ff_cold (results in `runs/support/dac_codes_*.txt`).
 
 ## Comparator loop with an NMOS gate capacitor had 11 degrees of margin
 

@@ -1,12 +1,37 @@
 # Comparator start-up records
 
-Runs in this folder use `set num_threads=1` (copied .spiceinit). `run.sh CORNER CODE FILE TAG` builds a flat startup deck from su_template.sp with a 0 V sense source between ncmp and the comparator input, and prints the ncmp current and input voltage over 17 to 27 us. toggle.py applies the bench's toggle rule to the written waveform.
+The start-up deck `su_template.sp` is the startup bench flattened, with a 0 V sense source between ncmp and the comparator input. It prints the ncmp current and the input voltage over 17 to 27 us and writes the waveform of osc_sq, na, the ncmp current, the input and y. It runs through `runs/deck.sh`, which writes the corner header and the ngspice start-up lines in `build/runs/su_template_CORNER/`.
 
-## Attempt 0, original comparator (comparator_orig.spice)
+| File | Contents |
+|---|---|
+| `su_template.sp` | the deck, with the values CODE, COMPARATOR (the comparator netlist, relative to the project root) and OUT (the waveform file) |
+| `run.sh` | `run.sh CORNER CODE COMPARATOR TAG` runs the deck and prints its measures, the waveform goes to `build/runs/su_template_CORNER/TAG_CORNER_CODE.txt` |
+| `toggle.py` | applies the bench's toggle rule to the written waveforms |
+| `cin_fixed.spice`, `cmp_hold.spice` | the ideal hold, a fixed 0.72 V at the comparator input in place of the comparator |
+| `attempt0_fixed_reference.patch`, `attempt1_sink_15u.patch`, `attempt2_lowpass_400k.patch` | the comparator of each attempt, against the present `ip/comparator.spice` |
+| `hold_ff63.out`, `v1_ff63.out` | the measures printed by the hold and attempt 1 runs at ff_cold, code 63 |
+| `.spiceinit` | the start-up lines for a plain ngspice run in this folder |
+
+The runs behind the tables below are listed here. A run with a patch must be made in a scratch worktree (`git worktree add`) with the patch applied, for example `git apply runs/comparator/attempt1_sink_15u.patch` and then `runs/comparator/run.sh ff_cold 63 ip/comparator.spice v1`.
+
+| Tag | Corner | Code | COMPARATOR | Patch |
+|---|---|---|---|---|
+| base | ff_cold | 63 | `ip/comparator.spice` | `attempt0_fixed_reference.patch` |
+| hold | ff_cold | 63 | `runs/comparator/cin_fixed.spice` | none |
+| hold | tt | 63 | `runs/comparator/cin_fixed.spice` | none |
+| v1 | ff_cold | 63 | `ip/comparator.spice` | `attempt1_sink_15u.patch` |
+| v1 | ss_cold | 63 | `ip/comparator.spice` | `attempt1_sink_15u.patch` |
+| v2 | tt | 0 | `ip/comparator.spice` | `attempt2_lowpass_400k.patch` |
+
+Earlier, `run.sh` wrote its decks into this folder as `deck_TAG_CORNER_CODE.sp` with its own substitution. Those generated decks are not kept. The core, the vmid follower and the cdccc have changed since these runs, so the figures repeat exactly only with `runs/mismatch/early_vmid_core.patch` and `runs/mismatch/attempt0_before.patch` applied as well.
+
+`su_template.sp` was run at tt, code 0 with the present `ip/comparator.spice` (`run.sh tt 0 ip/comparator.spice v2`). y swings from 0.11 to 1.59 V and `toggle.py` gives toggle_us 1.573 at 0.647 MHz, against 1.61 for attempt 2 on the circuit of that time.
+
+## Attempt 0, original comparator (attempt0_fixed_reference.patch)
 
 ff_cold, code 63 (`base`): the input node swings from 0.06 to 1.63 V and y never rises above 66 mV, so osc_sq makes one edge. The ncmp current seen by the comparator runs from 0 to 7.8 uA (mean 3.9 uA). The 5 uA standing sink is smaller than the ncmp peak, so xm1 cuts off on every positive half cycle and the 2.5 uA / 0.5 pF amplifier slews for longer than the half period.
 
-ncmp with the input held at an ideal 0.72 V (`hold`, probe only, cin_fixed.spice):
+ncmp with the input held at an ideal 0.72 V (`hold`, probe only, `cin_fixed.spice`):
 
 | Case | ncmp dc | ncmp peak | na p-p |
 |---|---|---|---|
@@ -18,7 +43,7 @@ The dc part of ncmp is well below its swing, so the input-stage cut-off, not the
 
 Mismatch at tt with the original comparator (`so_mm_base`, one signoff run with `--at code=0,63`, stopped after code 0): seeds 4, 6 and 7 at code 0 print 1000. na swings 8.4, 0.7 and 0.0 mV p-p there.
 
-## Attempt 1 (comparator_v1.spice)
+## Attempt 1 (attempt1_sink_15u.patch)
 
 Sink raised to 15 uA (six units) so xm1 never cuts off. The fixed 5 uA decision reference is replaced by a copy of x whose gate is lowpassed (800 kohm, 1.26 pF), so the decision follows the x current about its own mean.
 
@@ -31,11 +56,11 @@ Sink raised to 15 uA (six units) so xm1 never cuts off. The fixed 5 uA decision 
 
 Regulated-cascode phase margin (loops bench): 87.9, 91.1, 89.6 and 87.1 degrees at tt, ss_cold, ss_hot and ff_cold. The first edge waited about 4.5 us for xf to settle from its disabled level.
 
-## Attempt 2 (comparator_v2.spice, now ip/comparator.spice)
+## Attempt 2 (attempt2_lowpass_400k.patch, now ip/comparator.spice)
 
 Lowpass cut to 400 kohm and 0.5 pF (about 0.3 us with the xda gate). The decision is then a first-order highpass of the ncmp current, which is still a sinusoid at the oscillator frequency (0.6 to 1.8 MHz), and xf settles within about 2 us. tt, code 0: toggle_us 1.61 (was 4.86).
 
-Signoff runs with comparator_v2.spice (`so`, `so_loops_*`, `so_mm63`, `so_mm0`):
+Signoff runs with the comparator of attempt 2 (`so`, `so_loops_*`, `so_mm63`, `so_mm0`):
 
 | Corner | toggle_us, code 0 | toggle_us, code 63 | regulated cascode pm |
 |---|---|---|---|

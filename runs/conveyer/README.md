@@ -1,10 +1,11 @@
 # Conveyer blocks, design record
 
 This folder holds the scratch benches and results for cdccc, core, copier and vmid, and the
-record of each design attempt. Bias currents come from ideal sources here; every output drives a
-20 uA lvt NMOS load (`loads.spice`). `verify.sh` reruns the filter, THD, oscillator and headroom
-runs, `calpoint.sh` the runs at the bias that puts f0 near 2.00 MHz. `explore/` holds the early
-parameterised netlists and sweeps.
+record of each design attempt. Bias currents come from ideal sources here, and every output drives a
+20 uA lvt NMOS load (`loads.spice`). Each deck takes the corner and its values on the command line of
+`runs/deck.sh`. `verify.sh` reruns the filter, THD, oscillator and headroom runs, and `calpoint.sh`
+the runs at the bias that puts f0 near 2.00 MHz. `explore/` holds the early parameterised netlists
+and sweeps.
 
 ## Design as it stands
 
@@ -100,3 +101,121 @@ N = 36, logs `step_C.log`):
 - sigma(Rn/Rp) at code 0 is 3.6 percent, at the edge of the 3.5 percent target.
 - x1 and x3 of every cell, and the follower inputs of vmid, have their body on their source, so
   they need their own deep n-well in layout.
+
+## Decks
+
+Every deck includes `header.spice`, which `runs/deck.sh` writes for the corner, and is run from the
+project's root as `runs/deck.sh runs/conveyer/DECK CORNER NAME=VALUE ...`. Corners are tt, ss_cold,
+ss_hot and ff_cold unless a row names one. Logs and dumps land in `build/runs/DECK_CORNER/`. A row
+that names a patch was run in a scratch worktree with that patch applied (`git worktree add`, then
+`git apply PATCH`), so that `@ROOT@/ip/...` reads the attempt.
+
+| Deck | Corners | Values | Former file |
+|---|---|---|---|
+| copier_ac.sp | all four | none | ca_C.sp |
+| copier_ac.sp | ss_hot | none, with attempt11_copier_x1_body_vss.patch (dump in `cat_dump.txt`) | cat.sp |
+| filter_ac.sp | all four | IBS="5.6u 10.6u 15.5u" (verify.sh) | fa_C.sp |
+| filter_ac.sp | tt / ss_cold / ss_hot / ff_cold | IBS=9.651u / 11.092u / 13.918u / 6.893u (calpoint.sh) | cal_C.sp |
+| filter_ac.sp | tt | IBS=10u | fx.sp |
+| filter_ac.sp | tt | IBS=10.6u | final_check.sp |
+| ln.sp | ss_cold | none | |
+| thd.sp | all four | FIN from filter_ac, IB, AMP=5u, TSTOP=16/FIN, TSTART=6/FIN (verify.sh) | th_C_IB.sp |
+| thd.sp | tt / ss_cold / ss_hot / ff_cold | FIN=2.00545E+06 / 2.00934E+06 / 2.01294E+06 / 2.00814E+06 at the calpoint.sh IB, AMP=5u | calthd_C.sp |
+| thd.sp | tt | FIN=2.01304E+06 IB=10u AMP=5u TSTOP=7.94817788022096e-06 TSTART=2.98056670508286e-06 | thx.sp |
+| thd.sp | ss_cold | FIN=1.983e6 IB=12.9u AMP=5u TSTOP=8.07e-6 TSTART=3.03e-6 | thsc.sp |
+| thd.sp | tt | FIN=2.05e6 IB=10.6u AMP=2.5u TSTOP=7.804878048780487e-06 TSTART=2.926829268292683e-06 | th_half.sp |
+| thd.sp | tt | FIN=2.0497e6 IB=10.6u AMP=5u TSTOP=7.806e-6 TSTART=3.903e-6 (it ran with a 2 ns step) | th_tt.sp |
+| th_ideal.sp | tt | FIN=2.05e6 IB=10.6u TSTOP=7.804878048780487e-06 TSTART=2.926829268292683e-06 | |
+| osc.sp | all four | IB=5.6u, 10.6u, 15.5u, LAST=11 (verify.sh) | os_C_IB.sp |
+| osc.sp | tt | IB=10.6u LAST=21, with attempt10_x1_w8_x3_w10p5.patch | os_is01.sp |
+| os_kick.sp | tt | IB=10.6u | |
+| os_kick.sp | tt | IB=5.6u (it also wrote the waveforms to osc_dbg.txt) | od.sp |
+| osc_small.sp | tt | IB=10.6u | oss.sp |
+| headroom.sp | ss_cold | IB=15.5u, 5.6u (verify.sh), 12.9u | hr_IB.sp, hr.sp |
+| mismatch.sp | tt | IB=10.6u, 5.6u | mm10.sp, mm5.sp |
+| mismatch.sp | tt | IB=5.6u, with attempt13_x1_x3_l2.patch (`mm_l2.txt`) | mm.sp |
+| cellnl.sp | tt | VY=0.97 IB=5.6u, with attempt13_x1_x3_l2.patch | cn.sp |
+| dcnl.sp, trnl.sp, latch.sp | tt | none | |
+| gain_chk.sp | tt | none, and again with attempt7_cascode_l1.patch | gc2.sp |
+| gains.sp | ff_cold | VY=0.99 IB=10.6u | gn.sp |
+| fvf_loops.sp | all four | LOOP=vmid, LOOP=park, after `make_cut.py LOOP` | fl.sp (ff_cold, park) |
+| vmid_zout.sp | all four | none | vz.sp (ff_cold) |
+| char.sp | all four | none | char_C.sp |
+| rout.sp | tt | WN=3 L=0.5 WP=8 | r1.sp |
+| explore/vm.sp | all four | none | vm_C.sp |
+| explore/vm.sp | ff_cold | none, with attempt12_vmid_top_one_density.patch (`vm_dump.txt` here) | vmt.sp |
+
+mismatch.sp includes `runs/support/mc/header_mismatch.spice` (tt with MC_MM_SWITCH=1) in place of `header.spice`,
+so it runs at tt whatever corner is given. fvf_loops.sp includes the cut copy of vmid that
+`make_cut.py vmid` or `make_cut.py park` writes to `build/runs/`.
+
+Decks of `explore/`, all with PARAMS=params8.spice and IB=10.6u unless a row says otherwise:
+
+| Deck | Corners | Values | Former file |
+|---|---|---|---|
+| cellop.sp | all four | PARAMS=params1.spice | cellop_C.sp |
+| cellop.sp | tt | PARAMS=params3.spice (it printed all seven output currents) | co.sp |
+| cop.sp | tt / ss_cold | PARAMS=params4.spice VY=0.915 / 0.745 VZN=0 | cop_C.sp |
+| filt.sp | tt / ss_cold / ss_hot / ff_cold | VY=0.955 / 0.745 / 0.95 / 0.98 (ss_cold also wrote `fop_dump.txt`) | f_C.sp |
+| ffilt.sp | all four | CELL=runs/conveyer/explore/cdccc_cas.spice VMID=ip/vmid.spice | ff_C.sp |
+| ffilt.sp | all four | CELL=ip/cdccc.spice VMID=ip/vmid.spice | ffip_C.sp |
+| rx.sp | tt / ss_cold / ss_hot / ff_cold | VY=0.915 / 0.745 / 0.90 / 0.94 | rx_C.sp, rxc.sp |
+| ysweep.sp | all four | IB=5.6u, 15.5u, CELL=runs/conveyer/explore/cdccc_cas.spice YSWEEP="0.5 1.2 0.01" (window.sh) | ys_C_IB.sp |
+| ysweep.sp | ss_cold | PARAMS=params2.spice CELL=runs/conveyer/explore/cdccc_par.spice IB=15.5u YSWEEP="0.6 1.1 0.025" | ys.sp |
+| zv.sp | tt, ss_cold, ss_hot, ff_cold | CELL=runs/conveyer/explore/cdccc_cas.spice (tt also measured zna and z100k) | zv_C.sp |
+| zv.sp | ff_cold | CELL=ip/cdccc.spice | zvf.sp |
+| zv.sp | ss_hot | CELL=runs/conveyer/explore/cdccc_cas.spice, with attempt6_vmid_follower_x2.patch | zvv2.sp |
+| zv.sp | ff_cold | CELL=runs/conveyer/explore/cdccc_cas.spice, with attempt6_vmid_cc_0p2p.patch | zvv3.sp |
+| loop.sp | tt | CELL=runs/conveyer/explore/cdccc_cas.spice VMID=ip/vmid.spice LOOP=vmid, with attempt6_final_cut_vmid.patch | lp.sp |
+| hop.sp | ss_cold | VY=0.745 | h1.sp, h2.sp |
+| zv2.sp, zv3.sp, zv4.sp, cm.sp | tt | none | |
+
+`comp_try.sh` runs loop.sp on a copy of `ip/vmid.spice` with extra parts, written to
+`build/runs/vmid_brk_try.spice`, and `window.sh` runs ysweep.sp. zv5.sp and cmt.sp include nothing
+and run on plain ngspice.
+
+The decks written by scripts were removed from this folder: `verify.sh` wrote fa_C.sp, th_C_IB.sp,
+os_C_IB.sp and hr_IB.sp, `calpoint.sh` wrote cal_C.sp and calthd_C.sp, `make_cut.py` wrote
+vmid_cut_vmid.spice and vmid_cut_park.spice, and in `explore/`, `window.sh` wrote ys_C_IB.sp and
+`comp_try.sh` wrote lpt.sp and vmid_brk_try.spice. Both scripts now call `runs/deck.sh` and keep
+only the result text files here.
+
+## Attempt patches
+
+Earlier versions of the blocks are kept as patches against the present `ip/`, each with two comment
+lines that name the attempt. They apply with `git apply` in a scratch worktree.
+
+| Patch | Block | Attempt |
+|---|---|---|
+| explore/attempt5_output_cap_cut_vmid.patch | vmid | 5 |
+| explore/attempt6_gate_cc_0p1p.patch | vmid | 6 |
+| explore/attempt6_park_cc_0p2p.patch, explore/attempt6_park_cc_0p2p_cut_vmid.patch, explore/attempt6_park_cc_0p2p_cut_park.patch | vmid | 6 |
+| explore/attempt6_vmid_follower_x2.patch, explore/attempt6_vmid_follower_x2_cut_vmid.patch, explore/attempt6_vmid_follower_x2_cut_park.patch | vmid | 6 |
+| explore/attempt6_vmid_cc_0p2p.patch, explore/attempt6_vmid_cc_0p2p_cut_vmid.patch | vmid | 6 |
+| explore/attempt6_final_cut_vmid.patch, explore/attempt6_final_cut_park.patch | vmid | 6 |
+| explore/attempt7_cascode_l0p5.patch | cdccc | 7 |
+| attempt7_cascode_l1.patch | cdccc | 7 |
+| attempt10_x1_w8_x3_w10.patch, attempt10_x1_w8_x3_w10p5.patch, attempt10_x1_w5p5_x3_w9.patch, attempt10_x1_w5_x3_w7.patch | cdccc | 10 |
+| explore/attempt11_copier_one_unit.patch, attempt11_copier_x1_w8.patch, attempt11_copier_x1_body_vss.patch | copier | 11 |
+| attempt12_vmid_top_one_density.patch | vmid | 12 |
+| attempt13_x1_x3_l2.patch | cdccc | 13 |
+
+The vmid patches put the followers back inline in the vmid subcircuit, because they were written
+before the followers became the vmid_follower and park_follower subcircuits. The cdccc patches also
+take out the zp2 chain and the later changes of `ip/cdccc.spice`.
+
+## Check at tt on the present ip/
+
+| Deck | Values | Result |
+|---|---|---|
+| copier_ac.sp | none | gain 1.002, rin 2721 ohm |
+| filter_ac.sp | IBS=10.6u | f0 2.207 MHz, Q 1.136 |
+| thd.sp | FIN=2.20724e6 IB=10.6u AMP=5u | THD 0.566 % |
+| vmid_zout.sp | none | 51.4 ohm at 2 MHz |
+| osc.sp | IB=10.6u LAST=11 | fosc 2.131 MHz, na amplitude steady (29.3 mV pp in both windows) |
+| mismatch.sp | IB=10.6u | sigma(Rn/Rp) 3.1 % over 30 seeds |
+
+The figures differ from the tables above because `ip/` has changed since those runs. fvf_loops.sp
+does not run against the present ip/ since `make_cut.py` looks for the shunt devices in the vmid
+subcircuit, and they now sit in the vmid_follower and park_follower subcircuits. The other decks
+were not run after the change to `runs/deck.sh`.

@@ -19,7 +19,7 @@ By node, the n cell's four mirror gate lines account for half of the excess. The
 
 ## Experiments
 
-All of these runs use the schematic at tt with code-32 bias (10.6 uA each) unless noted. The scripts and include files are in this folder. The netlists they read (edited copies of ip/cdccc.spice, ip/core.spice and the extracted core, and copies of the other blocks) were made beside them and not kept. `runq.sh` builds bench/core.sp around a chosen conveyer or core, and a `.spiceinit` beside the runs repeated signoff's start-up file. The `ngbehavior=hsa` line is required, because without it f0 reads 3 percent low.
+All of these runs use the schematic at tt with code-32 bias (10.6 uA each) unless noted. The scripts and include files are in this folder. The netlists they read (edited copies of ip/cdccc.spice, ip/core.spice and the extracted core, and copies of the other blocks) were made beside them and not kept. `runq.sh` builds bench/core.sp around a chosen conveyer or core, and a `.spiceinit` beside the runs repeated signoff's start-up file. The scripts write the kit header of a corner with runs/review/header.py. The `ngbehavior=hsa` line is required, because without it f0 reads 3 percent low.
 
 | Experiment | Command or deck | Result |
 |---|---|---|
@@ -51,7 +51,7 @@ Each line carries five unit gates of 42/0.75 pmos or 10/2 nmos, whose sizes are 
 
 The 36 MIM units can be split 16 on nb and 20 on na (C2/C1 = 1.25). Ideally Q = sqrt(Rn/Rp) sqrt(C1/C2) and f0 follows sqrt(C1 C2), which falls by 0.4 percent. In the ideal equations the oscillator's frequency does not depend on the split. Its growth changes by only a quarter of the filter's damping change, because the zp2 term goes with C2. The split leaves the conveyer, the bias and the area as they are.
 
-Whole circuit at the committed calibrated codes (tt 28, ss_cold 37, ff_cold 11, ss_hot 53), `whole.py CORNER CODE OUT CELLS..` with copies of the other blocks as they were at the time:
+Whole circuit at the committed calibrated codes (tt 28, ss_cold 37, ff_cold 11, ss_hot 53), `whole.py CORNER CODE OUT CELLS..` with copies of the other blocks as they were at the time. whole.py takes the trim bench's fixture from bench/trim.py and moves the release of kick and osc from 0.5 us to 2 us, where these runs had it.
 
 | Core | Corner | Q before | Q after | f0 before (MHz) | f0 after | THD before (%) | THD after | Supply before (mA) | Supply after | osc_ratio before | osc_ratio after |
 |---|---|---|---|---|---|---|---|---|---|---|---|
