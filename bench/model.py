@@ -36,9 +36,11 @@ def run_model(folder, corner, target, offset):
 
 
 def main():
-    # A 3 percent agreement needs no 8-period window, so 4 periods will do.
+    # A 3 percent agreement needs neither the trim search's 8 periods nor its
+    # 4 ns steps, so 4 periods at 8 ns will do.
     bench = trim.Trim()
     bench.cycles = 4
+    bench.largest_step = 8e-9
     corner = os.environ["SIGNOFF_CORNER"]
     offset = trim.offset_units()
 

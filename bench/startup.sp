@@ -47,7 +47,10 @@ xsquare osc_sq sq_out vlogic 0 driver
 
 .control
 save v(osc_sq) v(xdut.na) v(xdut.vmid)
-tran 2n 15.5u 0 4n
+* ends 10 us after the switch-over edge, the start-up limit
+* An 8 ns largest step moves toggle_us by under 6 ns and the decay rule's
+* amplitude ratio by under 0.001, at 40 percent less time than 4 ns.
+tran 2n 10.5u 0 8n
 meas tran kick_na find v(xdut.na) at=0.4u
 meas tran kick_vmid find v(xdut.vmid) at=0.4u
 let kick_mv = 1000*(kick_na - kick_vmid)

@@ -8,11 +8,18 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 SWITCH = 0.5e-6
-END = 15.5e-6
+END = 10.5e-6
 
-# an amplitude that falls by more than this share from the first to the second
-# half of the last 10 us is a damped ring, not a limit cycle
-DECAY = 0.03
+# damped ring test on the amplitude at na
+# Each window spans more than a period of the slowest oscillator (0.95 MHz at
+# ss_hot, code 0). The first starts 6 us after the switch-over edge, because the
+# kicked swing at fs_hot, code 0 settles onto its limit cycle with a time
+# constant near 1 us. A fall of more than DECAY between windows whose starts lie
+# 2.5 us apart catches every steady decay of 0.63 percent per us or faster, at
+# any phase.
+WINDOW = 1.5e-6
+SPACING = 2.5e-6
+DECAY = 0.013
 
 
 def main():
@@ -20,14 +27,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, square, _, na = measure.read_columns(folder / "startup.txt", 4)
     edges = measure.crossings(time, square, vdd / 2)
-    late = edges[edges > END - 10e-6]
+    late = edges[edges > END - 5e-6]
     if late.size < 4:
         print("toggle_us = 1000")
         return
     nominal = float(numpy.median(numpy.diff(late)))
     toggle = measure.toggle_time(edges, SWITCH, END, nominal, never=None)
-    early = measure.amplitude(time, na, END - 10e-6, END - 5e-6)
-    final = measure.amplitude(time, na, END - 5e-6, END)
+    early = measure.amplitude(time, na, END - SPACING - WINDOW, END - SPACING)
+    final = measure.amplitude(time, na, END - WINDOW, END)
     if toggle is None or final < (1 - DECAY) * early:
         print("toggle_us = 1000")
     else:

@@ -3,6 +3,11 @@ wescaf whole circuit, calibration with the logic in co-simulation, then filter m
 .include ../ip/wescaf_analog.spice
 .include common.inc
 
+* The 200 kHz range has no circuit yet, so a run at range 1 stops with an
+* error instead of measuring range 0.
+.param range=0
+.csparam range={range}
+
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 vlogic vlogic 0 {vdd}
@@ -82,10 +87,15 @@ xbr br vload 0 nextstage
 .option klu reltol=2e-3 convabsstep=2
 
 .control
+if range <> 0
+  echo "error: the 200 kHz range is not built"
+  quit 1
+end
 * The logic's A devices make ngspice cut trtol from 7 to 1, which would take
 * seven times stricter truncation-error steps on every analog node. The search
 * runs at trtol 7 and 20 ns, and the run pauses 1.5 us before done to go on at
-* trtol 1, because the tones need the finer steps to hold f0 within 0.1 percent.
+* trtol 1 for the return to filter mode and the tones. The largest step stays
+* 20 ns, so f0 still reads 0.2 to 0.4 percent below its value at 2.5 ns steps.
 set xtrtol=7
 save i(vsense_in) i(vsense_bp) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 stop when time > 238u

@@ -62,6 +62,7 @@ xsquare osc_sq sq_out vlogic 0 driver
 
 class Trim:
     def __init__(self):
+        check_range()
         self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
@@ -70,6 +71,7 @@ class Trim:
         self.frequencies = {}
         self.sessions = {}
         self.cycles = CYCLES
+        self.largest_step = 4e-9
 
     def session(self, mode):
         """One ngspice session for oscillator mode and one for filter mode."""
@@ -99,7 +101,7 @@ class Trim:
             start = KICK_END + SETTLE
             pause = start + (self.cycles + 1) / 3e6
             session.run(["destroy all", "delete all", "save v(osc_sq)", f"stop when time > {pause:.4g}",
-                         "tran 2n {:.4g} 0 4n".format(LONGEST), f"wrdata {name}.txt v(osc_sq)"])
+                         f"tran 2n {LONGEST:.4g} 0 {self.largest_step:.4g}", f"wrdata {name}.txt v(osc_sq)"])
             while True:
                 time, square = measure.read_columns(self.folder / f"{name}.txt")
                 edges = measure.crossings(time, square, self.vdd / 2)
@@ -143,7 +145,7 @@ class Trim:
         self.set_code(session, code)
         stop = 3e-6 + 4 / frequency
         session.run(["destroy all", f"alter @isig[sin] = [ 0 5u {frequency:.6g} ]", "save i(vsense_bp) i(vdd)",
-                     f"tran 1n {stop:.4g} 0 2n", "let supply = -i(vdd)", "wrdata tone.txt i(vsense_bp) supply",
+                     f"tran 1n {stop:.4g} 0 4n", "let supply = -i(vdd)", "wrdata tone.txt i(vsense_bp) supply",
                      "alter @isig[sin] = [ 0 0 1e6 ]"])
         time, output, _, supply = measure.read_columns(self.folder / "tone.txt", 4)
         distortion = measure.thd(time, output, frequency, cycles=4)
@@ -168,6 +170,18 @@ class Trim:
         print(f"idd_ma = {supply_ma:.4g}")
         print(f"osc_ratio = {ratio:.4g}")
         print(f"oscillator_runs = {len(self.frequencies)}")
+
+
+def check_range():
+    # The 200 kHz range has no circuit yet, so a run at range 1 fails instead
+    # of measuring range 0.
+    text = os.environ.get("SIGNOFF_RANGE", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise measure.MeasureError(f"SIGNOFF_RANGE is not a number: {text}") from None
+    if value != 0:
+        raise measure.MeasureError("the 200 kHz range is not built")
 
 
 def offset_units():

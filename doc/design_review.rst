@@ -4,8 +4,10 @@ Design review
 The architecture was reviewed before design by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases by hand; nothing was simulated in the review.
 A second reading of the plan added cases R1 and R2, and case D1 was met in design, in the trim bench
-under mismatch. Each case below is covered by the bench or run
-named beside it. A case whose bench is not built yet stands in ``signoff/pending``.
+under mismatch. The landed circuit, its benches and the layout plan were read next (R3 to R13, L1 to
+L5). Then the drawn core was run from a clean clone at further corners (H1 to H6) and the plan of the
+second range was read (S1 to S5). Each case below is covered by the bench or run named beside it. A
+case that is open, or whose bench is not built yet, stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +30,10 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
        gives comparator edges for about 1 us, so a first-edge start-up figure passes with no oscillator.
        A sigma(Rn/Rp) of 7 percent leaves the damping margin at two sigma.
      - high
-     - toggle_us is the start of an unbroken run of edges lasting to the end of the run, 15 us after the
-       switch-over edge, else 1000.
+     - toggle_us is the start of an unbroken run of edges lasting to the end of the run, 10 us after the
+       switch-over edge, else 1000. On the drawn core the comparator keeps toggling to the end of the run
+       with the planted tap, and the decay rule of R2 catches it at code 0 (the amplitude at na falls by
+       13 to 19 percent a microsecond), while at code 63 the faulted loop still grows.
        Loop devices sized for sigma(Rn/Rp) under 3.5 percent. The random gain errors of the class-AB
        copies in zp2 and zn eat the same margin, which the plan did not count: zp2 runs at a gain of 1.1
        on both its parts, which leaves the oscillation frequency unchanged and raises the growth margin
@@ -89,8 +93,11 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
      - A sample with 1 percent net damping rings for long enough to pass the start-up row at code 0, then
        dies during calibration, so counts near zero keep every later bit.
      - medium
-     - The startup bench also prints 1000 when the oscillation amplitude at na falls by more than 3 percent
-       from the first to the second half of the last 10 us, so only a sustained limit cycle passes.
+     - The startup bench also prints 1000 when the oscillation amplitude at na falls by more than
+       1.3 percent between two windows of 1.5 us whose starts lie 2.5 us apart, the second ending with
+       the run. Every steady decay of 0.63 percent per microsecond or faster is caught at any phase
+       (0.65 with the earlier rule of 3 percent over two halves of a 10 us span), which is a damping
+       ratio near 0.001 at 0.93 MHz, so a sample with 1 percent net damping fails.
      - startup, startup_mismatch.
    * - D1
      - The plan gives the oscillator-to-filter ratio 1.0 percent of spread under mismatch, from the tap
@@ -171,6 +178,35 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
        at the crossing xf_hot_low (``doc/crossings.md``). Listed in ``signoff/pending``.
      - q_calibrated, q_calibrated_mismatch, core_q. Analysis and the unequal split in
        ``runs/qlag/README.md``.
+   * - R9
+     - The logic testbench runs the planning corners of ``model/corners.txt`` at the old target of
+       137, not the corners that the model bench fits at the target of 115.
+     - medium-high
+     - Open. Listed in ``signoff/pending``.
+     - logic_bench, once it reads the fitted corners.
+   * - R10
+     - The counters are read 2 us after the window closes, which is safe only above about 1 MHz, while
+       ss_hot runs near 0.97 MHz at codes 0 and 1.
+     - medium
+     - Open. Listed in ``signoff/pending``.
+     - A logic testbench case at 0.6 MHz, not written yet.
+   * - R11
+     - A dead oscillator counts 0, keeps every bit and ends at code 63 with done asserted.
+     - medium
+     - Open. The no-edge flag comes with the trial timer of the second range (S2). Listed in
+       ``signoff/pending``.
+     - A logic testbench case with no oscillator, not written yet.
+   * - R12
+     - The reset test never resets inside a count window, and no case restarts mid-search.
+     - medium-low
+     - Open. Listed in ``signoff/pending``.
+     - logic_reset, once it resets inside a window.
+   * - R13
+     - Gated decisions in the benches (the start-up decay rule and late edges, the worst model error,
+       the least phase margin) have no known-answer tests.
+     - medium
+     - Open. ``measure.toggle_time`` has its tests, the others not yet. Listed in ``signoff/pending``.
+     - tests/test_measure.py.
    * - L1
      - The generator's w is the width of one finger, so the schematic's total width would be drawn nf
        times too wide.
@@ -205,3 +241,77 @@ named beside it. A case whose bench is not built yet stands in ``signoff/pending
        n-well strips on vdd between them and each p-tap joined to its source. The four signal n-wells
        stand in the pmos row, tens of um away.
      - drc of the core (Magic's nwell.7 and dnwell rules, the PDK's KLayout deck).
+   * - H1
+     - fs, 1.71 V, 105 C, res and cap low, extracted core. The oscillator-to-filter ratio is 0.854 at
+       code 32, below the 0.863 that the target count of 115 allows, so the search ends on code 32 at
+       2.110 MHz (trim) and 2.106 MHz (whole circuit). At this corner the zu line's net current into
+       xzum is 10.7 uA against 6.5 uA at tt, so the zl line falls from 3.5 to 1.5 uA and its pole drops
+       by about 40 percent.
+     - high
+     - Open. The corner is a sign-off corner (fs_hot). The chain's operating point must stop following
+       the quiescent balance of the zu copies, and its lag must leave the oscillator-only path or be
+       shared with the filter. Listed in ``signoff/pending`` under f0_calibrated and function.
+     - f0_calibrated and function at fs_hot (trim 2.1102 MHz, top 2.1063 MHz).
+   * - H2
+     - tt, 1.80 V, 105 C, res and cap low, extracted core. Q at the calibrated code is 1.273 against
+       1.25, the lag of R8 growing with temperature and with a low capacitor corner.
+     - high
+     - Open. Listed in ``signoff/pending``.
+     - ``make crossings`` at xt_hot_rc_low (trim, ``runs/crossings/trim_review.txt``).
+   * - H3
+     - fs_hot. The kick reads 262 to 280 mV instead of about 150 mV, with vmid at 0.843 V.
+     - low
+     - Open. The oscillator still toggles within 0.75 us. Listed in ``signoff/pending``.
+     - startup prints kick_mv at fs_hot.
+   * - H4
+     - The 351 fF between nb and na from the metal 5 crossings was suspected of raising Q. Removed from
+       the extracted netlist, it moved Q at tt from 1.156 to 1.159.
+     - none
+     - No change.
+     - core_q.
+   * - H5
+     - sf, 1.71 V, -40 C, res and cap high, extracted core. The top codes compress (k of 0.49), so the
+       search ends at code 63 with f0 at 1.907 MHz and THD at 2.77 percent.
+     - high
+     - Open. Listed in ``signoff/pending``.
+     - ``make crossings`` at xsf_cold (trim, ``runs/crossings/trim_review.txt``).
+   * - H6
+     - In the top bench the first count window's bp current alternates by about 2 uA between time
+       points, which looks like trapezoidal ringing at xtrtol 7.
+     - low
+     - Not examined yet. It is gone by the last trial, and the search's codes match the trim bench's.
+     - function at every corner.
+   * - S1
+     - Range 1, filter mode, mismatch. The copier's 10 uA bias leaves a DC offset near 1.5 uA (sigma)
+       at nb, which moves f0 by more than 5 percent once the cells run near 1.3 uA.
+     - high
+     - The copier's bias scales with the range. Not built yet (``signoff/pending``, second_range).
+     - f0_calibrated_low_mismatch.
+   * - S2
+     - Range 1, osc_sq stuck after switch-over. The reciprocal counter waits for its first edge forever.
+     - high
+     - A trial timer from each code change ends a trial at 1023 cycles as slow. Not built yet.
+     - Logic testbench cases with osc_sq stuck low and high and stopping after 1 and 3 periods.
+   * - S3
+     - Range 1, ss_hot against ff_cold. At a fixed current f0 spreads 2.14 to 2.20 with temperature and
+       the MIM corner, more than the DAC spans at a 2.3 percent step.
+     - high
+     - A low-range reference that tracks UT over a kit resistor (a Widlar pair fed from iref). Not built
+       yet.
+     - dac_step_low, raw_spread_low.
+   * - S4
+     - Range 1, mismatch. The copies' gm/Id rises in weak inversion, so the ratio's sigma may reach 2 to
+       2.8 percent.
+     - medium
+     - A 50-sample ratio record at range 1 before the low range's target is set. Six low-range trim
+       samples in CI. Not built yet.
+     - f0_calibrated_low_mismatch.
+   * - S5
+     - The plan's CPU sum was 231 against 190 minutes with no saving named, and the low range's top bench
+       needs about 390 us of circuit time.
+     - medium
+     - The startup run is shorter (10 us at 8 ns steps), the step bench starts each code from the
+       previous code's solution, and the model's oscillator runs and the trim bench's tone take longer
+       steps (``doc/ci_time.md``). Holding the top bench's clock after done saved under 4 percent of its
+       iterations and moved f0 and Q, so it was not taken. The low range's top bench runs at tt only.
+     - The CPU total that ``.ci/run`` prints, against the four-corner run on the same machine.

@@ -74,7 +74,7 @@ Other targets: `make layout` (the core's GDS in build/layout), `make extract` (i
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the build machine. It judges what the project builds against the locked limits, at the corners tt, ss_cold, ss_hot and ff_cold, with fixed-seed mismatch at tt. There are two configurations. `signoff/core.toml` (kind analog, including `signoff/core.limits.toml`) checks the drawn core's DRC and LVS, its extraction, its layout fault and the Q of the core alone. `signoff/wescaf.toml` (kind models, including `signoff/wescaf.limits.toml`) holds every other row, with the core simulated from its extraction and the other blocks from their schematics. Both limit files are unchanged copies of the locked ones. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, each with its reason.
+The project needs the `signoff` command, which is installed on the build machine. It judges what the project builds against the locked limits, at the corners tt, ss_cold, ss_hot, ff_cold and fs_hot, with fixed-seed mismatch at tt. The rows of the second, 200 kHz range run the same benches with the deck parameter range = 1, and every bench stops at range 1 with an error until that range is built. There are two configurations. `signoff/core.toml` (kind analog, including `signoff/core.limits.toml`) checks the drawn core's DRC and LVS, its extraction, its layout fault and the Q of the core alone. `signoff/wescaf.toml` (kind models, including `signoff/wescaf.limits.toml`) holds every other row, with the core simulated from its extraction and the other blocks from their schematics. Both limit files are unchanged copies of the locked ones. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, each with its reason.
 
 ## Layout of the repository
 

@@ -27,15 +27,17 @@ The corner ff_cold took 2 to 2.5 times as long as the others in every transient 
 | top, trim, model, startup, step | `.option klu` | KLU factors and solves this matrix in about half the time of Sparse 1.3. AC and tone figures agree to seven digits, and an oscillator's frequency to 0.07 percent. The noise bench keeps Sparse 1.3, because KLU breaks .noise. |
 | top | the 8 MHz clock is a smooth source with 2.2 ns edges (10 to 90 percent) through its kit buffer | a pulse source sets four breakpoints a period, and each restarts the time step of the whole circuit |
 | top | `.option reltol=2e-3` | the edges set this bench's time points, and a looser reltol halves the iterations at each of them, while f0 moves by 0.02 percent |
-| top | `set xtrtol=7` and a largest step of 20 ns up to 238 us, then `set xtrtol=1` for the return to filter mode and the tones | XSPICE cuts trtol from 7 to 1 when a deck has A devices, which takes seven times stricter truncation-error steps on every analog node. The tones need the finer steps, because trapezoidal integration at 20 ns puts the filter's f0 0.43 percent low. |
+| top | `set xtrtol=7` and a largest step of 20 ns up to 238 us, then `set xtrtol=1` for the return to filter mode and the tones | XSPICE cuts trtol from 7 to 1 when a deck has A devices, which takes seven times stricter truncation-error steps on every analog node. The tones need the finer steps, because trapezoidal integration at 20 ns and trtol 7 puts the filter's f0 0.43 percent below a run at 10 ns. Against filter-mode runs at 2.5 ns steps, the bench still reads f0 0.35 percent low at tt and 0.20 percent low at ff_cold (`runs/clockhold/README.md`). |
 | top | `.option convabsstep=2` | XSPICE limits how far a code model's input may move in one Newton step, which adds iterations at every edge that crosses a bridge. Lifting the limit took 17 percent of the iterations of a whole run at tt with the same figures. |
 | trim, model | one ngspice session in pipe mode for oscillator mode and one for filter mode, with the code set by `alter` | a new netlist per run read the kit's models again |
 | trim, model | the kick is released at 0.5 us, and the period is taken over the first periods from 3 us after the switch-over edge, with the run paused (`stop when`, `resume`) once it holds them | the operating point already holds the kicked state, and the frequency 3 us after switch-over lies within 0.06 percent of its value 8 us after it at every corner. The runs were 22 us long and kept the last 8 periods. |
 | trim | the search simulates code 32 and then the codes next to the target, predicted from a power law through the codes tried, until two neighbours straddle it (`measure.bracket_search`) | 3 or 4 oscillator runs instead of 6. Where the count rises with code this ends on the code of the successive approximation, and counts that fall anywhere hand the decision back to the successive approximation itself. |
 | trim | the tone runs 3 us before its 4 measured periods | THD at tt reads 0.9338 percent over the periods ending at 4 us and 0.9337 over those ending at 8 us |
+| trim | the tone runs at a largest step of 4 ns instead of 2 | THD moves by at most 0.4 percent of itself at tt, ss_cold and ff_cold, with the same code, f0, Q and supply current, and a run takes 8 percent less CPU (`runs/tonestep/README.md`) |
 | model | 4 periods instead of 8 | a 3 percent agreement needs no finer figure, and the fit moves by under 0.1 percent |
-| startup | the kick is released at 0.5 us, and the run lasts 15 us after the switch-over edge instead of 25 | toggle_us and kick_mv unchanged at tt and ss_hot, codes 0 and 63. The decay rule still compares the two halves of the last 10 us. |
-| step | the code is set by `alter` on the bit sources, and the operating point goes straight to source stepping (`noopiter gminsteps=0`) | `alterparam` needs a reset, which reads the kit's models again at every code. Every operating point of this bench fails the first Newton attempt and dynamic gmin stepping, and source stepping takes half the iterations. f0 is unchanged at every code at tt, ss_cold and ff_cold. |
+| model | oscillator runs at a largest step of 8 ns instead of the trim search's 4 ns | fc moves by 0.23 percent at tt and not at ff_cold, the model error stays under 0.62 percent, the planted DAC fault still reads 16.1 percent, and a run takes 18 percent less CPU (`runs/modelstep/README.md`) |
+| startup | the kick is released at 0.5 us, and the run lasts 10 us after the switch-over edge, the start-up limit, instead of 25 | toggle_us and kick_mv unchanged at tt, ss_hot, ff_cold and fs_hot, codes 0 and 63, and over 8 mismatch samples at tt. The decay rule compares two windows of 1.5 us whose starts lie 2.5 us apart at 1.3 percent, which catches every steady decay that the earlier rule (two halves of the last 10 us at 3 percent) caught. A run takes 32 percent fewer time points than at 15 us. The largest step is 8 ns instead of 4, which moves toggle_us by under 6 ns and the amplitude ratio by under 0.001 at four corners, under mismatch and with the planted tap, for 40 to 45 percent fewer iterations (`runs/startupshort/README.md`). |
+| step | the code is set by `alter` on the bit sources, codes are visited in Gray order, and each operating point starts from the previous code's device voltages, given to every transistor as its `ic` (the switching devices of the changed bit take those of another bit at the new level), with gmin and source stepping as the fallback and ngspice's transient operating point turned off | `alterparam` needs a reset, which reads the kit's models again at every code, and an `ac` analysis ignores the node voltages of the previous one, while BSIM4 starts its first Newton iteration from `ic`. Iterations fall from 42958 to 1473 at tt and from 50094 to 3007 at ff_cold, and CPU by 60 to 70 percent. f0 agrees at every code within 0.0002 percent at ff_cold and within 0.02 percent at tt and fs_hot, where the earlier source-stepped points were the ones off, as a fresh operating point at reltol 1e-6 shows (`runs/stepop/README.md`). A transient operating point after a failed source stepping returned the state 10 us after power-up as a success and put f0 up to 3.6 percent low in one trial, so it is off. |
 
 Settings that were tried and not taken:
 
@@ -44,6 +46,7 @@ Settings that were tried and not taken:
 | device bypass (`.option bypass=1`) | 30 percent less time in a step, but the trim AC run put the band-pass peak at 3.11 MHz instead of 1.99 MHz, and THD read 0.456 percent instead of 0.642 percent |
 | `method=gear` on the top bench | 70 percent more time points than trapezoidal integration |
 | a largest step of 20 ns for the whole top run | f0_mhz 1.9972 against 2.0059 at tt |
+| the top bench's clock held low after done, by a bench source that follows done | 2.0 to 3.7 percent fewer iterations at tt and ff_cold, because the part of the run after done takes only 6 to 7 percent of them, while f0 moved by -0.06 and -0.17 percent and Q by +0.26 and +0.35 percent, since the clock edges had been cutting the time step of the tones (`runs/clockhold/README.md`) |
 | a largest step of 4 or 5 ns on the top bench at ff_cold | more time points and as many iterations |
 | oscillator runs of the trim search at a largest step of 10 ns | code 23 read 0.28 percent low, enough to move the search where a count lies within 0.35 percent of the target |
 | `itl1=400` or `gminsteps=3` for the step bench's operating points | more time than source stepping |

@@ -105,3 +105,11 @@ Every transient bench took 2 to 2.5 times as long at ff_cold as at the other cor
 ## Short chain units drawn open
 
 With the zp2 chain's units shortened to w=1 l=3, the first drawing of the core failed LVS and DRC. The second drain and source strap of the two-finger xzum lay below its 1 um fingers and missed their contacts, which left its source open, and the zl stitch's via2 landed 0.335 um from xzl_pc's drop, which broke via2 spacing. layout/core.tcl now joins a strap that misses its fingers' contacts to its column on metal 1, and leaves the stitch's via out where a drop of the same net already lands on the track. The base layout extracts the same with and without the change. Shown by `signoff run signoff/core.toml --only drc,lvs` (`runs/chainpole/README.md`).
+
+## Calibrated f0 above 2.10 MHz at fs_hot
+
+At the fifth sign-off corner, fs_hot (fs, 1.71 V, 105 C, res and cap low), the trim bench calibrates to code 32 and 2.1102 MHz, and the whole circuit to code 32 and 2.1063 MHz, against 2.10. The oscillator-to-filter ratio there is 0.854, below the band of 0.863 to 0.944 that the target count of 115 allows, because the zu line's net current at this corner starves the zl line and lowers its pole (design review H1). A target count of 114 would move that band only to 0.856 and would leave its upper edge 2.4 sigma above the ratio's mean under mismatch, so the fix belongs in the zp2 chain. No attempt yet, and f0_calibrated and function stand in `signoff/pending`. Shown by `signoff sim signoff/wescaf.toml trim --corner fs_hot` and the same for top, on the extracted core.
+
+## Step bench returned a false operating point
+
+In a trial of the step bench that started each code from the previous code's solution, f0 read up to 3.6 percent low at three codes at ff_cold and the largest step rose to 4.6 percent. Source stepping had failed there, and ngspice 45 then ran its default transient operating point, which returns the state 10 us after power-up as a success with no error. The bench now turns that fallback off (`optran 1 1 1 0 10u 0`) and stops with an error when an operating point fails, and the switching devices of the changed bit start from those of a bit already at the new level, so no code reaches source stepping. Shown by `runs/stepop/README.md`.
