@@ -62,7 +62,7 @@ cosim-check: cosim
 
 # each block's shortest bench at the crossing corners, kept out of CI
 CROSSINGS := runs/crossings/wescaf_crossings.toml
-CROSSING_CORNERS := xs_cold,xf_hot_low,xs_rc_low,xf_rc_high,xt_hot_rc_low,xsf_cold
+CROSSING_CORNERS := xs_cold,xf_hot_low,xs_rc_low,xf_rc_high,xt_hot_rc_low,xsf_cold,xsf_hot_rc_low
 CROSSING_BENCHES := step startup loops headroom trim
 
 crossings: cosim extract

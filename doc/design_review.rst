@@ -174,8 +174,9 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
        figures. Shorter mirror units would take back at most 0.025 of Q at 1.5 times the copy error,
        and a lower gain of zn's Ip copy trades Q against the oscillator's growth and frequency. C2 at
        1.25 times C1 brings Q to 1.004 to 1.038 at the corners and to 1.007 to 1.07 under mismatch,
-       but the specification fixes two equal capacitors of 30 pF, so it was not taken. Q reaches 1.199
-       at the crossing xf_hot_low (``doc/crossings.md``). Listed in ``signoff/pending``.
+       but the specification fixes two equal capacitors of 30 pF, so it was not taken. Q reaches 1.232
+       at fs_hot and 1.273 at the crossing xt_hot_rc_low (H2, ``doc/crossings.md``). Listed in
+       ``signoff/pending``.
      - q_calibrated, q_calibrated_mismatch, core_q. Analysis and the unequal split in
        ``runs/qlag/README.md``.
    * - R9
@@ -261,7 +262,9 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
    * - H3
      - fs_hot. The kick reads 262 to 280 mV instead of about 150 mV, with vmid at 0.843 V.
      - low
-     - Open. The oscillator still toggles within 0.75 us. Listed in ``signoff/pending``.
+     - Open. The resistor's drop is as designed (135 mV), but the park line, which the kick resistor
+       hangs from, stands 127 mV above vmid during the kick at this corner (``runs/kick/README.md``).
+       The oscillator still toggles within 0.75 us. Listed in ``signoff/pending``.
      - startup prints kick_mv at fs_hot.
    * - H4
      - The 351 fF between nb and na from the metal 5 crossings was suspected of raising Q. Removed from

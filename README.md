@@ -26,40 +26,40 @@ The conveyer with its two capacitors (the core) is drawn in Magic and simulated 
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 5679e27 (configurations `signoff/core.toml` and `signoff/wescaf.toml`). Every bench simulates the core (conveyer and capacitors) from its extracted layout, with the fingers of each device joined as in the schematic, and the other blocks from their schematics. signoff's own tables call these figures "on the schematic", because a configuration of kind models does not tell extracted cells apart. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C), ff_cold (1.89 V, -40 C).
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 3ecca18 (configurations `signoff/core.toml` and `signoff/wescaf.toml`). Every bench simulates the core (conveyer and capacitors) from its extracted layout, with the fingers of each device joined as in the schematic, and the other blocks from their schematics. signoff's own tables call these figures "on the schematic", because a configuration of kind models does not tell extracted cells apart. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, res and cap high), ss_hot (1.71 V, 105 C, res and cap high), ff_cold (1.89 V, -40 C, res and cap low), fs_hot (fs, 1.71 V, 105 C, res and cap low).
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Status |
-|---|---|---|---|---|---|---|---|
-| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 1.980 | 1.983 | 1.981 | 1.983 | top | met |
-| Calibrated code, whole circuit | | 27 | 36 | 53 | 9 | top | |
-| Reset release to done, whole circuit (us) | | 238.47 | 238.48 | 238.48 | 238.48 | top | |
-| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 1.980 | 1.997 | 1.985 | 1.975 | trim | met |
-| Calibrated code, transistor oscillator | | 27 | 36 | 53 | 9 | trim | |
-| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.924 to 2.016 | | | | trim | met |
-| Q at the calibrated code | 0.8 to 1.25 | 1.162 | 1.140 | 1.150 | 1.176 | trim | met |
-| Q, 6 mismatch samples | 0.8 to 1.25 | 1.108 to 1.225 | | | | trim | met |
-| THD of bp at f0, 5 uA peak (%) | at most 2 | 0.89 | 1.66 | 0.68 | 1.57 | trim | met |
-| Supply current, filter mode (mA) | at most 0.8 | 0.690 | | | | trim | met |
-| Oscillator to filter frequency ratio | | 0.913 | 0.905 | 0.913 | 0.904 | trim | |
-| Largest f0 step for one code (%) | at most 2.5 | 2.26 | 2.41 | 2.19 | 2.33 | step | met |
-| Raw f0 at code 32 (MHz) | reported | 2.098 | 1.917 | 1.660 | 2.750 | step | stretch |
-| f0 at codes 0 and 63 (MHz) | | 1.272, 2.752 | 1.144, 2.425 | 1.029, 2.114 | 1.640, 3.654 | step | |
-| Start-up, codes 0 and 63 (us) | at most 10 | 1.71, 1.25 | 1.99, 1.57 | 2.11, 1.64 | 1.33, 0.95 | startup | met |
-| Start-up, 8 mismatch samples, codes 0 and 63 (us) | at most 10 | 1.67 to 1.75, 1.24 to 1.28 | | | | startup | met |
-| Kick, codes 0 and 63 (mV) | about 150 | 149, 149 | 149, 149 | 179, 178 | 123, 122 | startup | |
-| Least phase margin of the feedback amplifiers (deg) | at least 45 | 54.3 | 54.0 | 55.6 | 52.0 | loops | met |
-| vmid output resistance at 2 MHz (ohm) | | 50 | 39 | 68 | 36 | loops | |
-| Input-referred noise at f0 (pA/rtHz) | at most 10 | 22.8 | | | | noise | stretch, missed |
-| Calibration time on the model (us) | at most 400 | 238.47 | 238.47 | 238.47 | 238.47 | model | met |
-| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.45 | 1.87 | 1.16 | 0.39 | model | met |
-| Model fit, fc (MHz) and k | | 1.899, 0.752 | 1.697, 0.715 | 1.505, 0.697 | 2.458, 0.783 | model | |
-| Q of the core alone, equal bias currents | 0.8 to 1.25 | 1.156 | 1.106 | 1.133 | 1.180 | core | met |
-| Logic testbench failures | 0 | 0 | | | | logic | met |
-| Outputs unknown after reset | 0 | 0 | | | | logic_reset | met |
-| Flow violations | 0 | 0 | | | | flow | met |
-| Worst setup and hold slack, slow and fast corners (ns) | at least 0 | 93.99, 0.142 | | | | flow | met |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 1.980 | 1.983 | 1.981 | 1.983 | 2.106 | top | missed at fs_hot |
+| Calibrated code, whole circuit | | 27 | 36 | 53 | 9 | 32 | top | |
+| Reset release to done, whole circuit (us) | | 238.47 | 238.48 | 238.48 | 238.48 | 238.48 | top | |
+| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 1.980 | 1.997 | 1.985 | 1.975 | 2.110 | trim | missed at fs_hot |
+| Calibrated code, transistor oscillator | | 27 | 36 | 53 | 9 | 32 | trim | |
+| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.924 to 2.016 | | | | | trim | met |
+| Q at the calibrated code | 0.8 to 1.25 | 1.162 | 1.140 | 1.150 | 1.176 | 1.232 | trim | met |
+| Q, 6 mismatch samples | 0.8 to 1.25 | 1.108 to 1.225 | | | | | trim | met |
+| THD of bp at f0, 5 uA peak (%) | at most 2 | 0.90 | 1.65 | 0.68 | 1.58 | 1.00 | trim | met |
+| Supply current, filter mode (mA) | at most 0.8 | 0.690 | | | | | trim | met |
+| Oscillator to filter frequency ratio | | 0.913 | 0.905 | 0.913 | 0.904 | 0.854 | trim | |
+| Largest f0 step for one code (%) | at most 2.5 | 2.26 | 2.41 | 2.19 | 2.33 | 2.11 | step | met |
+| Raw f0 at code 32 (MHz) | reported | 2.097 | 1.917 | 1.660 | 2.750 | 2.110 | step | stretch |
+| f0 at codes 0 and 63 (MHz) | | 1.272, 2.752 | 1.144, 2.425 | 1.029, 2.114 | 1.640, 3.654 | 1.338, 2.626 | step | |
+| Start-up, codes 0 and 63 (us) | at most 10 | 1.70, 1.25 | 1.99, 1.56 | 2.12, 1.65 | 1.32, 0.95 | 0.67, 0.75 | startup | met |
+| Start-up, 8 mismatch samples, codes 0 and 63 (us) | at most 10 | 1.67 to 1.74, 1.23 to 1.28 | | | | | startup | met |
+| Kick, codes 0 and 63 (mV) | about 150 | 149, 149 | 149, 149 | 179, 178 | 123, 122 | 262, 280 | startup | |
+| Least phase margin of the feedback amplifiers (deg) | at least 45 | 54.3 | 54.0 | 55.6 | 52.0 | 64.0 | loops | met |
+| vmid output resistance at 2 MHz (ohm) | | 50 | 39 | 68 | 36 | 98 | loops | |
+| Input-referred noise at f0 (pA/rtHz) | at most 10 | 22.8 | | | | | noise | stretch, missed |
+| Calibration time on the model (us) | at most 400 | 238.47 | 238.47 | 238.47 | 238.47 | 238.47 | model | met |
+| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.62 | 2.08 | 1.10 | 0.49 | 1.53 | model | met |
+| Model fit, fc (MHz) and k | | 1.895, 0.748 | 1.695, 0.714 | 1.504, 0.697 | 2.458, 0.780 | 1.766, 0.655 | model | |
+| Q of the core alone, equal bias currents | 0.8 to 1.25 | 1.156 | 1.106 | 1.133 | 1.180 | 1.206 | core | met |
+| Logic testbench failures | 0 | 0 | | | | | logic | met |
+| Outputs unknown after reset | 0 | 0 | | | | | logic_reset | met |
+| Flow violations | 0 | 0 | | | | | flow | met |
+| Worst setup and hold slack, slow and fast corners (ns) | at least 0 | 93.99, 0.142 | | | | | flow | met |
 
-The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF PASS with lock, spec (19 of 19 items) and faults passed. These verdicts cover what the two configurations check. The second, 200 kHz range is not built and stands in `signoff/pending`, which CI prints, so Wescaf as specified is not signed off until it is built and judged. The noise row is a stretch goal, printed and not gated. The run took 171.1 CPU minutes and 31 minutes on 8 cores, within CI's budget of 190 CPU minutes (`doc/ci_time.md`). The open cases R5 and R8 of the design review stand in `signoff/pending` too, though every row of the specification that they touch is met.
+The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF OPEN with its three planted faults caught. Its open items are all in `signoff/pending`: f0 after calibration is 2.110 MHz (trim) and 2.106 MHz (whole circuit) at fs_hot, 0.05 and 0.3 percent over 2.10, because the oscillator runs too far below the filter there (design review H1), and the rows of the second, 200 kHz range, which is not built. Wescaf as specified is therefore not signed off. The noise row is a stretch goal, printed and not gated. The run took 61.4 CPU minutes, against 71.3 for commit 3981315 with four corners, run beside it on the same machine (`doc/ci_time.md`). The open cases of the design review (R5, R8 to R13, H2, H3 and H5) stand in `signoff/pending` too.
 
 ## Use
 

@@ -1,6 +1,6 @@
 # CI time
 
-CI runs `.ci/run`, which calls `make test`: the unit tests, then `signoff run` on signoff/core.toml and on signoff/wescaf.toml, whole. It must finish within 120 minutes on a machine of 2 cores, so the whole run is held to 190 CPU minutes, and to 40 minutes of wall time on 8 cores. `.ci/run` prints the CPU total of everything it ran (user plus sys, in minutes) as its last line whatever its exit status, and `bench/times.py` prints the wall time of each bench.
+CI runs `.ci/run`, which calls `make test`: the unit tests, then `signoff run` on signoff/core.toml and on signoff/wescaf.toml, whole. It must finish within 120 minutes on a machine of 2 cores. CPU totals of the same benches differ by about three times between the machines here (55 and 171 CPU minutes for commit 3981315 and 5679e27), so a budget is a ratio of two totals measured side by side on one machine: with the fifth corner the run may cost no more than the four-corner run of commit 3981315, and with both ranges at most 1.25 times that. `.ci/run` prints the CPU total of everything it ran (user plus sys, in minutes) as its last line whatever its exit status, and `bench/times.py` prints the wall time of each bench.
 
 ## Where the time goes
 
@@ -68,3 +68,26 @@ Each change was checked against the old setting at tt, and most at a second corn
 The runs of 2c68e3b and 3ef76df are green, with SIGNOFF PASS on both configurations, and 3ef76df differs from 2c68e3b in documents only, with the same figures. Up to five other simulations ran on the machine beside the run of 2c68e3b (load 8 to 12 on 8 cores), and none beside that of 3ef76df. The quiet run took 40 percent of the CPU time of 2d25225, but still missed the budget of 190 CPU minutes by 9 and the 40 minutes on 8 cores by 2. The top bench at ff_cold alone took 32 minutes and set the wall time, because of the Newton failures at the comparator's edges described above.
 
 The run of 5679e27 has the comparator's xi3n at l=0.18 and the zp2 chain's shorter units, and ran on a quiet machine. It took 171.1 CPU minutes and 31 minutes on 8 cores, with SIGNOFF PASS on both configurations, which meets the budget of 190 CPU minutes and 40 minutes. The top bench at ff_cold took 711 s against 1905 s, and no bench's longest run now exceeds 12 minutes.
+
+## Five corners, side by side
+
+The fifth corner, fs_hot, and the rows of the 200 kHz range came with the savings above in the startup, step, model and trim benches. Clean clones of commit 3981315 (four corners) and of commit 3ecca18 (five corners, with the range-1 rows stopping at once with an error) ran `.ci/run` at the same time on one machine of 8 cores, each with `-j 8`. Both ended with exit status 0: SIGNOFF PASS on both configurations for 3981315, and SIGNOFF PASS on signoff/core.toml with SIGNOFF OPEN on signoff/wescaf.toml for 3ecca18, whose open items are all in signoff/pending.
+
+| Commit | Corners | CPU total (min) |
+|---|---|---|
+| 3981315 | 4 | 71.3 |
+| 3ecca18 | 5 | 61.4 |
+
+The new total is 0.86 of the old one. The same clone of 3981315 took 54.7 CPU minutes when it ran alone on the machine earlier the same day, so running two sign-offs at once raised each total by about 30 percent, and only the ratio is a figure. Wall time summed over each bench's runs, in the same side-by-side run (`bench/times.py`):
+
+| Bench | Runs, 3981315 | Sum (s), 3981315 | Runs, 3ecca18 | Sum (s), 3ecca18 |
+|---|---|---|---|---|
+| top | 4 | 1839 | 6 | 2264 |
+| trim | 10 | 1766 | 22 | 1733 |
+| startup | 24 | 1757 | 26 | 828 |
+| step | 4 | 806 | 10 | 238 |
+| model | 4 | 334 | 10 | 708 |
+| loops | 4 | 231 | 5 | 373 |
+| flow | 1 | 156 | 1 | 210 |
+
+The runs of 3ecca18 at range 1 (one top run, five step runs, and the trim and model runs at every corner and sample) each stop at once, the decks after ngspice has read the kit's models. The top bench's share grew with the fifth corner, since its clock held after done saved too little to take.

@@ -66,16 +66,17 @@ IBp = IBn = (N + code) Iu with Iu = iref/64 and N = 36. The step bench gives, on
 
 | Corner | f0 at code 0 (MHz) | f0 at code 32 (MHz) | f0 at code 63 (MHz) | Span | Worst step |
 |---|---|---|---|---|---|
-| tt | 1.272 | 2.098 | 2.752 | 2.16 | 2.26 % |
+| tt | 1.272 | 2.097 | 2.752 | 2.16 | 2.26 % |
 | ss_cold | 1.144 | 1.917 | 2.425 | 2.12 | 2.41 % |
 | ss_hot | 1.029 | 1.660 | 2.114 | 2.06 | 2.19 % |
 | ff_cold | 1.640 | 2.750 | 3.654 | 2.23 | 2.33 % |
+| fs_hot | 1.338 | 2.110 | 2.626 | 1.96 | 2.11 % |
 
-The window from code 0 to code 63 contains 2.00 MHz at every corner, with the least room at ss_hot, where code 63 gives 2.114 MHz. These figures are from the step bench in the sign-off run of `.ci/run` on a clean clone of commit 5679e27.
+The window from code 0 to code 63 contains 2.00 MHz at every corner, with the least room at ss_hot, where code 63 gives 2.114 MHz. These figures are from the step bench in the sign-off run of `.ci/run` on a clean clone of commit 3ecca18. At the crossing of sf devices at 1.71 V and -40 C with high passives, code 63 gives only 1.907 MHz (`doc/crossings.md`, design review H5).
 
 ## Characterisation
 
-The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run` on commit 5679e27, with the core extracted. The runs at the specification's crossings of supply, temperature, devices and passives are in `doc/crossings.md`.
+The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run` on commit 3ecca18, with the core extracted, at the five sign-off corners. The runs at the specification's crossings of supply, temperature, devices and passives are in `doc/crossings.md`.
 
 ## Headroom at ss_cold
 
@@ -85,10 +86,11 @@ The operating point of every device at ss_cold, 1.71 V and code 63 is listed in 
 
 The following rows of the specification are not met yet, and stand in `signoff/pending`:
 
+- f0 after calibration is 2.110 MHz (trim) and 2.106 MHz (whole circuit) at fs_hot (fs, 1.71 V, 105 C, res and cap low), over the 2.10 MHz limit, because the oscillator runs 14.6 percent below the filter there, against 8.7 to 9.6 percent at the other corners (design review H1).
 - The second, 200 kHz range is not built.
 
 The input-referred noise at f0 is 22 pA/rtHz at tt against the 10 pA/rtHz stretch goal (schematic .noise, an estimate); it is a stretch row, printed and not gated.
 
-The oscillator runs 9 to 10 percent below the band-pass f0 over the corners (ratio 0.904 to 0.913 in the trim bench of the sign-off run on commit 5679e27, extracted core), and the target count absorbs this. The ratio moves with the corner by about 1 percent, by 2.1 percent over the crossings and corners together (0.895 to 0.913), and with mismatch by 1.43 percent (sigma, 50 samples at tt, extracted core), which are part of the calibration error budget.
+The oscillator runs 9 to 10 percent below the band-pass f0 at four corners and 14.6 percent below it at fs_hot (ratio 0.904 to 0.913 and 0.854 in the trim bench of the sign-off run on commit 3ecca18, extracted core), and the target count absorbs the fixed part. The ratio moves by 1 percent over tt, ss_cold, ss_hot and ff_cold, by 7 percent once fs_hot is included, and with mismatch by 1.43 percent (sigma, 50 samples at tt, extracted core), which are part of the calibration error budget.
 
-Two cases of the design review stay open and stand in `signoff/pending`. In filter mode the comparator's input ncmp swings from rail to rail, because every way of holding it that was tried raised THD (R5). Q at the calibrated code is 1.14 to 1.18 at the corners and up to 1.225 under mismatch, which leaves less than 10 percent of margin to its limit of 1.25 (R8).
+Further cases of the design review stay open and stand in `signoff/pending`. In filter mode the comparator's input ncmp swings from rail to rail, because every way of holding it that was tried raised THD (R5). Q at the calibrated code is 1.14 to 1.23 at the five corners and up to 1.225 under mismatch, which leaves less than 10 percent of margin to its limit of 1.25 (R8), and it reaches 1.273 at the crossing of tt at 105 C with low passives (H2). At fs_hot the kick reads 262 to 280 mV, because the park line stands above vmid there (H3). At sf, 1.71 V and -40 C with high passives the top codes compress, so the search ends at code 63 with f0 at 1.907 MHz and THD at 2.77 percent (H5).
