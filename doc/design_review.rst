@@ -252,7 +252,8 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
      - Open. The corner is a sign-off corner (fs_hot). The chain's operating point must stop following
        the quiescent balance of the zu copies, and its lag must leave the oscillator-only path or be
        shared with the filter. Listed in ``signoff/pending`` under f0_calibrated and function.
-     - f0_calibrated and function at fs_hot (trim 2.1102 MHz, top 2.1063 MHz).
+     - f0_calibrated and function at fs_hot (trim 2.1102 MHz, top 2.1063 MHz, sign-off run of commit
+       3ecca18, extracted core).
    * - H2
      - tt, 1.80 V, 105 C, res and cap low, extracted core. Q at the calibrated code is 1.273 against
        1.25, the lag of R8 growing with temperature and with a low capacitor corner.

@@ -86,11 +86,11 @@ The operating point of every device at ss_cold, 1.71 V and code 63 is listed in 
 
 The following rows of the specification are not met yet, and stand in `signoff/pending`:
 
-- f0 after calibration is 2.110 MHz (trim) and 2.106 MHz (whole circuit) at fs_hot (fs, 1.71 V, 105 C, res and cap low), over the 2.10 MHz limit, because the oscillator runs 14.6 percent below the filter there, against 8.7 to 9.6 percent at the other corners (design review H1).
+- f0 after calibration is 2.110 MHz (trim) and 2.106 MHz (whole circuit) at fs_hot (fs, 1.71 V, 105 C, res and cap low) in the sign-off run on commit 3ecca18 (extracted core), over the 2.10 MHz limit, because the oscillator runs 14.6 percent below the filter there, against 8.7 to 9.6 percent at the other corners (design review H1).
 - The second, 200 kHz range is not built.
 
 The input-referred noise at f0 is 22 pA/rtHz at tt against the 10 pA/rtHz stretch goal (schematic .noise, an estimate); it is a stretch row, printed and not gated.
 
 The oscillator runs 9 to 10 percent below the band-pass f0 at four corners and 14.6 percent below it at fs_hot (ratio 0.904 to 0.913 and 0.854 in the trim bench of the sign-off run on commit 3ecca18, extracted core), and the target count absorbs the fixed part. The ratio moves by 1 percent over tt, ss_cold, ss_hot and ff_cold, by 7 percent once fs_hot is included, and with mismatch by 1.43 percent (sigma, 50 samples at tt, extracted core), which are part of the calibration error budget.
 
-Further cases of the design review stay open and stand in `signoff/pending`. In filter mode the comparator's input ncmp swings from rail to rail, because every way of holding it that was tried raised THD (R5). Q at the calibrated code is 1.14 to 1.23 at the five corners and up to 1.225 under mismatch, which leaves less than 10 percent of margin to its limit of 1.25 (R8), and it reaches 1.273 at the crossing of tt at 105 C with low passives (H2). At fs_hot the kick reads 262 to 280 mV, because the park line stands above vmid there (H3). At sf, 1.71 V and -40 C with high passives the top codes compress, so the search ends at code 63 with f0 at 1.907 MHz and THD at 2.77 percent (H5).
+Further cases of the design review stay open and stand in `signoff/pending`. In filter mode the comparator's input ncmp swings from rail to rail, because every way of holding it that was tried raised THD (R5). Q at the calibrated code is 1.14 to 1.23 at the five corners and up to 1.225 under mismatch, which leaves less than 10 percent of margin to its limit of 1.25 (R8), and it reaches 1.273 at the crossing of tt at 105 C with low passives (H2, trim bench, `doc/crossings.md`, extracted core). At fs_hot the kick reads 262 to 280 mV in the same sign-off run, because the park line stands above vmid there (H3, `runs/kick/README.md`). At sf, 1.71 V and -40 C with high passives the top codes compress, so the search ends at code 63 with f0 at 1.907 MHz and THD at 2.77 percent (H5, trim bench at the crossing xsf_cold, extracted core).

@@ -113,3 +113,7 @@ At the fifth sign-off corner, fs_hot (fs, 1.71 V, 105 C, res and cap low), the t
 ## Step bench returned a false operating point
 
 In a trial of the step bench that started each code from the previous code's solution, f0 read up to 3.6 percent low at three codes at ff_cold and the largest step rose to 4.6 percent. Source stepping had failed there, and ngspice 45 then ran its default transient operating point, which returns the state 10 us after power-up as a success with no error. The bench now turns that fallback off (`optran 1 1 1 0 10u 0`) and stops with an error when an operating point fails, and the switching devices of the changed bit start from those of a bit already at the new level, so no code reaches source stepping. Shown by `runs/stepop/README.md`.
+
+## Kick of 262 to 280 mV at fs_hot
+
+At fs_hot the startup bench reads the kick as 262 and 280 mV at codes 0 and 63, against about 150 mV at the other corners. The kick resistor hangs from the park line, and its drop is as designed (135 mV with low resistors at 105 C), but during the kick the park line stands 127 mV above vmid (0.971 against 0.843 V), so the park follower has left regulation there. Not mended yet. The oscillator still toggles within 0.75 us. Shown by the startup bench's run at fs_hot with park and vkick measured (`runs/kick/README.md`), extracted core.
