@@ -73,12 +73,12 @@ crossings: cosim extract
 	  cat build/crossings/$$bench.txt; \
 	done
 
-# ratio at code 32 under mismatch at typical, kept out of CI
+# ratio at code 32 under mismatch at typical and at fs_hot, kept out of CI
 RATIO := runs/ratio/wescaf_ratio.toml
 
 .PHONY: ratio-mismatch
 ratio-mismatch: extract
-	$(SIGNOFF) sim $(RATIO) ratio --corner tt --samples 50 -j 3 --out build/ratio
+	$(SIGNOFF) sim $(RATIO) ratio --corner tt,fs_hot --samples 50 -j 3 --out build/ratio
 	python3 bench/ratio.py build/ratio/spec/values.csv
 
 clean:

@@ -44,34 +44,40 @@ def ratio_band(target, window, step):
 
 
 def read_samples(path):
-    """Ratio and fractional DAC step of each mismatch sample, from a run's values.csv."""
+    """Ratio and fractional DAC step of each mismatch sample, by corner, from a run's values.csv."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path}: no such file")
-    found = {RATIO_ROW: {}, STEP_ROW: {}}
+    found = {}
     with open(path, newline="") as source:
         reader = csv.DictReader(source)
         if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise measure.MeasureError(f"{path}: no row, where and value columns")
         for line in reader:
-            if line["row"] not in found:
+            if line["row"] not in (RATIO_ROW, STEP_ROW):
                 continue
-            sample = re.search(r"\bsample (\d+)$", line["where"] or "")
+            sample = re.fullmatch(r"(\S+) sample (\d+)", line["where"] or "")
             if not sample:
                 raise measure.MeasureError(f"{path}: {line['row']} at '{line['where']}' names no sample")
+            corner, number = sample[1], int(sample[2])
             try:
                 value = float(line["value"])
             except (TypeError, ValueError):
-                raise measure.MeasureError(f"{path}: {line['row']} sample {sample[1]} is not a number") from None
+                raise measure.MeasureError(f"{path}: {line['row']} {corner} sample {number} is not a number") from None
             if not math.isfinite(value):
-                raise measure.MeasureError(f"{path}: {line['row']} sample {sample[1]} is not finite")
-            found[line["row"]][int(sample[1])] = value
-    ratios, steps = found[RATIO_ROW], found[STEP_ROW]
-    if len(ratios) < 2:
-        raise measure.MeasureError(f"{path}: {len(ratios)} samples of {RATIO_ROW}, two or more needed")
-    if set(ratios) != set(range(1, len(ratios) + 1)) or set(steps) != set(ratios):
-        raise measure.MeasureError(f"{path}: the samples of {RATIO_ROW} and {STEP_ROW} do not run from 1 to {len(ratios)}")
-    return [(ratios[sample], steps[sample] / 100) for sample in sorted(ratios)]
+                raise measure.MeasureError(f"{path}: {line['row']} {corner} sample {number} is not finite")
+            found.setdefault(corner, {RATIO_ROW: {}, STEP_ROW: {}})[line["row"]][number] = value
+    if not found:
+        raise measure.MeasureError(f"{path}: no samples of {RATIO_ROW}")
+    result = {}
+    for corner, rows in found.items():
+        ratios, steps = rows[RATIO_ROW], rows[STEP_ROW]
+        if len(ratios) < 2:
+            raise measure.MeasureError(f"{path}: {len(ratios)} samples of {RATIO_ROW} at {corner}, two or more needed")
+        if set(ratios) != set(range(1, len(ratios) + 1)) or set(steps) != set(ratios):
+            raise measure.MeasureError(f"{path}: the samples of {RATIO_ROW} and {STEP_ROW} at {corner} do not run from 1 to {len(ratios)}")
+        result[corner] = [(ratios[number], steps[number] / 100) for number in sorted(ratios)]
+    return result
 
 
 def summary(samples, target, window):
@@ -102,17 +108,18 @@ def summary(samples, target, window):
 
 
 def report(path):
-    figures = summary(read_samples(path), trim.target_count(), trim.WINDOW)
-    print(f"samples = {figures['samples']}")
-    print(f"osc_ratio_mean = {figures['mean']:.5g}")
-    print(f"osc_ratio_sigma = {figures['sigma']:.4g}")
-    print(f"osc_ratio_least = {figures['least']:.5g}")
-    print(f"osc_ratio_greatest = {figures['greatest']:.5g}")
-    print(f"osc_step_pct_mean = {100 * figures['step_mean']:.4g}")
-    print(f"osc_step_pct_greatest = {100 * figures['step_greatest']:.4g}")
-    print(f"band_at_mean_step = {figures['band_low']:.5g} to {figures['band_high']:.5g}")
-    print(f"f0_mhz_span = {figures['f0_least'] / 1e6:.5g} to {figures['f0_greatest'] / 1e6:.5g}")
-    print(f"outside = {figures['outside']} of {figures['samples']} ({100 * figures['outside_share']:.3g} %)")
+    for corner, samples in read_samples(path).items():
+        figures = summary(samples, trim.target_count(), trim.WINDOW)
+        print(f"{corner} samples = {figures['samples']}")
+        print(f"{corner} osc_ratio_mean = {figures['mean']:.5g}")
+        print(f"{corner} osc_ratio_sigma = {figures['sigma']:.4g}")
+        print(f"{corner} osc_ratio_least = {figures['least']:.5g}")
+        print(f"{corner} osc_ratio_greatest = {figures['greatest']:.5g}")
+        print(f"{corner} osc_step_pct_mean = {100 * figures['step_mean']:.4g}")
+        print(f"{corner} osc_step_pct_greatest = {100 * figures['step_greatest']:.4g}")
+        print(f"{corner} band_at_mean_step = {figures['band_low']:.5g} to {figures['band_high']:.5g}")
+        print(f"{corner} f0_mhz_span = {figures['f0_least'] / 1e6:.5g} to {figures['f0_greatest'] / 1e6:.5g}")
+        print(f"{corner} outside = {figures['outside']} of {figures['samples']} ({100 * figures['outside_share']:.3g} %)")
 
 
 if __name__ == "__main__":

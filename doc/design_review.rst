@@ -170,15 +170,13 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
        which acts as -1.8 pF on na. Half of the excess sits on the n cell's mirror gate lines, whose
        units are sized by mismatch (D1).
      - medium
-     - Open. The cause is measured, but no fix inside the conveyer was found that keeps its other
-       figures. Shorter mirror units would take back at most 0.025 of Q at 1.5 times the copy error,
-       and a lower gain of zn's Ip copy trades Q against the oscillator's growth and frequency. C2 at
-       1.25 times C1 brings Q to 1.004 to 1.038 at the corners and to 1.007 to 1.07 under mismatch,
-       but the specification fixes two equal capacitors of 30 pF, so it was not taken. Q reaches 1.232
-       at fs_hot and 1.273 at the crossing xt_hot_rc_low (H2, ``doc/crossings.md``). Listed in
-       ``signoff/pending``.
+     - Partly fixed. zn takes 0.95 of ixp (H2), which sets Q near 0.95 of its value, with zp2's gain at
+       1.15 to keep the oscillator's growth margin. Q is 1.053 to 1.105 at tt, ss_cold, ss_hot and
+       ff_cold and 1.176 at fs_hot (trim, extracted core, target 114), so the margin of 10 percent
+       (1.136) holds at four of the five corners. C2 at 1.25 times C1 had brought Q to 1.004 to 1.038,
+       but the specification fixes two equal capacitors of 30 pF. Listed in ``signoff/pending``.
      - q_calibrated, q_calibrated_mismatch, core_q. Analysis and the unequal split in
-       ``runs/qlag/README.md``.
+       ``runs/qlag/README.md``, the zn and zp2 gains in ``runs/lag/README.md``.
    * - R9
      - The logic testbench runs the planning corners of ``model/corners.txt`` at the old target of
        137, not the corners that the model bench fits at the target of 115.
@@ -243,23 +241,32 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
        stand in the pmos row, tens of um away.
      - drc of the core (Magic's nwell.7 and dnwell rules, the PDK's KLayout deck).
    * - H1
-     - fs, 1.71 V, 105 C, res and cap low, extracted core. The oscillator-to-filter ratio is 0.854 at
-       code 32, below the 0.863 that the target count of 115 allows, so the search ends on code 32 at
-       2.110 MHz (trim) and 2.106 MHz (whole circuit). At this corner the zu line's net current into
-       xzum is 10.7 uA against 6.5 uA at tt, so the zl line falls from 3.5 to 1.5 uA and its pole drops
-       by about 40 percent.
+     - fs, 1.71 V, 105 C, res and cap low, extracted core. The oscillator-to-filter ratio was 0.854 at
+       code 32, below the 0.863 that the target count of 115 allowed, so the search ended on code 32 at
+       2.110 MHz (trim) and 2.106 MHz (whole circuit). The kit's fs models move the lvt pmos threshold
+       by 0.155 V, so a pmos mirror unit needs only 0.275 V of vsg when hot, and the cascodes of the
+       pmos line inputs ran in triode. Every pmos copy carried 8 percent more than its input, the zu
+       line rested at 10.8 uA against 6.5 uA at tt, and the zl line at 1.4 against 3.5 uA.
      - high
-     - Open. The corner is a sign-off corner (fs_hot). The chain's operating point must stop following
-       the quiescent balance of the zu copies, and its lag must leave the oscillator-only path or be
-       shared with the filter. Listed in ``signoff/pending`` under f0_calibrated and function.
-     - f0_calibrated and function at fs_hot (trim 2.1102 MHz, top 2.1063 MHz, sign-off run of commit
-       3ecca18, extracted core).
+     - Fixed. The pmos copies' cascodes take their bias from a replica line input (xrm, xrc, xrq), so
+       a copy's vds follows its input's in either region of the input cascode, and the zp2 chain's
+       nmos cascodes and clamp have a bias line of their own (vcz). The copy error at fs_hot is -0.3
+       percent (p cell) and 1.7 percent (n cell), and the zu rest lies within 7.0 to 8.5 uA over twelve
+       corners. The chain's rest is still the difference of its copies, whose mismatch moves zu by
+       2.4 uA for one sigma, so the chain's window is now 0.4 ibn, which keeps zu and zl 3.2 and 4.3
+       sigma from cut-off. The ratio at code 32 spans 0.890 to 0.926 over the five sign-off corners,
+       and the target count stays 115. ``runs/lag/README.md``.
+     - f0_calibrated and function at fs_hot (trim 1.9457 MHz at code 30, extracted core), and the
+       ratio under mismatch at tt and fs_hot (``doc/ratio_mismatch.md``).
    * - H2
-     - tt, 1.80 V, 105 C, res and cap low, extracted core. Q at the calibrated code is 1.273 against
+     - tt, 1.80 V, 105 C, res and cap low, extracted core. Q at the calibrated code was 1.273 against
        1.25, the lag of R8 growing with temperature and with a low capacitor corner.
      - high
-     - Open. Listed in ``signoff/pending``.
-     - ``make crossings`` at xt_hot_rc_low (trim, ``runs/crossings/trim_review.txt``).
+     - Fixed. zn takes 0.95 of ixp, which leaves a damping term of 0.05/(rp c2) and takes about 5
+       percent off Q at every corner. zp2's gain rose from 1.1 to 1.15 to keep the oscillator's
+       growth margin. Q at xt_hot_rc_low is now 1.205 (``make crossings``, target 115).
+       ``runs/lag/README.md``.
+     - ``make crossings`` at xt_hot_rc_low (trim).
    * - H3
      - fs_hot. The kick reads 262 to 280 mV instead of about 150 mV, with vmid at 0.843 V.
      - low

@@ -20,7 +20,7 @@ x4_p sn4_p a_p xp xp sky130_fd_pr__pfet_01v8_lvt w=84 l=1 nf=6 ad=24.36 as=24.36
 
 * p cell sensing, wide-swing cascoded inputs
 xm3i_p s3i_p sp3_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ ic near 0.6, vsg sets the x3_p drain headroom
-xc3i_p sp3_p vcp s3i_p vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode, l=1 against dibl, matches vds of every copy
+xc3i_p sp3_p vcpi s3i_p vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode, l=1 against dibl
 xm4i_p s4i_p sn4_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ic near 2, plenty of room below x, 20 um2 so a copy of it errs by about 2.5 % (see the note on mismatch)
 xc4i_p sn4_p vcn s4i_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 
@@ -34,7 +34,7 @@ xcr3i_p rn3_p vcn sr3i_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 
 xmr4_p sr4_p sn4_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i4p
 xcr4_p rp4_p vcn sr4_p vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 xmr4i_p sr4i_p rp4_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ source line input, pmos mirror unit
-xcr4i_p rp4_p vcp sr4i_p vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
+xcr4i_p rp4_p vcpi sr4i_p vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
 
 * n cell bias
 xbd_n ibn ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ ibn input, as ibp
@@ -51,7 +51,7 @@ x4_n sn4_n a_n xn xn sky130_fd_pr__pfet_01v8_lvt w=84 l=1 nf=6 ad=24.36 as=24.36
 
 * n cell sensing
 xm3i_n s3i_n sp3_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ as xm3i_p
-xc3i_n sp3_n vcp s3i_n vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
+xc3i_n sp3_n vcpi s3i_n vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
 xm4i_n s4i_n sn4_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xm4i_p
 xc4i_n sn4_n vcn s4i_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 
@@ -65,17 +65,36 @@ xcr3i_n rn3_n vcn sr3i_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 
 xmr4_n sr4_n sn4_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i4n
 xcr4_n rp4_n vcn sr4_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 xmr4i_n sr4i_n rp4_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ source line input
-xcr4i_n rp4_n vcp sr4i_n vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
+xcr4i_n rp4_n vcpi sr4i_n vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
 
 * cascode bias from ibn
 * The lower device of each stack runs in triode and leaves 0.2 to 0.3 V across
-* every mirror device, so all copies see the vds of their input.
+* every mirror device.
 xcbs vcn pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ib/4
 xcbnt vcn vcn mcn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ cascode density at ib/4
 xcbnb mcn vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=10 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ triode, sets the mirror vds
-xcbk vcp ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ib/4
-xcbpt vcp vcp mcp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ cascode density at ib/4
-xcbpb mcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ triode, sets the mirror vds
+xcbk vcpi ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ib/4
+xcbpt vcpi vcpi mcp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ cascode density at ib/4
+xcbpb mcp vcpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ triode, sets the mirror vds
+
+* pmos copy cascodes from a replica line input
+* With fast pmos and hot (vsg of a unit near 0.28 V) the input cascodes of the
+* pmos lines run in triode and their mirror vds falls below the copies', which
+* raised every pmos copy by 8 % at fs_hot and moved the zu line's rest from
+* 6.5 to 10.8 uA. vcp therefore puts the copies' sources at the drain voltage
+* of a replica input instead of at a fixed vds.
+xrm s_rep g_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ replica line input at ib/2, near the density of the p cell's lines
+xrc g_rep vcpi s_rep vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ replica input cascode at ib/4
+xrq vcp vcp s_rep vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ one copy cascode's vsg below the replica's drain
+xrkc g_rep ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ib/4
+xrkq vcp ibn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ib/4
+
+* nmos cascode bias of the zp2 chain
+* The zu and zl lines swing by 0.6 V when they cut off. On vcn their cascodes
+* and clamp put 60 mV of ripple on every nmos line.
+xczs vcz pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ib/4
+xczt vcz vcz mcz vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xcbnt
+xczb mcz vcz vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=10 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xcbnb
 
 * zp1 = ixp - ixn
 xzp1_p0 zp1_ps rp4_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ copy of i4p
@@ -85,12 +104,16 @@ xzp1_n0 zp1_ns rn3_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 
 xzp1_n1 zp1_ns sn4_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i4n
 xzp1_nc zp1 vcn zp1_ns vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode for two copies
 
-* zn = ixn - ixp
+* zn = ixn - 0.95 ixp
+* The copies' lag leaves Q near 1.25 when hot with low passives. Taking 5 % off
+* ixp in zn leaves a damping term of 0.05/(rp c2), which sets Q near 0.95 of
+* its value. zp2's gain of 1.15 keeps the oscillator's growth margin at
+* 1.1 rn/rp - 1, about 25 % with the 1.2 tap and negative with the tap on the n cell.
 xzn_p0 zn_ps rp4_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ copy of i4n
-xzn_p1 zn_ps sp3_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.75 nf=3 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ copy of i3p
+xzn_p1 zn_ps sp3_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ copy of i3p at 0.95
 xzn_pc zn vcp zn_ps vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ cascode, keeps na above 1 mohm
 xzn_n0 zn_ns rn3_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i3n
-xzn_n1 zn_ns sn4_p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of i4p
+xzn_n1 zn_ns sn4_p vss vss sky130_fd_pr__nfet_01v8_lvt w=9.5 l=2 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ copy of i4p at 0.95
 xzn_nc zn vcn zn_ns vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
 
 * zn2 = ixn - ixp
@@ -120,44 +143,30 @@ xncmp_n0 ncmp_ns rn3_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.
 xncmp_nc ncmp vcn ncmp_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 
 * zp2, class a with both ends limited
-* The zu line carries 2 (0.3 ibn + ixp - ixn), the zl line 0.6 ibn minus half
-* of zu, and zp2 gives 0.33 ibn minus 1.1 copies of zl. zp2 therefore follows
-* 1.1 (ixp - ixn) within +-0.33 ibn and cannot sink or source more, which
-* bounds the oscillator and removes the latched state with na at the rail.
-* The gain of 1.1 on both parts of zp2 leaves the oscillation frequency,
-* w^2 = 1/(Rp Rn C^2), where it is and raises the growth margin from
-* Rn/Rp - 1 (about 14 % with the 1.2 tap) to 1.1 Rn/Rp - 1 (about 25 %), which
-* covers the random gain errors of the class-ab copies in zp2 and zn. It stays
-* under 1.136, so a tap on the wrong cell still leaves the loop damped.
-* The oscillator frequency goes as the square root of 1 + k (a_n - a_p), where
-* a_p and a_n are the gains of zu's copies of ixp and ixn, and the filter does
-* not use them, so their random errors move the oscillator-to-filter ratio that
-* the target count assumes. The four zu copies are therefore two units each
-* (gain 2: the zu line carries 2 (0.3 ibn + ixp - ixn) and xzl_n takes half of
-* it), which cuts their error by the square root of 2 for one unit more of gate
-* load on each line. xzu_cl holds zu up when the line is cut off: without it
-* zu_ns fell from 0.3 to 0.12 v on each negative peak in filter mode, and the
-* copies' drain swing, coupled back onto the conveyer's lines, added to the
-* THD (0.89 % without the clamp, 0.62 % with it, at tt with one-unit copies:
-* trim bench on the schematic, the control run in runs/mismatch/README.md).
+* zu carries 2 (0.4 ibn + ixp - ixn), zl 0.8 ibn minus half of zu, and zp2
+* 0.46 ibn minus 1.15 copies of zl, so zp2 follows 1.15 (ixp - ixn) within
+* +-0.46 ibn. The limit bounds the oscillator and removes the latched state
+* with na at the rail. The rest of each line is a small difference of copies
+* near 30 uA each, and their mismatch moves zu by 2.4 uA for one sigma at tt.
+* The window is that wide so that zu and zl stay on in every sample.
 xzu_p0 zu_ps rp4_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.75 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i4p, two units for half the mismatch error power
 xzu_p1 zu_ps sp3_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.75 nf=6 ad=24.36 as=24.36 pd=168.6 ps=168.6 $ copy of i3n, two units as xzu_p0
-xzu_is zu_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 2 x 0.3 ibn standing current
+xzu_is zu_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 2 x 0.4 ibn standing current
 xzu_pc zu vcp zu_ps vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1 nf=8 ad=32.48 as=32.48 pd=225.2 ps=225.2 $ cascode for three sources of twice the line current at the current density of the line cascodes, so each copy sees the vds of its input
 xzu_n0 zu_ns rn3_p vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of i3p, two units
 xzu_n1 zu_ns sn4_n vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of i4n, two units
-xzu_nc zu vcn zu_ns vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ cascode at the line density
+xzu_nc zu vcz zu_ns vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ cascode at the line density
 xzum zus zu vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=3 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ zu line input, two units of w=1 l=3 at 1.7 uA each at code 0, ic near 10, pole near 80 mhz; l=6 units lagged the oscillator alone by 5 % of its frequency
-xzuc zu vcn zus vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, two units
-xzu_cl vdd vcn zu vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ clamp, off while xzum conducts; sources the copies' excess when the zu line is cut off, so zu stays near vcn - vgs and the copies stay saturated
-xzl_is zl_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 0.6 ibn
+xzuc zu vcz zus vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, two units
+xzu_cl vdd vcz zu vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ clamp, off while xzum conducts; sources the copies' excess when the zu line is cut off, so zu stays near vcz - vgs and the copies stay saturated
+xzl_is zl_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 0.8 ibn
 xzl_pc zl vcp zl_ps vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode
 xzl_n zl_ns zu vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half copy of the zu line (one unit of xzum's two)
-xzl_nc zl vcn zl_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
+xzl_nc zl vcz zl_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 xzlm zls zl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ zl line input, as xzum
-xzlc zl vcn zls vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
-xzp2_is zp2_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.4 l=4 ad=7.656 as=7.656 pd=53.38 ps=53.38 $ 0.33 ibn, 1.1 times the zl share it offsets
+xzlc zl vcz zls vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
+xzp2_is zp2_ps pb_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36.8 l=4 ad=10.672 as=10.672 pd=74.18 ps=74.18 $ 0.46 ibn, 1.15 times the zl share it offsets
 xzp2_pc zp2 vcp zp2_ps vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ cascode, keeps nb above 1 mohm
-xzp2_n zp2_ns zl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=3 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ copy of the zl line at 1.1, ic near 10
-xzp2_nc zp2 vcn zp2_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
+xzp2_n zp2_ns zl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.15 l=3 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ copy of the zl line at 1.15, ic near 10
+xzp2_nc zp2 vcz zp2_ns vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode
 .ends cdccc

@@ -149,12 +149,12 @@ set p_row {
     xzn_p1 xzn2_p1 xm3i_p xmr3_p xpcn_p0
     xzp1_p0 xmr4i_p xzu_p0
     xc3i_p xcr3_p xcr4i_p
-    xcbpb xcbpt
+    xcbpb xcbpt xrc xrm xrq
     xzp1_pc xzn_pc xzn2_pc xpcn_pc xnc_pc xncmp_pc xzu_pc xzl_pc xzp2_pc
     xc3i_n xcr3_n xcr4i_n
     xzp1_p1 xm3i_n xmr3_n xzu_p1
     xzn_p0 xzn2_p0 xmr4i_n xnc_p0 xncmp_p0
-    xzu_is xzl_is xpd_n xps_n xzp2_is xcbs
+    xzu_is xzl_is xpd_n xps_n xzp2_is xcbs xczs
 }
 set p_wells {x2_p x4_p x4_n x2_n}
 set n_row {
@@ -162,12 +162,12 @@ set n_row {
     xzn_n1 xzn2_n1 xm4i_p xmr4_p xpcn_n0
     xzp1_n0 xmr3i_p xzu_n0
     xc4i_p xcr3i_p xcr4_p
-    xzp1_nc xzn_nc xzn2_nc xpcn_nc xnc_nc xncmp_nc xzu_nc xzuc xzu_cl xzl_nc xzlc xzp2_nc xcbnt xcbnb
+    xzp1_nc xzn_nc xzn2_nc xpcn_nc xnc_nc xncmp_nc xzu_nc xzuc xzu_cl xzl_nc xzlc xzp2_nc xcbnt xcbnb xczt xczb
     xzl_n xzum xzlm xzp2_n
     xc4i_n xcr3i_n xcr4_n
     xzp1_n1 xm4i_n xmr4_n xzu_n1
     xzn_n0 xzn2_n0 xmr3i_n xnc_n0 xncmp_n0
-    xcbk xbd_n xsk_n xpf_n
+    xrkc xrkq xcbk xbd_n xsk_n xpf_n
 }
 set n_wells {x1_p x3_p x3_n x1_n}
 

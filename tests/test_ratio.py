@@ -59,7 +59,23 @@ def test_read_samples(tmp_path):
         "osc_step_mismatch,tt sample 2,1.14,%,schematic",
         "other,tt,5,,schematic",
     ])
-    assert ratio.read_samples(path) == [(0.867, pytest.approx(0.01036)), (0.865, pytest.approx(0.0114))]
+    assert ratio.read_samples(path) == {"tt": [(0.867, pytest.approx(0.01036)), (0.865, pytest.approx(0.0114))]}
+
+
+def test_read_samples_two_corners(tmp_path):
+    path = values(tmp_path, [
+        "osc_ratio_mismatch,fs_hot sample 1,0.912,,schematic",
+        "osc_ratio_mismatch,tt sample 1,0.867,,schematic",
+        "osc_ratio_mismatch,tt sample 2,0.865,,schematic",
+        "osc_ratio_mismatch,fs_hot sample 2,0.931,,schematic",
+        "osc_step_mismatch,tt sample 1,1.036,%,schematic",
+        "osc_step_mismatch,fs_hot sample 2,0.95,%,schematic",
+        "osc_step_mismatch,tt sample 2,1.14,%,schematic",
+        "osc_step_mismatch,fs_hot sample 1,0.9,%,schematic",
+    ])
+    samples = ratio.read_samples(path)
+    assert samples["tt"] == [(0.867, pytest.approx(0.01036)), (0.865, pytest.approx(0.0114))]
+    assert samples["fs_hot"] == [(0.912, pytest.approx(0.009)), (0.931, pytest.approx(0.0095))]
 
 
 def test_read_samples_missing(tmp_path):
@@ -102,4 +118,17 @@ def test_read_samples_incomplete(tmp_path):
         ratio.read_samples(path)
     path = values(tmp_path, ["osc_ratio_mismatch,tt,0.867,,schematic"])
     with pytest.raises(measure.MeasureError, match="names no sample"):
+        ratio.read_samples(path)
+    path = values(tmp_path, ["other,tt,5,,schematic"])
+    with pytest.raises(measure.MeasureError, match="no samples"):
+        ratio.read_samples(path)
+    path = values(tmp_path, [
+        "osc_ratio_mismatch,tt sample 1,0.867,,schematic",
+        "osc_ratio_mismatch,tt sample 2,0.865,,schematic",
+        "osc_step_mismatch,tt sample 1,1.036,%,schematic",
+        "osc_step_mismatch,tt sample 2,1.14,%,schematic",
+        "osc_ratio_mismatch,fs_hot sample 1,0.912,,schematic",
+        "osc_step_mismatch,fs_hot sample 1,0.9,%,schematic",
+    ])
+    with pytest.raises(measure.MeasureError, match="at fs_hot, two or more"):
         ratio.read_samples(path)

@@ -11,6 +11,10 @@ CORNERS = {
     "xf_hot_low": ("ff", 1.71, 105, "typical", "typical"),
     "xs_rc_low": ("ss", 1.71, -40, "low", "low"),
     "xf_rc_high": ("ff", 1.89, 105, "high", "high"),
+    "fs_hot": ("fs", 1.71, 105, "low", "low"),
+    "xt_hot_rc_low": ("tt", 1.80, 105, "low", "low"),
+    "xsf_cold": ("sf", 1.71, -40, "high", "high"),
+    "xsf_hot_rc_low": ("sf", 1.71, 105, "low", "low"),
 }
 
 process, vdd, temp, res, cap = CORNERS[sys.argv[1]]

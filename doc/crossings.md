@@ -9,8 +9,8 @@ The four sign-off corners pair slow devices with high passives and fast devices 
 | xs_rc_low | ss | 1.71 | -40 | low | slow devices against low passives, at the headroom corner's supply and temperature, where the kick resistor is smallest |
 | xf_rc_high | ff | 1.89 | 105 | high | fast devices against high passives, at high supply and hot, where the kick resistor is largest |
 | xt_hot_rc_low | tt | 1.80 | 105 | low | typical devices hot with low passives, where the conveyer's lag raises Q most (design review H2) |
-| xsf_cold | sf | 1.71 | -40 | high | slow NMOS with fast PMOS, cold, where the top codes compress (design review H5) |
-| xsf_hot_rc_low | sf | 1.71 | 105 | low | slow NMOS with fast PMOS, hot with low passives, the mirror of fs_hot |
+| xsf_cold | sf | 1.71 | -40 | high | fast NMOS with slow PMOS in the kit's sf models, cold, where the top codes compress (design review H5) |
+| xsf_hot_rc_low | sf | 1.71 | 105 | low | fast NMOS with slow PMOS, hot with low passives, the mirror of fs_hot |
 
 Slow and cold with high passives is the sign-off corner ss_cold, and fs at 1.71 V and 105 C with low passives is the sign-off corner fs_hot.
 

@@ -108,7 +108,15 @@ With the zp2 chain's units shortened to w=1 l=3, the first drawing of the core f
 
 ## Calibrated f0 above 2.10 MHz at fs_hot
 
-At the fifth sign-off corner, fs_hot (fs, 1.71 V, 105 C, res and cap low), the trim bench calibrates to code 32 and 2.1102 MHz, and the whole circuit to code 32 and 2.1063 MHz, against 2.10. The oscillator-to-filter ratio there is 0.854, below the band of 0.863 to 0.944 that the target count of 115 allows, because the zu line's net current at this corner starves the zl line and lowers its pole (design review H1). A target count of 114 would move that band only to 0.856 and would leave its upper edge 2.4 sigma above the ratio's mean under mismatch, so the fix belongs in the zp2 chain. No attempt yet, and f0_calibrated and function stand in `signoff/pending`. Shown by `signoff sim signoff/wescaf.toml trim --corner fs_hot` and the same for top, on the extracted core.
+At the fifth sign-off corner, fs_hot (fs, 1.71 V, 105 C, res and cap low), the trim bench calibrated to code 32 and 2.1102 MHz, and the whole circuit to code 32 and 2.1063 MHz, against 2.10. The oscillator-to-filter ratio there was 0.854, below the band of 0.863 to 0.944 that the target count of 115 allowed. In the kit's fs corner the lvt pmos threshold moves by 0.155 V, so a pmos mirror unit needs only 0.275 V of vsg when hot, and the cascodes of the pmos line inputs, whose diodes are taken at the cascode's drain, ran in triode. Every pmos copy then carried 8 % more than its input, which moved the zu line's rest from 6.5 to 10.8 uA and starved the zl line (design review H1). The pmos copies' cascodes now take their bias from a replica line input, which leaves a copy error of -0.3 to 1.7 % at fs_hot, and the zu rest (now with a window of 0.4 ibn) within 7.0 to 8.5 uA at twelve corners. Shown by the operating point of the core alone and the ratio and trim benches on the extracted core (`runs/lag/README.md`).
+
+## Erratic oscillator edges at a 4 ns step
+
+With the replica bias in place, the trim bench's oscillator, which runs at a largest step of 4 ns, gave oscillator-to-filter ratios of 1.05 at tt and steps of 51 % from code 32 to 33. At 1 ns the same deck gave a steady period. The zp2 chain's cascodes and clamp sat on vcn, and the zu and zl lines swing by 0.6 V when they cut off, which put 60 mV of ripple on vcn and so on every nmos line. The chain now has a cascode bias of its own (vcz), vcn's ripple is 4 mV, and the 4 ns runs are steady again. Shown by transients of the trim bench's oscillator deck at 4, 2, 1 and 0.5 ns (`runs/lag/README.md`).
+
+## Oscillator dying under mismatch
+
+In 3 of 100 mismatch samples of the ratio bench (tt sample 39, fs_hot samples 7 and 39) the oscillator toggled two to four times after the kick and then stopped. Raising zp2's gain to keep the growth margin did not help. In tt sample 39 the zu line rested near cut-off (zu at 0.530 V against 0.736 V without mismatch), so the chain passed one half of the signal only. The rests of zu and zl are small differences of copies near 30 uA each, and their mismatch gave zu a sigma of 2.4 uA at a rest of 5.8 uA. The chain's window is now 0.4 ibn instead of 0.3 ibn, which puts the rests of zu and zl 3.2 and 4.3 sigma from cut-off. Shown by `make ratio-mismatch` and by 60 mismatch samples of the core's operating point (`runs/lag/README.md`).
 
 ## Step bench returned a false operating point
 

@@ -1,6 +1,6 @@
 # Drawn core
 
-The core, the conveyer with its two 30 pF capacitors, is drawn by `layout/core.tcl` in Magic from the PDK's device generators. `make layout` writes `build/layout/core.gds`, which is never committed, and `make doc/layout.png` renders the picture below. The cell measures 516.6 by 181.6 um (0.094 mm2), and its ports are those of `ip/core.spice`, each labelled on metal 2 or metal 5 in the top cell.
+The core, the conveyer with its two 30 pF capacitors, is drawn by `layout/core.tcl` in Magic from the PDK's device generators. `make layout` writes `build/layout/core.gds`, which is never committed, and `make doc/layout.png` renders the picture below. The cell measures 532.4 by 181.6 um (0.097 mm2), and its ports are those of `ip/core.spice`, each labelled on metal 2 or metal 5 in the top cell.
 
 ![Drawn core](layout.png)
 
@@ -29,19 +29,19 @@ Each capacitor is 18 units of 28.7 by 28.7 um (1.669 pF each, 30.0 pF), one gene
 
 ## Extraction
 
-Only capacitance is extracted. Magic writes each finger of a device as a device of its own, which raised the conveyer from 98 to 210 transistors. `layout/merge_fingers.py` joins the fingers of equal length on the same nets back into one device with nf and the summed junction areas, as the schematic has them, and keeps every capacitor. signoff simulates this netlist (the `extracted` key in both configurations) after it has matched it against the schematic. One start-up run at tt and code 0 on a shared machine took 199 s on Magic's netlist, 157 s on the joined one and 117 s on the schematic, and both extracted netlists gave the same toggle time (1.781 us, `signoff sim` of the startup bench).
+Only capacitance is extracted. Magic writes each finger of a device as a device of its own, which raises the conveyer from 106 to 219 transistors. `layout/merge_fingers.py` joins the fingers of equal length on the same nets back into one device with nf and the summed junction areas, as the schematic has them, and keeps every capacitor. signoff simulates this netlist (the `extracted` key in both configurations) after it has matched it against the schematic. One start-up run at tt and code 0 on a shared machine took 199 s on Magic's netlist, 157 s on the joined one and 117 s on the schematic, and both extracted netlists gave the same toggle time (1.781 us, `signoff sim` of the startup bench).
 
-The largest extracted capacitances, from `make extract` (7.64 pF of wiring and coupling in all):
+The largest extracted capacitances, from `make extract` (8.04 pF of wiring and coupling in all):
 
 | Net | Total (fF) | Main part |
 |---|---|---|
-| na | 1895 | 1494 to vss and 351 to nb |
-| nb | 1875 | 1466 to vss and 351 to na |
-| vcp, vcn | 255, 244 | cascode gate lines across both rows |
-| mirror gate lines (sp3, rp4, rn3, sn4 of both cells) | 98 to 134 | |
-| outputs (zp1, zn, zn2, pcn, nc) | 93 to 112 | |
-| ncmp | 106 | 84 to vdd and vss, under 3 to any signal net |
-| zu, zl, zp2 | 100, 71, 32 | |
+| na | 1898 | |
+| nb | 1878 | |
+| vcp, vcn, vcz, vcpi | 215, 194, 156, 140 | cascode gate lines across both rows |
+| mirror gate lines (sp3, rp4, rn3, sn4 of both cells) | 103 to 142 | |
+| outputs (zp1, zn, zn2, pcn, nc) | 98 to 118 | |
+| ncmp | 112 | |
+| zu, zl, zp2 | 99, 71, 34 | |
 
 Most of the capacitance from nb and na to vss is 72 fF a unit that Magic finds between the metal 4 over each top plate and the bottom plate's metal 3, in parallel with the PDK's MIM model of the same plates. It is likely counted twice, and it lowers f0 at equal bias currents by about 2 percent, which the calibration takes up. The 351 fF between nb and na comes from each metal 5 line crossing the units of the other net.
 

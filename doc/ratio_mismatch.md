@@ -1,6 +1,6 @@
 # Oscillator-to-filter ratio under mismatch
 
-The calibration counts the oscillator and never sees the filter. The calibrated f0 is the oscillator frequency that the search ends on, divided by the ratio r = f_osc / f0 of the same code, so r must lie within a band for f0 to stay within 1.90 to 2.10 MHz. This page derives that band and gives the spread of r over 50 mismatch samples at tt (1.80 V, 27 C) on the extracted core.
+The calibration counts the oscillator and never sees the filter. The calibrated f0 is the oscillator frequency that the search ends on, divided by the ratio r = f_osc / f0 of the same code, so r must lie within a band for f0 to stay within 1.90 to 2.10 MHz. This page derives that band and gives the spread of r over 50 mismatch samples each at tt (1.80 V, 27 C) and at fs_hot (fs, 1.71 V, 105 C, res and cap low) on the extracted core.
 
 ## Ratio band
 
@@ -21,9 +21,9 @@ Every f0 of that interval lies within 1.90 to 2.10 MHz when
 
     f_top / 2.10 MHz <= r <= f_top / (1.90 MHz (1 + s)).
 
-The lower edge is 0.8631. At the mean step of 1.086 percent measured from code 32 to 33, the upper edge is 0.9437, so the band is 8.9 percent of its centre wide. Note that the calibrated oscillator can lie below T / (2 W) = 1.797 MHz, because the step exceeds 1 / T (0.87 percent) at every sample.
+The lower edge is 0.8631. At the mean step of 1.073 percent measured from code 32 to 33 at tt, the upper edge is 0.9438, so the band is 8.9 percent of its centre wide. Note that the calibrated oscillator can lie below T / (2 W) = 1.797 MHz, because the step exceeds 1 / T (0.87 percent) at every sample.
 
-The band holds when the count rises with code and the search ends on a code other than 0 or 63. It takes the ratio and the step at the calibrated code to be those at codes 32 and 33. From osc_mhz and the step, the calibrated codes lie between about 24 and 32 over the samples.
+The band holds when the count rises with code and the search ends on a code other than 0 or 63. It takes the ratio and the step at the calibrated code to be those at codes 32 and 33. The calibrated codes of the trim bench are 28 at tt and 30 at fs_hot.
 
 A sample is counted outside when its ratio lies outside the band computed with its own step. Such a sample leaves f0 out of limits for part of its interval of f_osc, so the count is the share that can fail, not the share that must.
 
@@ -38,29 +38,27 @@ A sample is counted outside when its ratio lies outside the band computed with i
 | f0_mhz | band-pass centre at code 32 (MHz) |
 | osc_step_pct | f_osc step from code 32 to 33 (%) |
 
-`runs/ratio/wescaf_ratio.toml` includes the locked limits and lists the blocks as `signoff/wescaf.toml` does. The core is simulated from its extraction with the fingers joined again, and the other blocks from their schematics. Its two stretch rows put 50 fixed-seed samples on osc_ratio and osc_step_pct at tt. The file lies outside `signoff/`, so CI does not run it. `make ratio-mismatch` draws and extracts the core when needed, runs
+`runs/ratio/wescaf_ratio.toml` includes the locked limits and lists the blocks as `signoff/wescaf.toml` does. The core is simulated from its extraction with the fingers joined again, and the other blocks from their schematics. Its two stretch rows put 50 fixed-seed samples on osc_ratio and osc_step_pct at tt and at fs_hot. The file lies outside `signoff/`, so CI does not run it. `make ratio-mismatch` draws and extracts the core when needed, runs
 
-    signoff sim runs/ratio/wescaf_ratio.toml ratio --corner tt --samples 50 -j 3 --out build/ratio
+    signoff sim runs/ratio/wescaf_ratio.toml ratio --corner tt,fs_hot --samples 50 -j 3 --out build/ratio
 
-and then `python3 bench/ratio.py build/ratio/spec/values.csv`, which prints the statistics below. Sigma is the sample standard deviation (n - 1). The run is recorded in `runs/ratio/README.md`.
+and then `python3 bench/ratio.py build/ratio/spec/values.csv`, which prints the statistics below for each corner. Sigma is the sample standard deviation (n - 1). The run is recorded in `runs/ratio/README.md`.
 
 ## Results
 
-The record is of the core with the zp2 chain's mirror units at w=1 l=3 (design review R3).
+The record is of the core with the pmos copies' cascodes biased from a replica line input, the zp2 chain's window at 0.4 ibn, zn's copy of ixp at 0.95 and zp2's gain at 1.15 (design review H1, H2 and R8, `runs/lag/README.md`). It ran with `-j 5` and took 33 minutes of wall time, with the trim bench at five corners beside it.
 
-| Figure | Value |
-|---|---|
-| Samples (seeds 1 to 50) | 50 |
-| Ratio, mean | 0.9047 |
-| Ratio, sigma | 0.0129 (1.43 % of the mean) |
-| Ratio, least | 0.8724 (sample 35) |
-| Ratio, greatest | 0.9321 (sample 10) |
-| Step from code 32 to 33, mean | 1.086 % |
-| Step from code 32 to 33, least and greatest | 0.872 %, 1.305 % |
-| Band at the mean step | 0.8631 to 0.9437 |
-| Calibrated f0, least and greatest bound over the samples | 1.926 MHz, 2.078 MHz |
-| Samples outside their band | 0 of 50 |
+| Figure | tt | fs_hot |
+|---|---|---|
+| Samples (seeds 1 to 50) | 50 | 50 |
+| Ratio, mean | 0.8878 | 0.9335 |
+| Ratio, sigma | 0.0142 (1.60 % of the mean) | 0.0138 (1.48 %) |
+| Ratio, least and greatest | 0.8556, 0.9236 | 0.9019, 0.9628 |
+| Step from code 32 to 33, mean and greatest | 1.073 %, 1.166 % | 0.912 %, 1.055 % |
+| Band at the mean step | 0.8631 to 0.9438 | 0.8631 to 0.9453 |
+| Calibrated f0, least and greatest bound over the samples | 1.941 MHz, 2.118 MHz | 1.865 MHz, 2.010 MHz |
+| Samples outside their band | 1 of 50 (2 %) | 9 of 50 (18 %) |
 
-The mean lies 3.22 sigma above the lower edge of the band and 3.02 sigma below its upper one, and a normal distribution of that mean and sigma puts 0.19 percent outside. The ratios of the trim bench (0.904 to 0.913 over the sign-off corners in the CI run of 5679e27, 0.895 to 0.909 over the crossings) lie inside it too. The target of 115 centres the band on the spread better than 116, whose band (0.8705 to 0.9518) leaves the mean 2.64 and 3.65 sigma from its edges and lets the calibrated f0 reach 2.096 MHz.
+Every sample of both corners oscillated. At tt the mean lies 1.74 sigma above the lower edge of the band and 3.95 sigma below its upper one. At fs_hot the ratio runs 5 % higher, and its mean lies 0.86 sigma below the upper edge, so up to 18 % of the samples there can calibrate below 1.90 MHz. The two corners' spreads together cover 0.856 to 0.963, wider than any band of one target (8.9 %). A target of 116 leaves 3 of 50 outside at tt and 5 of 50 at fs_hot, and 114 leaves 1 and 19. The target stays 115, which puts the nominal calibrated f0 of the five sign-off corners at 1.945 to 2.021 MHz (trim bench, `runs/lag/README.md`).
 
-With the chain's units at w=2 l=6, the same 50 samples gave a mean of 0.8662 and a sigma of 1.92 percent, and the target was 110 (`runs/chainpole/README.md` compares 20 of them with the shorter units).
+The earlier record, of the core before the replica bias (chain window 0.3 ibn, zn's copy of ixp at 1), gave a mean of 0.9047 and a sigma of 1.43 percent at tt with none of 50 outside the band of the target 115, and was not run at fs_hot. With the chain's units at w=2 l=6, 50 samples at tt gave a mean of 0.8662 and a sigma of 1.92 percent, and the target was 110 (`runs/chainpole/README.md`).
