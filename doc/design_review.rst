@@ -171,8 +171,9 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
        units are sized by mismatch (D1).
      - medium
      - Partly fixed. zn takes 0.95 of ixp (H2), which sets Q near 0.95 of its value, with zp2's gain at
-       1.15 to keep the oscillator's growth margin. Q is 1.053 to 1.105 at tt, ss_cold, ss_hot and
-       ff_cold and 1.176 at fs_hot (trim, extracted core, target 114), so the margin of 10 percent
+       1.15 to keep the oscillator's growth margin. Q is 1.053 to 1.101 at tt, ss_cold, ss_hot and
+       ff_cold and 1.176 at fs_hot (trim, sign-off run of commit b81677a, extracted core), 1.045 to
+       1.150 over six mismatch samples and up to 1.205 at the crossings, so the margin of 10 percent
        (1.136) holds at four of the five corners. C2 at 1.25 times C1 had brought Q to 1.004 to 1.038,
        but the specification fixes two equal capacitors of 30 pF. Listed in ``signoff/pending``.
      - q_calibrated, q_calibrated_mismatch, core_q. Analysis and the unequal split in
@@ -256,8 +257,10 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
        2.4 uA for one sigma, so the chain's window is now 0.4 ibn, which keeps zu and zl 3.2 and 4.3
        sigma from cut-off. The ratio at code 32 spans 0.890 to 0.926 over the five sign-off corners,
        and the target count stays 115. ``runs/lag/README.md``.
-     - f0_calibrated and function at fs_hot (trim 1.9457 MHz at code 30, extracted core), and the
-       ratio under mismatch at tt and fs_hot (``doc/ratio_mismatch.md``).
+     - f0_calibrated and function at fs_hot (trim 1.9454 MHz and top 1.9124 MHz at code 30, sign-off
+       run of commit b81677a, extracted core), and the ratio under mismatch at tt and fs_hot
+       (``doc/ratio_mismatch.md``), where up to 9 of 50 samples at fs_hot can still calibrate below
+       1.90 MHz. That share is listed in ``signoff/pending`` (review_h1).
    * - H2
      - tt, 1.80 V, 105 C, res and cap low, extracted core. Q at the calibrated code was 1.273 against
        1.25, the lag of R8 growing with temperature and with a low capacitor corner.
@@ -272,7 +275,8 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
      - low
      - Open. The resistor's drop is as designed (135 mV), but the park line, which the kick resistor
        hangs from, stands 127 mV above vmid during the kick at this corner (``runs/kick/README.md``).
-       The oscillator still toggles within 0.75 us. Listed in ``signoff/pending``.
+       With the core of b81677a it reads 247 and 266 mV, and the oscillator toggles within 0.78 us.
+       Listed in ``signoff/pending``.
      - startup prints kick_mv at fs_hot.
    * - H4
      - The 351 fF between nb and na from the metal 5 crossings was suspected of raising Q. Removed from
@@ -282,10 +286,14 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
      - core_q.
    * - H5
      - sf, 1.71 V, -40 C, res and cap high, extracted core. The top codes compress (k of 0.49), so the
-       search ends at code 63 with f0 at 1.907 MHz and THD at 2.77 percent.
+       search ends at code 63 with f0 at 1.902 MHz and THD at 2.80 percent.
      - high
-     - Open. Listed in ``signoff/pending``.
-     - ``make crossings`` at xsf_cold (trim, ``runs/crossings/trim_review.txt``).
+     - Open. The kit's sf models move the lvt pmos threshold by -0.149 V (the nmos by -0.027 V), so
+       a pmos line unit needs 0.785 V of vsg cold, and x3's drain, which is its line's gate, stands
+       only 90 mV above xp at code 32 (130 mV at ss_cold, 377 mV at tt), from the operating point of
+       the core alone (``runs/lag/opdeck.sh``). This is the converse of H1. Listed in
+       ``signoff/pending``.
+     - ``make crossings`` at xsf_cold (trim, ``doc/crossings.md``).
    * - H6
      - In the top bench the first count window's bp current alternates by about 2 uA between time
        points, which looks like trapezoidal ringing at xtrtol 7.

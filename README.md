@@ -26,40 +26,40 @@ The conveyer with its two capacitors (the core) is drawn in Magic and simulated 
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 3ecca18 (configurations `signoff/core.toml` and `signoff/wescaf.toml`). Every bench simulates the core (conveyer and capacitors) from its extracted layout, with the fingers of each device joined as in the schematic, and the other blocks from their schematics. signoff's own tables call these figures "on the schematic", because a configuration of kind models does not tell extracted cells apart. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, res and cap high), ss_hot (1.71 V, 105 C, res and cap high), ff_cold (1.89 V, -40 C, res and cap low), fs_hot (fs, 1.71 V, 105 C, res and cap low).
+Figures from the sign-off run of `.ci/run` on a clean clone of commit b81677a (configurations `signoff/core.toml` and `signoff/wescaf.toml`). Every bench simulates the core (conveyer and capacitors) from its extracted layout, with the fingers of each device joined as in the schematic, and the other blocks from their schematics. signoff's own tables call these figures "on the schematic", because a configuration of kind models does not tell extracted cells apart. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, res and cap high), ss_hot (1.71 V, 105 C, res and cap high), ff_cold (1.89 V, -40 C, res and cap low), fs_hot (fs, 1.71 V, 105 C, res and cap low).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 1.980 | 1.983 | 1.981 | 1.983 | 2.106 | top | missed at fs_hot |
-| Calibrated code, whole circuit | | 27 | 36 | 53 | 9 | 32 | top | |
-| Reset release to done, whole circuit (us) | | 238.47 | 238.48 | 238.48 | 238.48 | 238.48 | top | |
-| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 1.980 | 1.997 | 1.985 | 1.975 | 2.110 | trim | missed at fs_hot |
-| Calibrated code, transistor oscillator | | 27 | 36 | 53 | 9 | 32 | trim | |
-| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.924 to 2.016 | | | | | trim | met |
-| Q at the calibrated code | 0.8 to 1.25 | 1.162 | 1.140 | 1.150 | 1.176 | 1.232 | trim | met |
-| Q, 6 mismatch samples | 0.8 to 1.25 | 1.108 to 1.225 | | | | | trim | met |
-| THD of bp at f0, 5 uA peak (%) | at most 2 | 0.90 | 1.65 | 0.68 | 1.58 | 1.00 | trim | met |
-| Supply current, filter mode (mA) | at most 0.8 | 0.690 | | | | | trim | met |
-| Oscillator to filter frequency ratio | | 0.913 | 0.905 | 0.913 | 0.904 | 0.854 | trim | |
-| Largest f0 step for one code (%) | at most 2.5 | 2.26 | 2.41 | 2.19 | 2.33 | 2.11 | step | met |
-| Raw f0 at code 32 (MHz) | reported | 2.097 | 1.917 | 1.660 | 2.750 | 2.110 | step | stretch |
-| f0 at codes 0 and 63 (MHz) | | 1.272, 2.752 | 1.144, 2.425 | 1.029, 2.114 | 1.640, 3.654 | 1.338, 2.626 | step | |
-| Start-up, codes 0 and 63 (us) | at most 10 | 1.70, 1.25 | 1.99, 1.56 | 2.12, 1.65 | 1.32, 0.95 | 0.67, 0.75 | startup | met |
-| Start-up, 8 mismatch samples, codes 0 and 63 (us) | at most 10 | 1.67 to 1.74, 1.23 to 1.28 | | | | | startup | met |
-| Kick, codes 0 and 63 (mV) | about 150 | 149, 149 | 149, 149 | 179, 178 | 123, 122 | 262, 280 | startup | |
-| Least phase margin of the feedback amplifiers (deg) | at least 45 | 54.3 | 54.0 | 55.6 | 52.0 | 64.0 | loops | met |
+| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 1.999 | 2.020 | 2.015 | 2.013 | 1.912 | top | met |
+| Calibrated code, whole circuit | | 28 | 38 | 56 | 10 | 30 | top | |
+| Reset release to done, whole circuit (us) | | 238.48 | 238.47 | 238.48 | 238.47 | 238.49 | top | |
+| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 1.994 | 2.021 | 2.014 | 1.999 | 1.945 | trim | met |
+| Calibrated code, transistor oscillator | | 28 | 38 | 56 | 10 | 30 | trim | |
+| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.965 to 2.069 | | | | | trim | met |
+| Q at the calibrated code | 0.8 to 1.25 | 1.096 | 1.053 | 1.090 | 1.101 | 1.176 | trim | met |
+| Q, 6 mismatch samples | 0.8 to 1.25 | 1.045 to 1.150 | | | | | trim | met |
+| THD of bp at f0, 5 uA peak (%) | at most 2 | 1.16 | 1.87 | 1.07 | 1.30 | 1.24 | trim | met |
+| Supply current, filter mode (mA) | at most 0.8 | 0.706 | | | | | trim | met |
+| Oscillator to filter frequency ratio | | 0.901 | 0.892 | 0.898 | 0.896 | 0.927 | trim | |
+| Largest f0 step for one code (%) | at most 2.5 | 2.26 | 2.40 | 2.20 | 2.35 | 2.18 | step | met |
+| Raw f0 at code 32 (MHz) | reported | 2.087 | 1.903 | 1.650 | 2.738 | 1.984 | step | stretch |
+| f0 at codes 0 and 63 (MHz) | | 1.263, 2.742 | 1.136, 2.410 | 1.020, 2.103 | 1.628, 3.644 | 1.243, 2.473 | step | |
+| Start-up, codes 0 and 63 (us) | at most 10 | 1.10, 1.27 | 2.00, 1.58 | 1.33, 1.22 | 1.35, 0.96 | 0.68, 0.78 | startup | met |
+| Start-up, 8 mismatch samples, codes 0 and 63 (us) | at most 10 | 1.06 to 1.76, 1.25 to 1.30 | | | | | startup | met |
+| Kick, codes 0 and 63 (mV) | about 150 | 150, 149 | 149, 149 | 179, 178 | 123, 122 | 247, 266 | startup | |
+| Least phase margin of the feedback amplifiers (deg) | at least 45 | 53.7 | 53.4 | 54.9 | 51.4 | 57.5 | loops | met |
 | vmid output resistance at 2 MHz (ohm) | | 50 | 39 | 68 | 36 | 98 | loops | |
-| Input-referred noise at f0 (pA/rtHz) | at most 10 | 22.8 | | | | | noise | stretch, missed |
+| Input-referred noise at f0 (pA/rtHz) | at most 10 | 23.1 | | | | | noise | stretch, missed |
 | Calibration time on the model (us) | at most 400 | 238.47 | 238.47 | 238.47 | 238.47 | 238.47 | model | met |
-| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.62 | 2.08 | 1.10 | 0.49 | 1.53 | model | met |
-| Model fit, fc (MHz) and k | | 1.895, 0.748 | 1.695, 0.714 | 1.504, 0.697 | 2.458, 0.780 | 1.766, 0.655 | model | |
-| Q of the core alone, equal bias currents | 0.8 to 1.25 | 1.156 | 1.106 | 1.133 | 1.180 | 1.206 | core | met |
+| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.59 | 2.08 | 0.72 | 0.55 | 1.25 | model | met |
+| Model fit, fc (MHz) and k | | 1.866, 0.747 | 1.664, 0.708 | 1.474, 0.695 | 2.420, 0.777 | 1.809, 0.648 | model | |
+| Q of the core alone, equal bias currents | 0.8 to 1.25 | 1.091 | 1.045 | 1.072 | 1.113 | 1.123 | core | met |
 | Logic testbench failures | 0 | 0 | | | | | logic | met |
 | Outputs unknown after reset | 0 | 0 | | | | | logic_reset | met |
 | Flow violations | 0 | 0 | | | | | flow | met |
 | Worst setup and hold slack, slow and fast corners (ns) | at least 0 | 93.99, 0.142 | | | | | flow | met |
 
-The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF OPEN with its three planted faults caught. Its open items are all in `signoff/pending`: f0 after calibration is 2.110 MHz (trim) and 2.106 MHz (whole circuit) at fs_hot, 0.05 and 0.3 percent over 2.10, because the oscillator runs too far below the filter there (design review H1), and the rows of the second, 200 kHz range, which is not built. Wescaf as specified is therefore not signed off. The noise row is a stretch goal, printed and not gated. The run took 61.4 CPU minutes, against 71.3 for commit 3981315 with four corners, run beside it on the same machine (`doc/ci_time.md`). The open cases of the design review (R5, R8 to R13, H2, H3 and H5) stand in `signoff/pending` too.
+The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF OPEN with its three planted faults caught. Its open items are the rows of the second, 200 kHz range, which is not built, and they stand in `signoff/pending`. Wescaf as specified is therefore not signed off. The noise row is a stretch goal, printed and not gated. The run took 92.5 CPU minutes, against 110.6 for commit 3981315 with four corners, run beside it on the same machine (`doc/ci_time.md`). The open cases of the design review (H1 under mismatch at fs_hot, R5, R8 to R13, H3 and H5) stand in `signoff/pending` too.
 
 ## Use
 

@@ -91,3 +91,24 @@ The new total is 0.86 of the old one. The same clone of 3981315 took 54.7 CPU mi
 | flow | 1 | 156 | 1 | 210 |
 
 The runs of 3ecca18 at range 1 (one top run, five step runs, and the trim and model runs at every corner and sample) each stop at once, the decks after ngspice has read the kit's models. The top bench's share grew with the fifth corner, since its clock held after done saved too little to take.
+
+## The core of b81677a, side by side
+
+Commit b81677a changed the core (a replica bias for the pmos copies' cascodes, a cascode bias of the zp2 chain's own, a wider window for the chain, zn's copy of ixp at 0.95 and zp2's gain at 1.15). Clean clones of it and of commit 3981315 ran `.ci/run` at the same time on the same machine of 8 cores, each with `-j 8`. Both ended with exit status 0: SIGNOFF PASS on both configurations for 3981315, and SIGNOFF PASS on signoff/core.toml with SIGNOFF OPEN on signoff/wescaf.toml for b81677a, whose open items are the rows of the 200 kHz range in signoff/pending.
+
+| Commit | Corners | CPU total (min) | Wall time (min) |
+|---|---|---|---|
+| 3981315 | 4 | 110.6 | 29.9 |
+| b81677a | 5 | 92.5 | 27.8 |
+
+The new total is 0.84 of the old one. Both totals are 50 to 55 percent higher than in the side-by-side run above, on the same machine under a different load, so again only the ratio is a figure. Wall time summed over each bench's runs (`bench/times.py`):
+
+| Bench | Runs, 3981315 | Sum (s), 3981315 | Runs, b81677a | Sum (s), b81677a |
+|---|---|---|---|---|
+| top | 4 | 2694 | 6 | 3295 |
+| trim | 10 | 2493 | 22 | 2484 |
+| startup | 24 | 2597 | 26 | 1303 |
+| step | 4 | 1231 | 10 | 309 |
+| model | 4 | 579 | 10 | 1076 |
+| loops | 4 | 327 | 5 | 491 |
+| flow | 1 | 217 | 1 | 294 |

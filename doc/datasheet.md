@@ -8,11 +8,11 @@ Every figure below names the run that made it and whether it comes from the sche
 
 ## Filter
 
-With C1 = C2 = C, the band-pass response is
+With C1 = C2 = C, and zn taking 0.95 of Ip into na, the band-pass response is
 
-    BP(s) = (s / Rp C) / (s^2 + s / (Rn C) + 1 / (Rp Rn C^2))
+    BP(s) = (s / Rp C) / (s^2 + s (1 / Rn + 0.05 / Rp) / C + 1 / (Rp Rn C^2))
 
-so w0 = 1 / (C sqrt(Rp Rn)) and Q = sqrt(Rn / Rp). Rp = Rn = 2.65 kohm with C = 30 pF gives 2.00 MHz at a Q of 1. The low-pass, high-pass and band-reject outputs share the same denominator.
+so w0 = 1 / (C sqrt(Rp Rn)) and Q = sqrt(Rn / Rp) / (1 + 0.05 Rn / Rp). Rp = Rn = 2.65 kohm with C = 30 pF gives 2.00 MHz at a Q of 0.95. The lag of the conveyer's copies raises Q to 1.05 to 1.18 at the calibrated code (trim bench, extracted core), and the 5 percent taken off Ip in zn keeps that under the limit of 1.25 when hot with low passives. The low-pass, high-pass and band-reject outputs share the same denominator.
 
 | Output | Current | Response |
 |---|---|---|
@@ -44,7 +44,7 @@ The logic drives the analog block through code[5:0], osc and kick, and reads osc
 | Kick | nothing (parked) | park | na held at vmid + 150 mV | IBn | off |
 | Oscillator | zp2 | na | open | 1.2 IBn | on |
 
-In oscillator mode zp2, a class-A copy of the band-pass current at a gain of 1.1 whose range is set by a standing current of 0.3 IBn, closes the loop at nb. The 1:5 DAC tap raises IBp to 1.2 IBn, so Rp falls below Rn and the loop grows until zp2 limits at a fixed share of the cell bias (0.33 IBn). The gain of 1.1 raises the growth margin from about 14 to about 25 percent without moving the oscillation frequency, so that the random gain errors of the conveyer's copies under mismatch cannot damp the loop. zp2 takes the band-pass current from four class-AB copies of two units each, whose random gain errors would otherwise move the oscillator against the filter, and a clamp holds their line when it is cut off on large filter signals, so the copies stay saturated and do not couple back onto the conveyer.
+In oscillator mode zp2, a class-A copy of the band-pass current at a gain of 1.15, closes the loop at nb. The 1:5 DAC tap raises IBp to 1.2 IBn, so Rp falls below Rn and the loop grows until zp2 limits at 0.46 IBn, a fixed share of the cell bias. The growth margin is 1.1 Rn/Rp - 1, about 25 percent, so that the random gain errors of the conveyer's copies under mismatch cannot damp the loop, and with the tap on the wrong cell the loop stays damped. zp2 takes the band-pass current from four class-AB copies of two units each into a chain of two class-A lines, zu and zl, whose standing currents of 0.8 IBn keep them on in every mismatch sample. The cascodes of the pmos copies take their bias from a replica of a line input, so every copy keeps the vds of its input even where the input's cascode runs in triode (fast pmos and hot), and the chain's nmos cascodes have a bias line of their own, which keeps the chain's swing off the conveyer's lines.
 
 ## Calibration sequence
 
@@ -58,7 +58,7 @@ In oscillator mode zp2, a class-A copy of the band-pass current at a gain of 1.1
 | Settle after each later code change | 32 | 4 us |
 | Total, reset release to done | | 238.47 us |
 
-A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 115, which is set in `bench/common.inc`. It centres the band of oscillator-to-filter ratios that keep f0 within 1.90 to 2.10 MHz (0.863 to 0.944) on the ratio of the extracted core, 0.9047 with a sigma of 1.43 percent over 50 mismatch samples at tt (`make ratio-mismatch`, `doc/ratio_mismatch.md`).
+A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 115, which is set in `bench/common.inc`. The band of oscillator-to-filter ratios that keeps f0 within 1.90 to 2.10 MHz is then 0.863 to 0.944. Over 50 mismatch samples of the extracted core the ratio at code 32 is 0.8878 with a sigma of 1.60 percent at tt and 0.9335 with 1.48 percent at fs_hot (`make ratio-mismatch`, `doc/ratio_mismatch.md`), and the target centres the band on the nominal corners.
 
 ## DAC offset
 
@@ -66,17 +66,17 @@ IBp = IBn = (N + code) Iu with Iu = iref/64 and N = 36. The step bench gives, on
 
 | Corner | f0 at code 0 (MHz) | f0 at code 32 (MHz) | f0 at code 63 (MHz) | Span | Worst step |
 |---|---|---|---|---|---|
-| tt | 1.272 | 2.097 | 2.752 | 2.16 | 2.26 % |
-| ss_cold | 1.144 | 1.917 | 2.425 | 2.12 | 2.41 % |
-| ss_hot | 1.029 | 1.660 | 2.114 | 2.06 | 2.19 % |
-| ff_cold | 1.640 | 2.750 | 3.654 | 2.23 | 2.33 % |
-| fs_hot | 1.338 | 2.110 | 2.626 | 1.96 | 2.11 % |
+| tt | 1.263 | 2.087 | 2.742 | 2.17 | 2.26 % |
+| ss_cold | 1.136 | 1.903 | 2.410 | 2.12 | 2.40 % |
+| ss_hot | 1.020 | 1.650 | 2.103 | 2.06 | 2.20 % |
+| ff_cold | 1.628 | 2.738 | 3.644 | 2.24 | 2.35 % |
+| fs_hot | 1.243 | 1.984 | 2.473 | 1.99 | 2.18 % |
 
-The window from code 0 to code 63 contains 2.00 MHz at every corner, with the least room at ss_hot, where code 63 gives 2.114 MHz. These figures are from the step bench in the sign-off run of `.ci/run` on a clean clone of commit 3ecca18. At the crossing of sf devices at 1.71 V and -40 C with high passives, code 63 gives only 1.907 MHz (`doc/crossings.md`, design review H5).
+The window from code 0 to code 63 contains 2.00 MHz at every corner, with the least room at ss_hot, where code 63 gives 2.103 MHz. These figures are from the step bench in the sign-off run of `.ci/run` on a clean clone of commit b81677a. At the crossing of sf devices at 1.71 V and -40 C with high passives, code 63 gives only 1.902 MHz (`doc/crossings.md`, design review H5).
 
 ## Characterisation
 
-The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run` on commit 3ecca18, with the core extracted, at the five sign-off corners. The runs at the specification's crossings of supply, temperature, devices and passives are in `doc/crossings.md`.
+The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run` on commit b81677a, with the core extracted, at the five sign-off corners. The runs at the specification's crossings of supply, temperature, devices and passives are in `doc/crossings.md`.
 
 ## Headroom at ss_cold
 
@@ -84,13 +84,10 @@ The operating point of every device at ss_cold, 1.71 V and code 63 is listed in 
 
 ## Known limits
 
-The following rows of the specification are not met yet, and stand in `signoff/pending`:
+The second, 200 kHz range is not built, and its rows stand in `signoff/pending`.
 
-- f0 after calibration is 2.110 MHz (trim) and 2.106 MHz (whole circuit) at fs_hot (fs, 1.71 V, 105 C, res and cap low) in the sign-off run on commit 3ecca18 (extracted core), over the 2.10 MHz limit, because the oscillator runs 14.6 percent below the filter there, against 8.7 to 9.6 percent at the other corners (design review H1).
-- The second, 200 kHz range is not built.
+The input-referred noise at f0 is 23 pA/rtHz at tt against the 10 pA/rtHz stretch goal (schematic .noise, an estimate); it is a stretch row, printed and not gated.
 
-The input-referred noise at f0 is 22 pA/rtHz at tt against the 10 pA/rtHz stretch goal (schematic .noise, an estimate); it is a stretch row, printed and not gated.
+The oscillator runs 7 to 11 percent below the band-pass f0 at the five corners (ratio 0.892 to 0.927 in the trim bench of the sign-off run on commit b81677a, extracted core), and the target count absorbs the fixed part. Under mismatch the ratio's sigma is 1.60 percent at tt and 1.48 percent at fs_hot, and at fs_hot its mean lies 5 percent above that of tt, so up to 9 of 50 samples there can calibrate below 1.90 MHz (design review H1, `doc/ratio_mismatch.md`). In the same sign-off run the whole circuit calibrates fs_hot to 1.912 MHz, 1.7 percent below the trim bench's 1.945 MHz at the same code.
 
-The oscillator runs 9 to 10 percent below the band-pass f0 at four corners and 14.6 percent below it at fs_hot (ratio 0.904 to 0.913 and 0.854 in the trim bench of the sign-off run on commit 3ecca18, extracted core), and the target count absorbs the fixed part. The ratio moves by 1 percent over tt, ss_cold, ss_hot and ff_cold, by 7 percent once fs_hot is included, and with mismatch by 1.43 percent (sigma, 50 samples at tt, extracted core), which are part of the calibration error budget.
-
-Further cases of the design review stay open and stand in `signoff/pending`. In filter mode the comparator's input ncmp swings from rail to rail, because every way of holding it that was tried raised THD (R5). Q at the calibrated code is 1.14 to 1.23 at the five corners and up to 1.225 under mismatch, which leaves less than 10 percent of margin to its limit of 1.25 (R8), and it reaches 1.273 at the crossing of tt at 105 C with low passives (H2, trim bench, `doc/crossings.md`, extracted core). At fs_hot the kick reads 262 to 280 mV in the same sign-off run, because the park line stands above vmid there (H3, `runs/kick/README.md`). At sf, 1.71 V and -40 C with high passives the top codes compress, so the search ends at code 63 with f0 at 1.907 MHz and THD at 2.77 percent (H5, trim bench at the crossing xsf_cold, extracted core).
+Further cases of the design review stay open and stand in `signoff/pending`. In filter mode the comparator's input ncmp swings from rail to rail, because every way of holding it that was tried raised THD (R5). Q at the calibrated code is 1.05 to 1.10 at four corners but 1.176 at fs_hot and up to 1.205 at the crossings, above the 1.136 that would leave 10 percent of margin to its limit of 1.25 (R8, trim bench, extracted core). At fs_hot the kick reads 247 to 266 mV in the same sign-off run, because the park line stands above vmid there (H3, `runs/kick/README.md`). At sf, 1.71 V and -40 C with high passives the top codes compress, so the search ends at code 63 with f0 at 1.902 MHz and THD at 2.80 percent (H5, trim bench at the crossing xsf_cold, extracted core).
