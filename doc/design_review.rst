@@ -171,13 +171,14 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
        units are sized by mismatch (D1).
      - medium
      - Partly fixed. zn takes 0.95 of ixp (H2), which sets Q near 0.95 of its value, with zp2's gain at
-       1.15 to keep the oscillator's growth margin. Q is 1.053 to 1.101 at tt, ss_cold, ss_hot and
-       ff_cold and 1.176 at fs_hot (trim, sign-off run of commit b81677a, extracted core), 1.045 to
-       1.150 over six mismatch samples and up to 1.205 at the crossings, so the margin of 10 percent
-       (1.136) holds at four of the five corners. C2 at 1.25 times C1 had brought Q to 1.004 to 1.038,
-       but the specification fixes two equal capacitors of 30 pF. Listed in ``signoff/pending``.
-     - q_calibrated, q_calibrated_mismatch, core_q. Analysis and the unequal split in
-       ``runs/qlag/README.md``, the zn and zp2 gains in ``runs/lag/README.md``.
+       1.15 to keep the oscillator's growth margin, and the pmos line units at l=0.5 (H5) lag less.
+       Q is 1.067 to 1.129 at the five sign-off corners (trim, extracted core, ``runs/h5/README.md``),
+       so the margin of 10 percent (1.136) holds at all five, and 1.040 to 1.161 at the seven
+       crossings (``make crossings``, ``doc/crossings.md``), where xt_hot_rc_low (1.161) and
+       xsf_hot_rc_low (1.156) miss it. C2 at 1.25 times C1 had brought Q to 1.004 to 1.038, but the
+       specification fixes two equal capacitors of 30 pF. Listed in ``signoff/pending``.
+     - q_calibrated, q_calibrated_mismatch, core_q, and ``make crossings``. Analysis and the unequal
+       split in ``runs/qlag/README.md``, the zn and zp2 gains in ``runs/lag/README.md``.
    * - R9
      - The logic testbench runs the planning corners of ``model/corners.txt`` at the old target of
        137, not the corners that the model bench fits at the target of 115.
@@ -256,28 +257,35 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
        corners. The chain's rest is still the difference of its copies, whose mismatch moves zu by
        2.4 uA for one sigma, so the chain's window is now 0.4 ibn, which keeps zu and zl 3.2 and 4.3
        sigma from cut-off. The ratio at code 32 spans 0.890 to 0.926 over the five sign-off corners,
-       and the target count stays 115. ``runs/lag/README.md``.
-     - f0_calibrated and function at fs_hot (trim 1.9454 MHz and top 1.9124 MHz at code 30, sign-off
-       run of commit b81677a, extracted core), and the ratio under mismatch at tt and fs_hot
-       (``doc/ratio_mismatch.md``), where up to 9 of 50 samples at fs_hot can still calibrate below
-       1.90 MHz. That share is listed in ``signoff/pending`` (review_h1).
+       and the target count stays 115. ``runs/lag/README.md``. With the pmos line units at l=0.5 (H5)
+       the mean ratio under mismatch at fs_hot lies 2.1 percent above that of tt, against 5.1 percent
+       before.
+     - f0_calibrated and function at fs_hot (trim 1.9878 MHz at code 31, extracted core,
+       ``runs/h5/README.md``), and the ratio under mismatch at tt and fs_hot
+       (``doc/ratio_mismatch.md``, ``make ratio-mismatch`` on the final core), where 2 of 50 samples at tt can calibrate up to 2.107 MHz and none of 50 at fs_hot leaves 1.90 to
+       2.10 MHz.
+       That share is listed in ``signoff/pending`` (review_h1).
    * - H2
      - tt, 1.80 V, 105 C, res and cap low, extracted core. Q at the calibrated code was 1.273 against
        1.25, the lag of R8 growing with temperature and with a low capacitor corner.
      - high
      - Fixed. zn takes 0.95 of ixp, which leaves a damping term of 0.05/(rp c2) and takes about 5
        percent off Q at every corner. zp2's gain rose from 1.1 to 1.15 to keep the oscillator's
-       growth margin. Q at xt_hot_rc_low is now 1.205 (``make crossings``, target 115).
-       ``runs/lag/README.md``.
+       growth margin. Q at xt_hot_rc_low was then 1.205, and is 1.161 with the pmos line units at
+       l=0.5 (H5, ``make crossings``, target 115). ``runs/lag/README.md``.
      - ``make crossings`` at xt_hot_rc_low (trim).
    * - H3
      - fs_hot. The kick reads 262 to 280 mV instead of about 150 mV, with vmid at 0.843 V.
      - low
-     - Open. The resistor's drop is as designed (135 mV), but the park line, which the kick resistor
-       hangs from, stands 127 mV above vmid during the kick at this corner (``runs/kick/README.md``).
-       With the core of b81677a it reads 247 and 266 mV, and the oscillator toggles within 0.78 us.
-       Listed in ``signoff/pending``.
-     - startup prints kick_mv at fs_hot.
+     - Fixed. The resistor's drop was as designed (135 mV), but the park line, which the kick resistor
+       hangs from, stood 127 mV above vmid during the kick: the park follower's 25 uA sink could not
+       take the 39 uA that the parked outputs push into park at fs_hot and the kick's 10 uA. The sink
+       now carries 75 uA, and the follower's compensation capacitor is 1.57 pF instead of 0.45 pF to
+       hold the park loop's margin with the shunt's larger gm (55.7 degrees or more at the sign-off
+       corners). The kick reads 136 and 144 mV at fs_hot and 121 to 176 mV at the other sign-off
+       corners (startup, extracted core), and 99 to 193 mV at the crossings. Supply current at tt
+       rises by 50 uA. ``runs/kick/README.md``.
+     - startup prints kick_mv at fs_hot, stability (the park loop), ``make crossings``.
    * - H4
      - The 351 fF between nb and na from the metal 5 crossings was suspected of raising Q. Removed from
        the extracted netlist, it moved Q at tt from 1.156 to 1.159.
@@ -288,11 +296,17 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
      - sf, 1.71 V, -40 C, res and cap high, extracted core. The top codes compress (k of 0.49), so the
        search ends at code 63 with f0 at 1.902 MHz and THD at 2.80 percent.
      - high
-     - Open. The kit's sf models move the lvt pmos threshold by -0.149 V (the nmos by -0.027 V), so
-       a pmos line unit needs 0.785 V of vsg cold, and x3's drain, which is its line's gate, stands
-       only 90 mV above xp at code 32 (130 mV at ss_cold, 377 mV at tt), from the operating point of
-       the core alone (``runs/lag/opdeck.sh``). This is the converse of H1. Listed in
-       ``signoff/pending``.
+     - Span fixed, THD open. The kit's sf models move the lvt pmos threshold by -0.149 V (the nmos by
+       -0.027 V), so a pmos line unit needs 0.785 V of vsg cold, and x3's drain, which is its line's
+       gate, stands only 90 mV above xp at code 32 (130 mV at ss_cold, 377 mV at tt), from the
+       operating point of the core alone (``runs/lag/opdeck.sh``). This is the converse of H1. The
+       pmos line units are now l=0.5 instead of 0.75, with the replica line input kept at 0.75 (at
+       0.5 it lowered f0 at fs_hot by 10 percent), and the vmid replica's diode at l=0.5, so vmid
+       rises by 28 mV. The search at xsf_cold ends at code 42 of 63 with f0 at 2.0365 MHz, Q 1.040,
+       and code 63 gives 2.252 MHz. THD there is 2.563 percent (2.525 percent in the best attempt, not
+       kept). It falls with the supply (1.934 percent at 1.89 V) and with a wider x3, which raises it
+       at ff_cold. Three attempts are recorded in ``runs/h5/README.md``. The THD is listed in
+       ``signoff/pending`` (review_h5).
      - ``make crossings`` at xsf_cold (trim, ``doc/crossings.md``).
    * - H6
      - In the top bench the first count window's bp current alternates by about 2 uA between time

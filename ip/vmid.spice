@@ -7,7 +7,7 @@ xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd
 
 * replica of the conveyer x branch
 xtopsink top ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA
-xtop top top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.75 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ twice the sense mirror density, centres the x window at ss_cold with signal
+xtop top top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ twice the sense mirror density, centres the x window at ss_cold with signal
 xbotsrc bot pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA
 xbot bot vss vss bot sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ output pmos density at 5 uA, well on source as in the cell
 
@@ -59,6 +59,6 @@ xvcc drain vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf, crossing 50 to 8
 xpsrc drain pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA
 xpin drain gate out out sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density of the shift, deep n-well
 xpshunt out sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low vsg as for vmid
-xpsink out ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 25 uA, covers the 10 uA kick current
-xpcc drain vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pf, crossing 33 to 47 mhz with the parked outputs
+xpsink out ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=3 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 75 uA: parked outputs push up to 39 uA into park at fs_hot, the kick 10 uA
+xpcc drain vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.57 pf: with the 75 uA sink the shunt carries more and its gm rises, so the crossing stays at 32 to 47 mhz with 55 degrees or more
 .ends park_follower

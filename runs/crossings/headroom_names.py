@@ -3,8 +3,8 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-CORNERS = ["xs_cold", "xf_hot_low", "xs_rc_low", "xf_rc_high"]
-TRIODE = ("xcbpb", "xcbnb")
+CORNERS = ["xs_cold", "xf_hot_low", "xs_rc_low", "xf_rc_high", "xt_hot_rc_low", "xsf_cold", "xsf_hot_rc_low"]
+TRIODE = ("xcbpb", "xcbnb", "xczb")
 
 
 def devices(path, prefix=""):

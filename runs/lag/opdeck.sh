@@ -3,30 +3,14 @@
 set -e
 corner=$1; cells=$(readlink -f $2); out=$3
 mkdir -p $out; out=$(readlink -f $out)
-main=$(cd "$(dirname "$0")/../.." && pwd)
-printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > $out/.spiceinit
+source "$(dirname "$0")/core_alone.sh"
+startup_file $out
 devs="xzum xzlm xzp2_n xzu_p0 xzu_p1 xzu_n0 xzu_n1 xzu_is xzl_is xzl_n xzp2_is xzu_cl xm3i_p xm4i_p xm3i_n xm4i_n xmr3_p xmr4_p xmr3_n xmr4_n xmr3i_p xmr4i_p xmr3i_n xmr4i_n x3_p x4_p x3_n x4_n"
 {
-  echo "core operating point, $corner"
-  python3 $main/runs/review/header.py $corner | tail -n +2
-  echo ".include $main/ip/core.spice"
-  echo ".include $cells"
-  echo ".include $main/ip/vmid.spice"
-  echo ".include $main/bench/common.inc"
+  deck_head "core operating point, $corner" $corner $cells
+  echo ".param ib=10.6u"
+  core_alone
   cat <<'DECK'
-.param ib=10.6u
-vdd vdd 0 {vdd}
-vload vload 0 {vdd}
-ibp_source vdd ibp {1.2*ib}
-ibn_source vdd ibn {ib}
-ivmid_source vdd bvmid 10u
-xv vmid park vkick bvmid vdd 0 vmid
-xdut nb na vmid bp park na br hp lp ncmp ibp ibn vdd 0 core
-xbp bp vload 0 nextstage
-xlp lp vload 0 nextstage
-xhp hp vload 0 nextstage
-xbr br vload 0 nextstage
-xcmp ncmp vload 0 nextstage
 .control
 op
 DECK

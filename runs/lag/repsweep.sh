@@ -2,31 +2,15 @@
 # repsweep.sh corner cdccc out wrm,wrc ...: copy errors and chain rest against the replica's widths
 c=$1; cells=$(readlink -f $2); out=$3; shift 3
 mkdir -p $out; out=$(readlink -f $out)
-main=$(cd "$(dirname "$0")/../.." && pwd)
-printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > $out/.spiceinit
+source "$(dirname "$0")/core_alone.sh"
+startup_file $out
 sed -e 's/^\(xrm s_rep g_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt\) w=[0-9.]* l=0.75 .*/\1 w={wrm} l=0.75/' \
     -e 's/^\(xrc g_rep vcpi s_rep vdd sky130_fd_pr__pfet_01v8_lvt\) w=[0-9.]* l=1 .*/\1 w={wrc} l=1/' $cells > $out/cdccc_repsw.spice
 {
-  echo "replica sweep $c"
-  python3 $main/runs/review/header.py $c | tail -n +2
-  echo ".include $main/ip/core.spice"
-  echo ".include $out/cdccc_repsw.spice"
-  echo ".include $main/ip/vmid.spice"
-  echo ".include $main/bench/common.inc"
+  deck_head "replica sweep $c" $c $out/cdccc_repsw.spice
+  echo ".param ib=10.6u wrm=14 wrc=4.5"
+  core_alone
   cat <<'DECK'
-.param ib=10.6u wrm=14 wrc=4.5
-vdd vdd 0 {vdd}
-vload vload 0 {vdd}
-ibp_source vdd ibp {1.2*ib}
-ibn_source vdd ibn {ib}
-ivmid_source vdd bvmid 10u
-xv vmid park vkick bvmid vdd 0 vmid
-xdut nb na vmid bp park na br hp lp ncmp ibp ibn vdd 0 core
-xbp bp vload 0 nextstage
-xlp lp vload 0 nextstage
-xhp hp vload 0 nextstage
-xbr br vload 0 nextstage
-xcmp ncmp vload 0 nextstage
 .control
 DECK
   for pair in "$@"; do

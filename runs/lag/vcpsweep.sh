@@ -2,30 +2,14 @@
 # vcpsweep.sh corner cdccc out: copy error and chain rest against a forced vcp
 c=$1; cells=$(readlink -f $2); out=$3
 mkdir -p $out; out=$(readlink -f $out)
-main=$(cd "$(dirname "$0")/../.." && pwd)
-printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > $out/.spiceinit
+source "$(dirname "$0")/core_alone.sh"
+startup_file $out
 sed -e 's/^xcbpt .*/vforce vcp 0 {vcpv}/' -e 's/^xcbpb .*//' $cells > $out/cdccc_vcp.spice
 {
-  echo "vcp sweep $c"
-  python3 $main/runs/review/header.py $c | tail -n +2
-  echo ".include $main/ip/core.spice"
-  echo ".include $out/cdccc_vcp.spice"
-  echo ".include $main/ip/vmid.spice"
-  echo ".include $main/bench/common.inc"
+  deck_head "vcp sweep $c" $c $out/cdccc_vcp.spice
+  echo ".param ib=10.6u vcpv=1.0"
+  core_alone
   cat <<'DECK'
-.param ib=10.6u vcpv=1.0
-vdd vdd 0 {vdd}
-vload vload 0 {vdd}
-ibp_source vdd ibp {1.2*ib}
-ibn_source vdd ibn {ib}
-ivmid_source vdd bvmid 10u
-xv vmid park vkick bvmid vdd 0 vmid
-xdut nb na vmid bp park na br hp lp ncmp ibp ibn vdd 0 core
-xbp bp vload 0 nextstage
-xlp lp vload 0 nextstage
-xhp hp vload 0 nextstage
-xbr br vload 0 nextstage
-xcmp ncmp vload 0 nextstage
 .control
 foreach v 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35
 alterparam vcpv=$v

@@ -58,7 +58,7 @@ In oscillator mode zp2, a class-A copy of the band-pass current at a gain of 1.1
 | Settle after each later code change | 32 | 4 us |
 | Total, reset release to done | | 238.47 us |
 
-A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 115, which is set in `bench/common.inc`. The band of oscillator-to-filter ratios that keeps f0 within 1.90 to 2.10 MHz is then 0.863 to 0.944. Over 50 mismatch samples of the extracted core the ratio at code 32 is 0.8878 with a sigma of 1.60 percent at tt and 0.9335 with 1.48 percent at fs_hot (`make ratio-mismatch`, `doc/ratio_mismatch.md`), and the target centres the band on the nominal corners.
+A trial bit is cleared when the count exceeds the target. The target count absorbs the fixed ratio between the oscillator and the filter frequency. The benches use a target of 115, which is set in `bench/common.inc`. The band of oscillator-to-filter ratios that keeps f0 within 1.90 to 2.10 MHz is then 0.863 to 0.944. Over 50 mismatch samples of the extracted core the ratio at code 32 is 0.8908 with a sigma of 1.62 percent at tt and 0.9091 with 1.89 percent at fs_hot (`make ratio-mismatch`, `doc/ratio_mismatch.md`), and the target centres the band on the nominal corners.
 
 ## DAC offset
 
@@ -88,6 +88,6 @@ The second, 200 kHz range is not built, and its rows stand in `signoff/pending`.
 
 The input-referred noise at f0 is 23 pA/rtHz at tt against the 10 pA/rtHz stretch goal (schematic .noise, an estimate); it is a stretch row, printed and not gated.
 
-The oscillator runs 7 to 11 percent below the band-pass f0 at the five corners (ratio 0.892 to 0.927 in the trim bench of the sign-off run on commit b81677a, extracted core), and the target count absorbs the fixed part. Under mismatch the ratio's sigma is 1.60 percent at tt and 1.48 percent at fs_hot, and at fs_hot its mean lies 5 percent above that of tt, so up to 9 of 50 samples there can calibrate below 1.90 MHz (design review H1, `doc/ratio_mismatch.md`). In the same sign-off run the whole circuit calibrates fs_hot to 1.912 MHz, 1.7 percent below the trim bench's 1.945 MHz at the same code.
+The oscillator runs 7 to 11 percent below the band-pass f0 at the five corners (ratio 0.892 to 0.927 in the trim bench of the sign-off run on commit b81677a, extracted core), and the target count absorbs the fixed part. Under mismatch the ratio's sigma is 1.62 percent at tt and 1.89 percent at fs_hot, and at fs_hot its mean lies 2.1 percent above that of tt. 2 of 50 samples at tt can calibrate above 2.10 MHz, up to 2.107 MHz, and none of 50 at fs_hot leaves the limits (design review H1, `doc/ratio_mismatch.md`). In the same sign-off run the whole circuit calibrates fs_hot to 1.912 MHz, 1.7 percent below the trim bench's 1.945 MHz at the same code.
 
-Further cases of the design review stay open and stand in `signoff/pending`. In filter mode the comparator's input ncmp swings from rail to rail, because every way of holding it that was tried raised THD (R5). Q at the calibrated code is 1.05 to 1.10 at four corners but 1.176 at fs_hot and up to 1.205 at the crossings, above the 1.136 that would leave 10 percent of margin to its limit of 1.25 (R8, trim bench, extracted core). At fs_hot the kick reads 247 to 266 mV in the same sign-off run, because the park line stands above vmid there (H3, `runs/kick/README.md`). At sf, 1.71 V and -40 C with high passives the top codes compress, so the search ends at code 63 with f0 at 1.902 MHz and THD at 2.80 percent (H5, trim bench at the crossing xsf_cold, extracted core).
+Further cases of the design review stay open and stand in `signoff/pending`. In filter mode the comparator's input ncmp swings from rail to rail, because every way of holding it that was tried raised THD (R5). Q at the calibrated code is within the 1.136 that leaves 10 percent of margin to its limit of 1.25 at the five sign-off corners, but 1.161 and 1.156 at the crossings xt_hot_rc_low and xsf_hot_rc_low (R8, trim bench, `make crossings`, extracted core). At sf, 1.71 V and -40 C with high passives the search ends at code 42 with f0 at 2.037 MHz, but THD there is 2.56 percent, and 1.93 percent at 1.89 V (H5, trim bench at the crossing xsf_cold, extracted core, `runs/h5/README.md`).

@@ -124,4 +124,16 @@ In a trial of the step bench that started each code from the previous code's sol
 
 ## Kick of 262 to 280 mV at fs_hot
 
-At fs_hot the startup bench reads the kick as 262 and 280 mV at codes 0 and 63, against about 150 mV at the other corners. The kick resistor hangs from the park line, and its drop is as designed (135 mV with low resistors at 105 C), but during the kick the park line stands 127 mV above vmid (0.971 against 0.843 V), so the park follower has left regulation there. Not mended yet. The oscillator still toggles within 0.75 us. Shown by the startup bench's run at fs_hot with park and vkick measured (`runs/kick/README.md`), extracted core.
+At fs_hot the startup bench read the kick as 262 and 280 mV at codes 0 and 63, against about 150 mV at the other corners. The kick resistor hangs from the park line, and its drop was as designed (135 mV with low resistors at 105 C), but during the kick the park line stood 127 mV above vmid (0.971 against 0.843 V). The park follower can sink only what its sink carries, 25 uA, and at fs_hot the parked outputs push about 39 uA into park, with the kick's 10 uA on top, where at tt they draw about 45 uA from it. Its shunt and input were nearly off (2.1 and 0.4 uA). The sink now carries 75 uA, the follower stays in regulation (park 2.5 mV above vmid), and the kick reads 136 and 144 mV at fs_hot and 99 to 193 mV at every other corner and crossing. Shown by the park follower's currents in the startup bench's deck and the startup bench at the five corners, extracted core (`runs/kick/README.md`).
+
+## Park loop at 33 degrees
+
+With the park follower's sink at 75 uA its shunt pmos carries more (during the kick 22 uA at fs_hot and 107 uA at tt, against 2 and 56 uA), and its gm moved the park loop's unity gain to 68 to 101 MHz at the sign-off corners, near the pole of the follower's output. The loops bench gave the park loop 32.9 to 39.5 degrees at the five sign-off corners against the specification's 45. The follower's compensation capacitor is now 1.57 pF instead of 0.45 pF, which puts the crossing at 32 to 47 MHz and the margin at 55.7 to 60.6 degrees, and 56.0 or more at the seven crossings. Shown by the loops bench with each capacitor width in turn (`runs/kick/README.md`).
+
+## Codes run out at sf, 1.71 V, -40 C
+
+At xsf_cold (the kit's sf models, 1.71 V, -40 C, res and cap high) the search ended at code 63 with f0 at 1.902 MHz, and f0 rose only 10.6 percent from code 32 to code 63. The kit's sf pmos is the slowest of all its corners, so the two pmos gate-source drops and two saturation voltages of each cell's x branch did not fit in 1.71 V: x3 stood at its Vdsat and the sinks below x4 29 mV under theirs. The pmos line units are now w=42 l=0.5 instead of l=0.75, and the vmid replica's pmos diode with them, so vmid rises by 28 mV. The search now ends at code 42, with 2.252 MHz at code 63. THD there stays above 2 percent and is listed. Shown by the AC scans of the schematic core and the trim and step benches on the extracted core (`runs/h5/README.md`).
+
+## Replica line input at l=0.5 lowered f0 at fs_hot by 10 percent
+
+In the first attempt at the span at xsf_cold, every pmos line unit and the replica line input xrm went to l=0.5. fs_hot then calibrated to 1.765 MHz, with the oscillator-to-filter ratio at 1.019. xrm sets the cascode bias of every pmos copy from its own drain voltage at a quarter of the line current, and at l=0.5 its density no longer matched the lines', so the copies' vds moved with it at fs_hot. xrm is back at l=0.75, and fs_hot calibrates to 1.988 MHz. Shown by the AC scans of the schematic core and the trim bench on the extracted core (`runs/h5/README.md`).

@@ -1,111 +1,119 @@
 # Headroom at ss_cold
 
-Operating point of every device of the analog top at ss_cold (ss devices, 1.71 V, -40 C, res and cap high), filter mode, code 63 (IBp = IBn = 15.5 uA), from the schematic. It was made for the conveyer of 20 um2 nmos copy units, the zp2 gain of 1.1, the two-unit zu copies and the zu clamp, and the vmid follower that sinks 150 uA, by the headroom bench with `signoff sim signoff/wescaf.toml headroom --corner ss_cold --schematic`, which writes this table as `headroom.md` in its run folder. Margin is |Vds| less Vdsat as the device model reports it. Devices meant to run in triode are marked: the mode switches (xs), the comparator (xq), which is disabled in filter mode, the DAC steering switches and logic, and the lower device of each cascode bias stack in the conveyer (xcbnb, xcbpb). The DAC's bcmp output (xmfbcmp, xmcbcmp) carries no current while the comparator is disabled.
+Operating point of every device of the analog top at ss_cold (ss devices, 1.71 V, -40 C, res and cap high), filter mode, code 63 (IBp = IBn = 15.5 uA), from the schematic. It was made for the conveyer with the pmos line units at w=42 l=0.5, the replica line input at l=0.75, the vmid replica's diode at l=0.5 and the park follower's sink at 75 uA (design review H3 and H5), by the headroom bench with `signoff sim signoff/wescaf.toml headroom --corner ss_cold --schematic --samples 0`, which writes this table as `headroom.md` in its run folder. Margin is |Vds| less Vdsat as the device model reports it. Devices meant to run in triode are marked: the mode switches (xs), the comparator (xq), which is disabled in filter mode, the DAC steering switches and logic, and the lower device of each cascode bias stack in the conveyer (xcbnb, xcbpb, xczb). The DAC's bcmp output (xmfbcmp, xmcbcmp) carries no current while the comparator is disabled.
 
 Instances: xc core (xconv is the conveyer inside it), xk copier, xv vmid, xd DAC, xs mode switches, xq comparator.
 
-One device that should be saturated is below its Vdsat: the NMOS cascode of the ncmp output (xc.xconv.xncmp_nc), by 22 mV. In filter mode the comparator is disabled with its input stage off, so ncmp has no DC load and settles near 0.37 V, where the two halves of its class-AB copy meet. Under the 5 uA tone at f0 it swings from rail to rail (0.08 to 1.71 V at tt, from the tone runs in `runs/review/README.md`), so this copy leaves saturation on every cycle in filter mode. Only in oscillator mode does the comparator hold ncmp near 0.7 V. Holding it in filter mode as well raised THD, as the design review records. The least margin among the conveyer's loop devices is 28 mV (the followers' current sinks xsk_n and xsk_p) and 32 mV (the output pair x3_n and x3_p). The strong-inversion mirrors of the zp2 chain (xzum, xzl_n, xzlm, xzp2_n) kept 108 to 129 mV with units of w=2 l=6, and keep 95 to 121 mV with the present units of w=1 l=3 (`signoff sim signoff/wescaf.toml headroom --corner ss_cold --schematic`, run again for this change only), the zu copies 116 mV (pmos) and 194 mV (nmos), and the zu clamp xzu_cl carries no current at this point.
+The bench counts no device below its Vdsat. The least margins are those of the park follower's input (xv.xpfol.xpin, 24 mV), the copier's xps and x3 (28 and 29 mV), the NMOS cascode of the ncmp output (xc.xconv.xncmp_nc, 29 mV; it was 22 mV below its Vdsat with the pmos line units at l=0.75) and the zp2 chain's mirrors xzp2_n and xzlm (34 and 44 mV). The conveyer's loop devices keep 54 mV (the output pair x3_n and x3_p, 32 mV before) and 55 mV (the followers' current sinks xsk_n and xsk_p, 28 mV before). In filter mode the comparator is disabled with its input stage off, so ncmp has no DC load, and under the 5 uA tone at f0 it swings from rail to rail (0.08 to 1.71 V at tt, from the tone runs in `runs/review/README.md`), so its copy leaves saturation on every cycle in filter mode whatever its margin at rest. Holding it in filter mode as well raised THD, as the design review records (R5). The zu clamp xzu_cl carries no current at this point.
 
 | Device | Id (uA) | Vds (V) | Vdsat (V) | Margin (V) | Note |
 |---|---|---|---|---|---|
-| xc.xconv.x1_n | 13.61 | 1.592 | 0.091 | 1.501 |  |
-| xc.xconv.x1_p | 13.61 | 1.592 | 0.091 | 1.501 |  |
-| xc.xconv.x2_n | 15.05 | 1.459 | 0.077 | 1.382 |  |
-| xc.xconv.x2_p | 15.05 | 1.459 | 0.077 | 1.382 |  |
-| xc.xconv.x3_n | 16.87 | 0.121 | 0.089 | 0.032 |  |
-| xc.xconv.x3_p | 16.86 | 0.121 | 0.089 | 0.032 |  |
-| xc.xconv.x4_n | 16.78 | 0.194 | 0.079 | 0.115 |  |
-| xc.xconv.x4_p | 16.80 | 0.194 | 0.079 | 0.115 |  |
+| xc.xconv.x1_n | 13.94 | 1.566 | 0.092 | 1.474 |  |
+| xc.xconv.x1_p | 13.94 | 1.566 | 0.092 | 1.474 |  |
+| xc.xconv.x2_n | 14.93 | 1.486 | 0.077 | 1.409 |  |
+| xc.xconv.x2_p | 14.93 | 1.486 | 0.077 | 1.409 |  |
+| xc.xconv.x3_n | 17.30 | 0.143 | 0.089 | 0.054 |  |
+| xc.xconv.x3_p | 17.31 | 0.143 | 0.089 | 0.054 |  |
+| xc.xconv.x4_n | 17.22 | 0.219 | 0.079 | 0.140 |  |
+| xc.xconv.x4_p | 17.22 | 0.219 | 0.079 | 0.140 |  |
 | xc.xconv.xbd_n | 15.21 | 0.618 | 0.089 | 0.528 |  |
 | xc.xconv.xbd_p | 15.21 | 0.618 | 0.089 | 0.528 |  |
-| xc.xconv.xc3i_n | 16.87 | 0.532 | 0.114 | 0.418 |  |
-| xc.xconv.xc3i_p | 16.86 | 0.532 | 0.114 | 0.418 |  |
-| xc.xconv.xc4i_n | 16.78 | 0.346 | 0.090 | 0.256 |  |
-| xc.xconv.xc4i_p | 16.80 | 0.346 | 0.090 | 0.256 |  |
+| xc.xconv.xc3i_n | 17.30 | 0.485 | 0.116 | 0.369 |  |
+| xc.xconv.xc3i_p | 17.31 | 0.485 | 0.116 | 0.369 |  |
+| xc.xconv.xc4i_n | 17.22 | 0.349 | 0.091 | 0.258 |  |
+| xc.xconv.xc4i_p | 17.22 | 0.349 | 0.091 | 0.258 |  |
 | xc.xconv.xcbk | 3.79 | 0.660 | 0.089 | 0.571 |  |
 | xc.xconv.xcbnb | 3.89 | 0.300 | 0.383 | -0.083 | triode by design |
 | xc.xconv.xcbnt | 3.89 | 0.684 | 0.090 | 0.594 |  |
 | xc.xconv.xcbpb | 3.79 | 0.220 | 0.279 | -0.059 | triode by design |
 | xc.xconv.xcbpt | 3.79 | 0.830 | 0.107 | 0.723 |  |
 | xc.xconv.xcbs | 3.89 | 0.725 | 0.131 | 0.594 |  |
-| xc.xconv.xcr3_n | 16.92 | 0.844 | 0.112 | 0.732 |  |
-| xc.xconv.xcr3_p | 16.91 | 0.844 | 0.111 | 0.732 |  |
-| xc.xconv.xcr3i_n. | 16.92 | 0.347 | 0.090 | 0.257 |  |
-| xc.xconv.xcr3i_p. | 16.91 | 0.347 | 0.090 | 0.256 |  |
-| xc.xconv.xcr4_n | 16.79 | 0.659 | 0.088 | 0.571 |  |
-| xc.xconv.xcr4_p | 16.81 | 0.659 | 0.088 | 0.571 |  |
-| xc.xconv.xcr4i_n. | 16.79 | 0.531 | 0.114 | 0.417 |  |
-| xc.xconv.xcr4i_p. | 16.81 | 0.532 | 0.114 | 0.417 |  |
-| xc.xconv.xm3i_n | 16.87 | 0.212 | 0.091 | 0.121 |  |
-| xc.xconv.xm3i_p | 16.86 | 0.212 | 0.091 | 0.121 |  |
-| xc.xconv.xm4i_n | 16.78 | 0.303 | 0.110 | 0.193 |  |
-| xc.xconv.xm4i_p | 16.80 | 0.303 | 0.110 | 0.193 |  |
-| xc.xconv.xmr3_n | 16.92 | 0.215 | 0.091 | 0.124 |  |
-| xc.xconv.xmr3_p | 16.91 | 0.215 | 0.091 | 0.124 |  |
-| xc.xconv.xmr3i_n. | 16.92 | 0.303 | 0.111 | 0.192 |  |
-| xc.xconv.xmr3i_p. | 16.91 | 0.303 | 0.111 | 0.192 |  |
-| xc.xconv.xmr4_n | 16.79 | 0.306 | 0.110 | 0.196 |  |
-| xc.xconv.xmr4_p | 16.81 | 0.306 | 0.110 | 0.196 |  |
-| xc.xconv.xmr4i_n. | 16.79 | 0.212 | 0.091 | 0.121 |  |
-| xc.xconv.xmr4i_p. | 16.81 | 0.212 | 0.091 | 0.121 |  |
-| xc.xconv.xnc_n0 | 16.92 | 0.303 | 0.111 | 0.193 |  |
-| xc.xconv.xnc_nc | 16.92 | 0.389 | 0.090 | 0.299 |  |
-| xc.xconv.xnc_p0 | 16.84 | 0.215 | 0.091 | 0.124 |  |
-| xc.xconv.xnc_pc | 16.84 | 0.802 | 0.112 | 0.690 |  |
-| xc.xconv.xncmp_n0 | 16.89 | 0.290 | 0.111 | 0.180 |  |
-| xc.xconv.xncmp_nc | 16.89 | 0.077 | 0.099 | -0.022 | below vdsat |
-| xc.xconv.xncmp_p0 | 16.89 | 0.219 | 0.091 | 0.127 |  |
-| xc.xconv.xncmp_pc | 16.89 | 1.123 | 0.109 | 1.014 |  |
-| xc.xconv.xpcn_n0. | 16.80 | 0.304 | 0.110 | 0.193 |  |
-| xc.xconv.xpcn_nc. | 16.80 | 0.389 | 0.090 | 0.299 |  |
-| xc.xconv.xpcn_p0. | 16.90 | 0.215 | 0.091 | 0.124 |  |
-| xc.xconv.xpcn_pc. | 16.90 | 0.801 | 0.112 | 0.689 |  |
+| xc.xconv.xcr3_n | 17.27 | 0.849 | 0.113 | 0.737 |  |
+| xc.xconv.xcr3_p | 17.28 | 0.849 | 0.113 | 0.737 |  |
+| xc.xconv.xcr3i_n. | 17.27 | 0.349 | 0.091 | 0.258 |  |
+| xc.xconv.xcr3i_p. | 17.28 | 0.349 | 0.091 | 0.258 |  |
+| xc.xconv.xcr4_n | 17.23 | 0.709 | 0.089 | 0.620 |  |
+| xc.xconv.xcr4_p | 17.23 | 0.709 | 0.089 | 0.620 |  |
+| xc.xconv.xcr4i_n. | 17.23 | 0.485 | 0.116 | 0.369 |  |
+| xc.xconv.xcr4i_p. | 17.23 | 0.485 | 0.116 | 0.369 |  |
+| xc.xconv.xczb | 3.89 | 0.300 | 0.383 | -0.083 | triode by design |
+| xc.xconv.xczs | 3.89 | 0.725 | 0.131 | 0.594 |  |
+| xc.xconv.xczt | 3.89 | 0.684 | 0.090 | 0.594 |  |
+| xc.xconv.xm3i_n | 17.30 | 0.210 | 0.078 | 0.132 |  |
+| xc.xconv.xm3i_p | 17.31 | 0.210 | 0.078 | 0.132 |  |
+| xc.xconv.xm4i_n | 17.22 | 0.302 | 0.111 | 0.191 |  |
+| xc.xconv.xm4i_p | 17.22 | 0.302 | 0.111 | 0.191 |  |
+| xc.xconv.xmr3_n | 17.27 | 0.209 | 0.078 | 0.131 |  |
+| xc.xconv.xmr3_p | 17.28 | 0.209 | 0.078 | 0.131 |  |
+| xc.xconv.xmr3i_n. | 17.27 | 0.302 | 0.112 | 0.190 |  |
+| xc.xconv.xmr3i_p. | 17.28 | 0.302 | 0.112 | 0.190 |  |
+| xc.xconv.xmr4_n | 17.23 | 0.305 | 0.111 | 0.194 |  |
+| xc.xconv.xmr4_p | 17.23 | 0.305 | 0.111 | 0.194 |  |
+| xc.xconv.xmr4i_n. | 17.23 | 0.210 | 0.078 | 0.132 |  |
+| xc.xconv.xmr4i_p. | 17.23 | 0.210 | 0.078 | 0.132 |  |
+| xc.xconv.xnc_n0 | 17.28 | 0.302 | 0.112 | 0.191 |  |
+| xc.xconv.xnc_nc | 17.28 | 0.390 | 0.091 | 0.299 |  |
+| xc.xconv.xnc_p0 | 17.19 | 0.208 | 0.078 | 0.130 |  |
+| xc.xconv.xnc_pc | 17.19 | 0.808 | 0.113 | 0.696 |  |
+| xc.xconv.xncmp_n0 | 17.26 | 0.297 | 0.112 | 0.186 |  |
+| xc.xconv.xncmp_nc | 17.26 | 0.123 | 0.094 | 0.029 |  |
+| xc.xconv.xncmp_p0 | 17.26 | 0.211 | 0.078 | 0.133 |  |
+| xc.xconv.xncmp_pc | 17.26 | 1.078 | 0.110 | 0.967 |  |
+| xc.xconv.xpcn_n0. | 17.22 | 0.303 | 0.111 | 0.191 |  |
+| xc.xconv.xpcn_nc. | 17.22 | 0.390 | 0.091 | 0.299 |  |
+| xc.xconv.xpcn_p0. | 17.27 | 0.208 | 0.078 | 0.130 |  |
+| xc.xconv.xpcn_pc. | 17.27 | 0.808 | 0.113 | 0.695 |  |
 | xc.xconv.xpd_n | 3.90 | 0.818 | 0.131 | 0.687 |  |
 | xc.xconv.xpd_p | 3.90 | 0.818 | 0.131 | 0.687 |  |
 | xc.xconv.xpf_n | 3.90 | 0.891 | 0.089 | 0.802 |  |
 | xc.xconv.xpf_p | 3.90 | 0.891 | 0.089 | 0.802 |  |
-| xc.xconv.xps_n | 15.05 | 0.251 | 0.131 | 0.120 |  |
-| xc.xconv.xps_p | 15.05 | 0.251 | 0.131 | 0.120 |  |
-| xc.xconv.xsk_n | 13.61 | 0.118 | 0.089 | 0.028 |  |
-| xc.xconv.xsk_p | 13.61 | 0.118 | 0.089 | 0.028 |  |
-| xc.xconv.xzl_is | 9.06 | 0.247 | 0.131 | 0.115 |  |
-| xc.xconv.xzl_n | 4.27 | 0.361 | 0.231 | 0.129 |  |
-| xc.xconv.xzl_nc | 4.27 | 0.446 | 0.057 | 0.389 |  |
-| xc.xconv.xzl_pc | 9.06 | 0.656 | 0.087 | 0.569 |  |
-| xc.xconv.xzlc | 4.79 | 0.450 | 0.059 | 0.392 |  |
-| xc.xconv.xzlm | 4.79 | 0.357 | 0.245 | 0.112 |  |
-| xc.xconv.xzn2_n0. | 16.92 | 0.304 | 0.111 | 0.193 |  |
-| xc.xconv.xzn2_n1. | 16.80 | 0.304 | 0.110 | 0.193 |  |
-| xc.xconv.xzn2_nc. | 33.72 | 0.389 | 0.090 | 0.299 |  |
-| xc.xconv.xzn2_p0. | 16.84 | 0.215 | 0.091 | 0.124 |  |
-| xc.xconv.xzn2_p1. | 16.90 | 0.215 | 0.091 | 0.124 |  |
-| xc.xconv.xzn2_pc. | 33.74 | 0.801 | 0.112 | 0.690 |  |
-| xc.xconv.xzn_n0 | 16.93 | 0.304 | 0.111 | 0.193 |  |
-| xc.xconv.xzn_n1 | 16.80 | 0.304 | 0.110 | 0.194 |  |
-| xc.xconv.xzn_nc | 33.73 | 0.431 | 0.090 | 0.341 |  |
-| xc.xconv.xzn_p0 | 16.83 | 0.215 | 0.091 | 0.124 |  |
-| xc.xconv.xzn_p1 | 16.90 | 0.215 | 0.091 | 0.123 |  |
-| xc.xconv.xzn_pc | 33.73 | 0.759 | 0.112 | 0.647 |  |
-| xc.xconv.xzp1_n0. | 16.91 | 0.304 | 0.111 | 0.193 |  |
-| xc.xconv.xzp1_n1. | 16.78 | 0.304 | 0.110 | 0.193 |  |
-| xc.xconv.xzp1_nc. | 33.69 | 0.389 | 0.090 | 0.299 |  |
-| xc.xconv.xzp1_p0. | 16.85 | 0.215 | 0.091 | 0.124 |  |
-| xc.xconv.xzp1_p1. | 16.92 | 0.215 | 0.091 | 0.124 |  |
-| xc.xconv.xzp1_pc. | 33.77 | 0.801 | 0.112 | 0.689 |  |
-| xc.xconv.xzp2_is. | 4.99 | 0.274 | 0.131 | 0.143 |  |
-| xc.xconv.xzp2_n | 5.34 | 0.353 | 0.245 | 0.108 |  |
-| xc.xconv.xzp2_nc. | 5.34 | 0.490 | 0.060 | 0.430 |  |
-| xc.xconv.xzp2_pc. | 4.99 | 0.592 | 0.070 | 0.522 |  |
-| xc.xconv.xzu_cl | 0.00 | 0.920 | 0.038 | 0.882 |  |
-| xc.xconv.xzu_is | 8.93 | 0.207 | 0.131 | 0.076 |  |
-| xc.xconv.xzu_n0 | 33.89 | 0.305 | 0.111 | 0.194 |  |
-| xc.xconv.xzu_n1 | 33.64 | 0.305 | 0.110 | 0.194 |  |
-| xc.xconv.xzu_nc | 67.53 | 0.485 | 0.089 | 0.395 |  |
-| xc.xconv.xzu_p0 | 33.52 | 0.207 | 0.091 | 0.116 |  |
-| xc.xconv.xzu_p1 | 33.65 | 0.207 | 0.091 | 0.116 |  |
-| xc.xconv.xzu_pc | 76.10 | 0.713 | 0.119 | 0.594 |  |
-| xc.xconv.xzuc | 8.58 | 0.429 | 0.057 | 0.372 |  |
-| xc.xconv.xzum | 8.58 | 0.361 | 0.232 | 0.129 |  |
+| xc.xconv.xps_n | 14.93 | 0.224 | 0.131 | 0.093 |  |
+| xc.xconv.xps_p | 14.93 | 0.224 | 0.131 | 0.093 |  |
+| xc.xconv.xrc | 3.92 | 0.582 | 0.132 | 0.450 |  |
+| xc.xconv.xrkc | 3.92 | 0.932 | 0.089 | 0.844 |  |
+| xc.xconv.xrkq | 3.79 | 0.667 | 0.089 | 0.578 |  |
+| xc.xconv.xrm | 7.72 | 0.195 | 0.112 | 0.083 |  |
+| xc.xconv.xrq | 3.79 | 0.848 | 0.128 | 0.720 |  |
+| xc.xconv.xsk_n | 13.94 | 0.144 | 0.089 | 0.055 |  |
+| xc.xconv.xsk_p | 13.94 | 0.144 | 0.089 | 0.055 |  |
+| xc.xconv.xzl_is | 12.02 | 0.226 | 0.131 | 0.094 |  |
+| xc.xconv.xzl_n | 5.33 | 0.353 | 0.268 | 0.085 |  |
+| xc.xconv.xzl_nc | 5.33 | 0.545 | 0.060 | 0.485 |  |
+| xc.xconv.xzl_pc | 12.02 | 0.585 | 0.099 | 0.486 |  |
+| xc.xconv.xzlc | 6.69 | 0.554 | 0.064 | 0.490 |  |
+| xc.xconv.xzlm | 6.69 | 0.344 | 0.300 | 0.044 |  |
+| xc.xconv.xzn2_n0. | 17.28 | 0.303 | 0.112 | 0.191 |  |
+| xc.xconv.xzn2_n1. | 17.22 | 0.303 | 0.111 | 0.191 |  |
+| xc.xconv.xzn2_nc. | 34.50 | 0.390 | 0.091 | 0.299 |  |
+| xc.xconv.xzn2_p0. | 17.19 | 0.208 | 0.078 | 0.130 |  |
+| xc.xconv.xzn2_p1. | 17.27 | 0.208 | 0.078 | 0.130 |  |
+| xc.xconv.xzn2_pc. | 34.47 | 0.808 | 0.113 | 0.696 |  |
+| xc.xconv.xzn_n0 | 17.28 | 0.305 | 0.112 | 0.193 |  |
+| xc.xconv.xzn_n1 | 16.35 | 0.305 | 0.111 | 0.193 |  |
+| xc.xconv.xzn_nc | 33.63 | 0.459 | 0.089 | 0.370 |  |
+| xc.xconv.xzn_p0 | 17.21 | 0.209 | 0.078 | 0.131 |  |
+| xc.xconv.xzn_p1 | 16.42 | 0.209 | 0.078 | 0.131 |  |
+| xc.xconv.xzn_pc | 33.63 | 0.737 | 0.112 | 0.624 |  |
+| xc.xconv.xzp1_n0. | 17.28 | 0.303 | 0.112 | 0.191 |  |
+| xc.xconv.xzp1_n1. | 17.22 | 0.303 | 0.111 | 0.191 |  |
+| xc.xconv.xzp1_nc. | 34.50 | 0.390 | 0.091 | 0.299 |  |
+| xc.xconv.xzp1_p0. | 17.19 | 0.208 | 0.078 | 0.130 |  |
+| xc.xconv.xzp1_p1. | 17.27 | 0.208 | 0.078 | 0.130 |  |
+| xc.xconv.xzp1_pc. | 34.46 | 0.808 | 0.113 | 0.695 |  |
+| xc.xconv.xzp2_is. | 6.95 | 0.253 | 0.131 | 0.122 |  |
+| xc.xconv.xzp2_n | 7.99 | 0.337 | 0.303 | 0.034 |  |
+| xc.xconv.xzp2_nc. | 7.99 | 0.527 | 0.068 | 0.458 |  |
+| xc.xconv.xzp2_pc. | 6.95 | 0.592 | 0.079 | 0.513 |  |
+| xc.xconv.xzu_cl | 0.00 | 0.853 | 0.039 | 0.814 |  |
+| xc.xconv.xzu_is | 11.87 | 0.198 | 0.131 | 0.067 |  |
+| xc.xconv.xzu_n0 | 34.63 | 0.304 | 0.112 | 0.192 |  |
+| xc.xconv.xzu_n1 | 34.52 | 0.304 | 0.112 | 0.193 |  |
+| xc.xconv.xzu_nc | 69.15 | 0.552 | 0.090 | 0.463 |  |
+| xc.xconv.xzu_p0 | 33.93 | 0.198 | 0.078 | 0.120 |  |
+| xc.xconv.xzu_p1 | 34.09 | 0.198 | 0.078 | 0.120 |  |
+| xc.xconv.xzu_pc | 79.89 | 0.655 | 0.122 | 0.533 |  |
+| xc.xconv.xzuc | 10.74 | 0.503 | 0.060 | 0.443 |  |
+| xc.xconv.xzum | 10.74 | 0.353 | 0.269 | 0.084 |  |
 | xd.xcn0 | 0.15 | 0.708 | 0.044 | 0.664 |  |
 | xd.xcn1 | 0.31 | 0.683 | 0.044 | 0.639 |  |
 | xd.xcn2 | 0.61 | 0.657 | 0.044 | 0.613 |  |
@@ -163,30 +171,30 @@ One device that should be saturated is below its Vdsat: the NMOS cascode of the 
 | xd.xmt7 | 3.02 | 0.589 | 0.058 | 0.532 |  |
 | xd.xmt8 | 3.02 | 0.377 | 0.255 | 0.122 |  |
 | xd.xmt9 | 3.02 | 0.569 | 0.058 | 0.511 |  |
-| xd.xsn0a | 0.15 | 0.066 | 0.050 | 0.016 |  |
-| xd.xsn0b | 0.00 | 0.684 | 0.035 | 0.649 |  |
-| xd.xsn1a | 0.31 | 0.089 | 0.057 | 0.031 |  |
-| xd.xsn1b | 0.00 | 0.707 | 0.035 | 0.672 |  |
-| xd.xsn2a | 0.61 | 0.115 | 0.069 | 0.046 |  |
-| xd.xsn2b | 0.00 | 0.732 | 0.035 | 0.698 |  |
-| xd.xsn3a | 1.23 | 0.144 | 0.086 | 0.058 |  |
-| xd.xsn3b | 0.00 | 0.762 | 0.035 | 0.727 |  |
-| xd.xsn4a | 2.46 | 0.179 | 0.111 | 0.069 |  |
-| xd.xsn4b | 0.00 | 0.797 | 0.035 | 0.763 |  |
-| xd.xsn5a | 4.92 | 0.222 | 0.145 | 0.077 |  |
-| xd.xsn5b | 0.00 | 0.841 | 0.035 | 0.806 |  |
-| xd.xsp0a | 0.15 | 0.066 | 0.050 | 0.016 |  |
-| xd.xsp0b | 0.00 | 0.684 | 0.035 | 0.649 |  |
-| xd.xsp1a | 0.31 | 0.089 | 0.057 | 0.031 |  |
-| xd.xsp1b | 0.00 | 0.707 | 0.035 | 0.672 |  |
-| xd.xsp2a | 0.61 | 0.115 | 0.069 | 0.046 |  |
-| xd.xsp2b | 0.00 | 0.732 | 0.035 | 0.698 |  |
-| xd.xsp3a | 1.23 | 0.144 | 0.086 | 0.058 |  |
-| xd.xsp3b | 0.00 | 0.762 | 0.035 | 0.727 |  |
-| xd.xsp4a | 2.46 | 0.179 | 0.111 | 0.069 |  |
-| xd.xsp4b | 0.00 | 0.797 | 0.035 | 0.763 |  |
-| xd.xsp5a | 4.92 | 0.222 | 0.145 | 0.077 |  |
-| xd.xsp5b | 0.00 | 0.841 | 0.035 | 0.806 |  |
+| xd.xsn0a | 0.15 | 0.066 | 0.050 | 0.016 | triode by design |
+| xd.xsn0b | 0.00 | 0.684 | 0.035 | 0.649 | triode by design |
+| xd.xsn1a | 0.31 | 0.089 | 0.057 | 0.031 | triode by design |
+| xd.xsn1b | 0.00 | 0.707 | 0.035 | 0.672 | triode by design |
+| xd.xsn2a | 0.61 | 0.115 | 0.069 | 0.046 | triode by design |
+| xd.xsn2b | 0.00 | 0.732 | 0.035 | 0.698 | triode by design |
+| xd.xsn3a | 1.23 | 0.144 | 0.086 | 0.058 | triode by design |
+| xd.xsn3b | 0.00 | 0.762 | 0.035 | 0.727 | triode by design |
+| xd.xsn4a | 2.46 | 0.179 | 0.111 | 0.069 | triode by design |
+| xd.xsn4b | 0.00 | 0.797 | 0.035 | 0.763 | triode by design |
+| xd.xsn5a | 4.92 | 0.222 | 0.145 | 0.077 | triode by design |
+| xd.xsn5b | 0.00 | 0.841 | 0.035 | 0.806 | triode by design |
+| xd.xsp0a | 0.15 | 0.066 | 0.050 | 0.016 | triode by design |
+| xd.xsp0b | 0.00 | 0.684 | 0.035 | 0.649 | triode by design |
+| xd.xsp1a | 0.31 | 0.089 | 0.057 | 0.031 | triode by design |
+| xd.xsp1b | 0.00 | 0.707 | 0.035 | 0.672 | triode by design |
+| xd.xsp2a | 0.61 | 0.115 | 0.069 | 0.046 | triode by design |
+| xd.xsp2b | 0.00 | 0.732 | 0.035 | 0.698 | triode by design |
+| xd.xsp3a | 1.23 | 0.144 | 0.086 | 0.058 | triode by design |
+| xd.xsp3b | 0.00 | 0.762 | 0.035 | 0.727 | triode by design |
+| xd.xsp4a | 2.46 | 0.179 | 0.111 | 0.069 | triode by design |
+| xd.xsp4b | 0.00 | 0.797 | 0.035 | 0.763 | triode by design |
+| xd.xsp5a | 4.92 | 0.222 | 0.145 | 0.077 | triode by design |
+| xd.xsp5b | 0.00 | 0.841 | 0.035 | 0.806 | triode by design |
 | xd.xst0 | 0.00 | 0.146 | 0.035 | 0.111 | triode by design |
 | xd.xst0a | 0.15 | 0.002 | 0.216 | -0.215 | triode by design |
 | xd.xst0b | 0.00 | 0.924 | 0.034 | 0.890 | triode by design |
@@ -514,45 +522,45 @@ One device that should be saturated is below its Vdsat: the NMOS cascode of the 
 | xd.xuto_7 | 0.15 | 0.313 | 0.173 | 0.140 |  |
 | xd.xuto_8 | 0.15 | 0.313 | 0.173 | 0.140 |  |
 | xd.xuto_9 | 0.15 | 0.313 | 0.173 | 0.140 |  |
-| xk.x1 | 9.66 | 1.479 | 0.076 | 1.403 |  |
-| xk.x2 | 9.62 | 1.539 | 0.064 | 1.475 |  |
-| xk.x3 | 10.08 | 0.129 | 0.076 | 0.053 |  |
-| xk.x4 | 10.05 | 0.280 | 0.064 | 0.215 |  |
+| xk.x1 | 9.71 | 1.453 | 0.076 | 1.376 |  |
+| xk.x2 | 9.34 | 1.564 | 0.063 | 1.501 |  |
+| xk.x3 | 9.87 | 0.106 | 0.076 | 0.029 |  |
+| xk.x4 | 9.82 | 0.306 | 0.064 | 0.242 |  |
 | xk.xbd | 10.26 | 0.595 | 0.076 | 0.519 |  |
-| xk.xc3i | 10.08 | 0.414 | 0.062 | 0.352 |  |
-| xk.xc4i | 10.05 | 0.390 | 0.074 | 0.316 |  |
+| xk.xc3i | 9.87 | 0.412 | 0.062 | 0.350 |  |
+| xk.xc4i | 9.82 | 0.387 | 0.073 | 0.314 |  |
 | xk.xcbk | 2.59 | 0.719 | 0.076 | 0.643 |  |
 | xk.xcbnb | 2.66 | 0.247 | 0.318 | -0.071 | triode by design |
 | xk.xcbnt | 2.66 | 0.656 | 0.077 | 0.578 |  |
 | xk.xcbpb | 2.59 | 0.191 | 0.236 | -0.045 | triode by design |
 | xk.xcbpt | 2.59 | 0.799 | 0.092 | 0.707 |  |
 | xk.xcbs | 2.66 | 0.806 | 0.117 | 0.689 |  |
-| xk.xcr3 | 10.13 | 0.817 | 0.060 | 0.757 |  |
-| xk.xcr3i | 10.13 | 0.391 | 0.074 | 0.316 |  |
-| xk.xcr4 | 10.06 | 0.735 | 0.072 | 0.663 |  |
-| xk.xcr4i | 10.06 | 0.524 | 0.093 | 0.431 |  |
-| xk.xm3i | 10.08 | 0.240 | 0.051 | 0.188 |  |
-| xk.xm4i | 10.05 | 0.257 | 0.094 | 0.163 |  |
-| xk.xmr3 | 10.13 | 0.245 | 0.051 | 0.194 |  |
-| xk.xmr3i | 10.13 | 0.256 | 0.094 | 0.162 |  |
-| xk.xmr4 | 10.06 | 0.260 | 0.094 | 0.166 |  |
-| xk.xmr4i | 10.06 | 0.191 | 0.075 | 0.116 |  |
-| xk.xo1_n | 10.14 | 0.258 | 0.094 | 0.164 |  |
-| xk.xo1_nc | 10.14 | 0.585 | 0.073 | 0.512 |  |
-| xk.xo1_p | 10.08 | 0.193 | 0.075 | 0.117 |  |
-| xk.xo1_pc | 10.08 | 0.673 | 0.092 | 0.581 |  |
-| xk.xo2_n | 10.13 | 0.257 | 0.094 | 0.163 |  |
-| xk.xo2_nc | 10.13 | 0.436 | 0.074 | 0.362 |  |
-| xk.xo2_p | 10.10 | 0.194 | 0.075 | 0.119 |  |
-| xk.xo2_pc | 10.10 | 0.822 | 0.090 | 0.732 |  |
-| xk.xo3_n | 10.13 | 0.257 | 0.094 | 0.163 |  |
-| xk.xo3_nc | 10.13 | 0.436 | 0.074 | 0.362 |  |
-| xk.xo3_p | 10.10 | 0.194 | 0.075 | 0.119 |  |
-| xk.xo3_pc | 10.10 | 0.822 | 0.090 | 0.732 |  |
+| xk.xcr3 | 9.92 | 0.817 | 0.059 | 0.758 |  |
+| xk.xcr3i | 9.92 | 0.388 | 0.074 | 0.315 |  |
+| xk.xcr4 | 9.83 | 0.735 | 0.071 | 0.664 |  |
+| xk.xcr4i | 9.83 | 0.521 | 0.092 | 0.429 |  |
+| xk.xm3i | 9.87 | 0.241 | 0.051 | 0.189 |  |
+| xk.xm4i | 9.82 | 0.258 | 0.093 | 0.165 |  |
+| xk.xmr3 | 9.92 | 0.246 | 0.051 | 0.195 |  |
+| xk.xmr3i | 9.92 | 0.257 | 0.094 | 0.164 |  |
+| xk.xmr4 | 9.83 | 0.261 | 0.093 | 0.168 |  |
+| xk.xmr4i | 9.83 | 0.192 | 0.075 | 0.118 |  |
+| xk.xo1_n | 9.93 | 0.259 | 0.094 | 0.166 |  |
+| xk.xo1_nc | 9.93 | 0.611 | 0.072 | 0.539 |  |
+| xk.xo1_p | 9.85 | 0.194 | 0.075 | 0.119 |  |
+| xk.xo1_pc | 9.85 | 0.645 | 0.091 | 0.554 |  |
+| xk.xo2_n | 9.93 | 0.258 | 0.094 | 0.164 |  |
+| xk.xo2_nc | 9.93 | 0.435 | 0.073 | 0.362 |  |
+| xk.xo2_p | 9.87 | 0.196 | 0.075 | 0.121 |  |
+| xk.xo2_pc | 9.87 | 0.821 | 0.089 | 0.732 |  |
+| xk.xo3_n | 9.93 | 0.258 | 0.094 | 0.164 |  |
+| xk.xo3_nc | 9.93 | 0.435 | 0.073 | 0.361 |  |
+| xk.xo3_p | 9.87 | 0.196 | 0.075 | 0.121 |  |
+| xk.xo3_pc | 9.87 | 0.821 | 0.089 | 0.732 |  |
 | xk.xpd | 2.66 | 0.796 | 0.117 | 0.678 |  |
 | xk.xpf | 2.66 | 0.914 | 0.076 | 0.838 |  |
-| xk.xps | 9.62 | 0.170 | 0.118 | 0.053 |  |
-| xk.xsk | 9.66 | 0.231 | 0.076 | 0.154 |  |
+| xk.xps | 9.34 | 0.146 | 0.118 | 0.028 |  |
+| xk.xsk | 9.71 | 0.257 | 0.076 | 0.181 |  |
 | xq.xb0 | 0.00 | 0.000 | 0.030 | -0.030 | triode by design |
 | xq.xb1 | 0.00 | 0.000 | 0.030 | -0.030 | triode by design |
 | xq.xb2 | 0.00 | 0.000 | 0.030 | -0.030 | triode by design |
@@ -569,22 +577,22 @@ One device that should be saturated is below its Vdsat: the NMOS cascode of the 
 | xq.xdy | 0.00 | 0.000 | 0.031 | -0.031 | triode by design |
 | xq.xen1n | 0.00 | 1.710 | 0.034 | 1.676 | triode by design |
 | xq.xen1p | 0.00 | 0.000 | 0.598 | -0.598 | triode by design |
-| xq.xfront.xdx | 0.00 | 0.197 | 0.031 | 0.166 | triode by design |
+| xq.xfront.xdx | 0.00 | 0.196 | 0.031 | 0.165 | triode by design |
 | xq.xfront.xload | 0.00 | 1.710 | 0.028 | 1.682 | triode by design |
-| xq.xfront.xm1 | 0.00 | 1.145 | 0.032 | 1.113 | triode by design |
+| xq.xfront.xm1 | 0.00 | 1.094 | 0.032 | 1.062 | triode by design |
 | xq.xfront.xm2 | 0.00 | 0.000 | 0.030 | -0.030 | triode by design |
 | xq.xfront.xoff | 0.00 | 0.000 | 0.320 | -0.320 | triode by design |
-| xq.xfront.xsink0. | 0.00 | 0.368 | 0.030 | 0.338 | triode by design |
-| xq.xfront.xsink1. | 0.00 | 0.368 | 0.030 | 0.338 | triode by design |
-| xq.xfront.xsink2. | 0.00 | 0.368 | 0.030 | 0.338 | triode by design |
-| xq.xfront.xsink3. | 0.00 | 0.368 | 0.030 | 0.338 | triode by design |
-| xq.xfront.xsink4. | 0.00 | 0.368 | 0.030 | 0.338 | triode by design |
-| xq.xfront.xsink5. | 0.00 | 0.368 | 0.030 | 0.338 | triode by design |
+| xq.xfront.xsink0. | 0.00 | 0.421 | 0.030 | 0.391 | triode by design |
+| xq.xfront.xsink1. | 0.00 | 0.421 | 0.030 | 0.391 | triode by design |
+| xq.xfront.xsink2. | 0.00 | 0.421 | 0.030 | 0.391 | triode by design |
+| xq.xfront.xsink3. | 0.00 | 0.421 | 0.030 | 0.391 | triode by design |
+| xq.xfront.xsink4. | 0.00 | 0.421 | 0.030 | 0.391 | triode by design |
+| xq.xfront.xsink5. | 0.00 | 0.421 | 0.030 | 0.391 | triode by design |
 | xq.xi1n | 0.00 | 0.000 | 0.528 | -0.528 | triode by design |
 | xq.xi1p | 0.00 | 1.710 | 0.033 | 1.677 | triode by design |
 | xq.xi2n | 0.00 | 1.710 | 0.034 | 1.676 | triode by design |
 | xq.xi2p | 0.00 | 0.000 | 0.598 | -0.598 | triode by design |
-| xq.xi3n | 0.00 | 0.000 | 0.291 | -0.291 | triode by design |
+| xq.xi3n | 0.00 | 0.000 | 0.329 | -0.329 | triode by design |
 | xq.xi3p | 0.00 | 1.710 | 0.034 | 1.676 | triode by design |
 | xq.xna0 | 0.00 | 0.000 | 0.030 | -0.030 | triode by design |
 | xq.xna1 | 0.00 | 0.000 | 0.030 | -0.030 | triode by design |
@@ -613,38 +621,38 @@ One device that should be saturated is below its Vdsat: the NMOS cascode of the 
 | xs.xnor3p | 0.00 | 1.245 | 0.034 | 1.211 | triode by design |
 | xs.xnor4n | 0.00 | 0.000 | 0.034 | -0.034 | triode by design |
 | xs.xnor4p | 0.00 | 0.465 | 0.037 | 0.428 | triode by design |
-| xs.xs1n | 0.03 | 0.000 | 0.124 | -0.124 | triode by design |
-| xs.xs1p | 0.02 | 0.000 | 0.128 | -0.128 | triode by design |
-| xs.xs2n | 0.00 | 0.000 | 0.035 | -0.035 | triode by design |
-| xs.xs2p | 0.00 | 0.000 | 0.035 | -0.035 | triode by design |
-| xs.xs3n | 0.19 | 0.001 | 0.122 | -0.121 | triode by design |
-| xs.xs3p | 0.15 | 0.001 | 0.138 | -0.138 | triode by design |
-| xs.xs4n | 0.00 | 0.000 | 0.035 | -0.035 | triode by design |
-| xs.xs4p | 0.00 | 0.000 | 0.036 | -0.036 | triode by design |
-| xs.xs5n | 0.00 | 0.000 | 0.192 | -0.192 | triode by design |
-| xs.xs5p | 0.00 | 0.000 | 0.058 | -0.058 | triode by design |
-| xs.xs6n | 0.00 | 0.109 | 0.035 | 0.074 | triode by design |
-| xs.xs6p | 0.00 | 0.109 | 0.035 | 0.074 | triode by design |
-| xs.xs7n | 0.00 | 0.260 | 0.035 | 0.225 | triode by design |
-| xs.xs7p | 0.00 | 0.260 | 0.036 | 0.224 | triode by design |
+| xs.xs1n | 0.04 | 0.000 | 0.106 | -0.106 | triode by design |
+| xs.xs1p | 0.05 | 0.000 | 0.151 | -0.151 | triode by design |
+| xs.xs2n | 0.00 | 0.004 | 0.035 | -0.032 | triode by design |
+| xs.xs2p | 0.00 | 0.004 | 0.035 | -0.032 | triode by design |
+| xs.xs3n | 0.48 | 0.003 | 0.108 | -0.105 | triode by design |
+| xs.xs3p | 0.57 | 0.003 | 0.158 | -0.155 | triode by design |
+| xs.xs4n | 0.00 | 0.006 | 0.035 | -0.029 | triode by design |
+| xs.xs4p | 0.00 | 0.006 | 0.036 | -0.030 | triode by design |
+| xs.xs5n | 0.00 | 0.000 | 0.176 | -0.176 | triode by design |
+| xs.xs5p | 0.00 | 0.000 | 0.071 | -0.071 | triode by design |
+| xs.xs6n | 0.00 | 0.104 | 0.035 | 0.069 | triode by design |
+| xs.xs6p | 0.00 | 0.104 | 0.035 | 0.068 | triode by design |
+| xs.xs7n | 0.00 | 0.254 | 0.035 | 0.219 | triode by design |
+| xs.xs7p | 0.00 | 0.254 | 0.036 | 0.218 | triode by design |
 | xv.xbias | 10.26 | 0.628 | 0.097 | 0.531 |  |
-| xv.xbot | 4.98 | 0.695 | 0.064 | 0.631 |  |
-| xv.xbotsrc | 4.73 | 1.015 | 0.111 | 0.904 |  |
+| xv.xbot | 5.04 | 0.696 | 0.065 | 0.631 |  |
+| xv.xbotsrc | 4.73 | 1.014 | 0.111 | 0.903 |  |
 | xv.xfeed | 4.63 | 0.925 | 0.095 | 0.830 |  |
-| xv.xksrc | 9.26 | 0.714 | 0.111 | 0.603 |  |
+| xv.xksrc | 9.24 | 0.692 | 0.111 | 0.581 |  |
 | xv.xpbias | 4.63 | 0.785 | 0.111 | 0.674 |  |
-| xv.xpfol.xpin | 4.57 | 0.216 | 0.055 | 0.161 |  |
-| xv.xpfol.xpshunt. | 13.28 | 0.865 | 0.058 | 0.808 |  |
-| xv.xpfol.xpsink | 26.76 | 0.845 | 0.097 | 0.747 |  |
-| xv.xpfol.xpsrc | 4.57 | 0.649 | 0.111 | 0.538 |  |
+| xv.xpfol.xpin | 4.62 | 0.081 | 0.057 | 0.024 |  |
+| xv.xpfol.xpshunt. | 67.80 | 0.842 | 0.117 | 0.725 |  |
+| xv.xpfol.xpsink | 80.62 | 0.867 | 0.097 | 0.770 |  |
+| xv.xpfol.xpsrc | 4.62 | 0.762 | 0.111 | 0.651 |  |
 | xv.xshdiode | 0.70 | 0.620 | 0.085 | 0.535 |  |
 | xv.xshfeed | 0.70 | 1.090 | 0.132 | 0.958 |  |
-| xv.xshift | 0.64 | 0.604 | 0.066 | 0.538 |  |
-| xv.xshsink | 0.73 | 0.809 | 0.085 | 0.724 |  |
-| xv.xshsrc | 0.64 | 0.297 | 0.132 | 0.165 |  |
-| xv.xtop | 4.98 | 0.750 | 0.094 | 0.656 |  |
-| xv.xtopsink | 4.65 | 0.960 | 0.095 | 0.865 |  |
-| xv.xvfol.xvin | 9.24 | 0.177 | 0.055 | 0.122 |  |
-| xv.xvfol.xvshunt. | 151.98 | 0.866 | 0.075 | 0.791 |  |
-| xv.xvfol.xvsink | 161.31 | 0.844 | 0.097 | 0.747 |  |
-| xv.xvfol.xvsrc | 9.24 | 0.689 | 0.111 | 0.578 |  |
+| xv.xshift | 0.64 | 0.603 | 0.065 | 0.538 |  |
+| xv.xshsink | 0.73 | 0.837 | 0.085 | 0.752 |  |
+| xv.xshsrc | 0.64 | 0.269 | 0.132 | 0.137 |  |
+| xv.xtop | 5.08 | 0.690 | 0.075 | 0.615 |  |
+| xv.xtopsink | 4.68 | 1.020 | 0.095 | 0.925 |  |
+| xv.xvfol.xvin | 9.24 | 0.149 | 0.056 | 0.093 |  |
+| xv.xvfol.xvshunt. | 152.50 | 0.839 | 0.075 | 0.763 |  |
+| xv.xvfol.xvsink | 161.82 | 0.871 | 0.097 | 0.774 |  |
+| xv.xvfol.xvsrc | 9.24 | 0.690 | 0.111 | 0.579 |  |

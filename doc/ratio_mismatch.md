@@ -21,9 +21,9 @@ Every f0 of that interval lies within 1.90 to 2.10 MHz when
 
     f_top / 2.10 MHz <= r <= f_top / (1.90 MHz (1 + s)).
 
-The lower edge is 0.8631. At the mean step of 1.073 percent measured from code 32 to 33 at tt, the upper edge is 0.9438, so the band is 8.9 percent of its centre wide. Note that the calibrated oscillator can lie below T / (2 W) = 1.797 MHz, because the step exceeds 1 / T (0.87 percent) at every sample.
+The lower edge is 0.8631. At the mean step of 1.097 percent measured from code 32 to 33 at tt, the upper edge is 0.9436, so the band is 8.9 percent of its centre wide. Note that the calibrated oscillator can lie below T / (2 W) = 1.797 MHz, because the step exceeds 1 / T (0.87 percent) at every sample at tt and at most samples at fs_hot (the least there is 0.823 percent).
 
-The band holds when the count rises with code and the search ends on a code other than 0 or 63. It takes the ratio and the step at the calibrated code to be those at codes 32 and 33. The calibrated codes of the trim bench are 28 at tt and 30 at fs_hot.
+The band holds when the count rises with code and the search ends on a code other than 0 or 63. It takes the ratio and the step at the calibrated code to be those at codes 32 and 33. The calibrated codes of the trim bench are 28 at tt and 31 at fs_hot.
 
 A sample is counted outside when its ratio lies outside the band computed with its own step. Such a sample leaves f0 out of limits for part of its interval of f_osc, so the count is the share that can fail, not the share that must.
 
@@ -46,19 +46,19 @@ and then `python3 bench/ratio.py build/ratio/spec/values.csv`, which prints the 
 
 ## Results
 
-The record is of the core with the pmos copies' cascodes biased from a replica line input, the zp2 chain's window at 0.4 ibn, zn's copy of ixp at 0.95 and zp2's gain at 1.15 (design review H1, H2 and R8, `runs/lag/README.md`). It ran with `-j 5` and took 33 minutes of wall time, with the trim bench at five corners beside it.
+The record is of the final core: the pmos copies' cascodes biased from a replica line input, the zp2 chain's window at 0.4 ibn, zn's copy of ixp at 0.95 and zp2's gain at 1.15 (design review H1, H2 and R8, `runs/lag/README.md`), the pmos line units at l=0.5 with the replica line input at l=0.75 (design review H5, `runs/h5/README.md`), and the park follower's sink at 75 uA with its capacitor at 1.57 pF (design review H3, `runs/kick/README.md`). It ran with `-j 3` and took 25 minutes of wall time, beside other single-threaded runs.
 
 | Figure | tt | fs_hot |
 |---|---|---|
 | Samples (seeds 1 to 50) | 50 | 50 |
-| Ratio, mean | 0.8878 | 0.9335 |
-| Ratio, sigma | 0.0142 (1.60 % of the mean) | 0.0138 (1.48 %) |
-| Ratio, least and greatest | 0.8556, 0.9236 | 0.9019, 0.9628 |
-| Step from code 32 to 33, mean and greatest | 1.073 %, 1.166 % | 0.912 %, 1.055 % |
-| Band at the mean step | 0.8631 to 0.9438 | 0.8631 to 0.9453 |
-| Calibrated f0, least and greatest bound over the samples | 1.941 MHz, 2.118 MHz | 1.865 MHz, 2.010 MHz |
-| Samples outside their band | 1 of 50 (2 %) | 9 of 50 (18 %) |
+| Ratio, mean | 0.8908 | 0.9091 |
+| Ratio, sigma | 0.0144 (1.62 % of the mean) | 0.0172 (1.89 %) |
+| Ratio, least and greatest | 0.8603, 0.9214 | 0.8678, 0.9441 |
+| Step from code 32 to 33, mean and greatest | 1.097 %, 1.243 % | 0.959 %, 1.121 % |
+| Band at the mean step | 0.8631 to 0.9436 | 0.8631 to 0.9449 |
+| Calibrated f0, least and greatest bound over the samples | 1.946 MHz, 2.107 MHz | 1.904 MHz, 2.089 MHz |
+| Samples outside their band | 2 of 50 (4 %) | 0 of 50 (0 %) |
 
-Every sample of both corners oscillated. At tt the mean lies 1.74 sigma above the lower edge of the band and 3.95 sigma below its upper one. At fs_hot the ratio runs 5 % higher, and its mean lies 0.86 sigma below the upper edge, so up to 18 % of the samples there can calibrate below 1.90 MHz. The two corners' spreads together cover 0.856 to 0.963, wider than any band of one target (8.9 %). A target of 116 leaves 3 of 50 outside at tt and 5 of 50 at fs_hot, and 114 leaves 1 and 19. The target stays 115, which puts the nominal calibrated f0 of the five sign-off corners at 1.945 to 2.021 MHz (trim bench, `runs/lag/README.md`).
+Every sample of both corners oscillated. At tt the mean lies 1.92 sigma above the lower edge of the band and 3.66 sigma below its upper one; samples 10 and 42 (ratios 0.8603 and 0.8606) can calibrate up to 2.107 MHz. At fs_hot the mean lies 2.67 sigma above the lower edge and 2.08 sigma below the upper one, and no sample leaves the band. The mean at fs_hot now runs 2.1 % above that of tt, against 5.1 % with the pmos line units at l=0.75. A target of 114 leaves 0 of 50 outside at tt and 2 at fs_hot, 116 leaves 3 and 1, and 113 leaves 0 and 3. The target stays 115, which leaves 2 of the 100 samples outside, as 114 does, and puts the nominal calibrated f0 of the five sign-off corners at 1.988 to 2.011 MHz (trim bench, `runs/h5/README.md`).
 
-The earlier record, of the core before the replica bias (chain window 0.3 ibn, zn's copy of ixp at 1), gave a mean of 0.9047 and a sigma of 1.43 percent at tt with none of 50 outside the band of the target 115, and was not run at fs_hot. With the chain's units at w=2 l=6, 50 samples at tt gave a mean of 0.8662 and a sigma of 1.92 percent, and the target was 110 (`runs/chainpole/README.md`).
+The earlier record, of the core of commit b81677a (pmos line units at l=0.75, park sink at 25 uA), gave a mean of 0.8878 and a sigma of 1.60 % at tt with 1 of 50 outside the band, and 0.9335 and 1.48 % at fs_hot with 9 of 50 outside. The same core with the park follower's sink at 75 uA but its capacitor still at 0.45 pF gave 0.8904 and 1.44 % at tt (2 outside) and 0.9085 and 1.73 % at fs_hot (0 outside). Before the replica bias (chain window 0.3 ibn, zn's copy of ixp at 1) the mean was 0.9047 and the sigma 1.43 percent at tt with none of 50 outside, not run at fs_hot. With the chain's units at w=2 l=6, 50 samples at tt gave a mean of 0.8662 and a sigma of 1.92 percent, and the target was 110 (`runs/chainpole/README.md`).

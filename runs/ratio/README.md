@@ -42,3 +42,31 @@ The statistics that `bench/ratio.py` printed with the target at 115:
 With the target at 116 it printed a band of 0.87054 to 0.95183, an f0 span of 1.9426 to 2.0955 MHz and 0 of 50 outside.
 
 The earlier record, of the core with the chain's units at w=2 l=6 and the kick released at 2 us, gave a mean of 0.86616, a sigma of 0.01662, a least of 0.82939 and a greatest of 0.89394, with 3 of 50 outside the band of the target 111 (samples 20, 22 and 39).
+
+## Run of the final core at tt and fs_hot
+
+    make ratio-mismatch
+
+now runs `signoff sim runs/ratio/wescaf_ratio.toml ratio --corner tt,fs_hot --samples 50 -j 3 --out build/ratio` and then `python3 bench/ratio.py build/ratio/spec/values.csv`. The run on the core with the pmos line units at l=0.5 and the park follower's sink at 75 uA with its 1.57 pF capacitor took 25 minutes of wall time. Its table (`build/ratio/spec/table.md`):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| oscillator to filter frequency ratio at code 32, mismatch | no limit | 0.88621 |  | tt sample 1 | 0.86034 | 0.94408 | measured on the schematic (stretch) |
+| oscillator frequency step from code 32 to 33, mismatch | no limit | 1.056 | % | tt sample 1 | 0.823 | 1.243 | measured on the schematic (stretch) |
+
+`bench/ratio.py` printed, with the target at 115:
+
+| Figure | tt | fs_hot |
+|---|---|---|
+| samples | 50 | 50 |
+| osc_ratio_mean | 0.89077 | 0.90908 |
+| osc_ratio_sigma | 0.01444 | 0.01722 |
+| osc_ratio_least | 0.86034 | 0.86784 |
+| osc_ratio_greatest | 0.92137 | 0.94408 |
+| osc_step_pct_mean | 1.097 | 0.9592 |
+| osc_step_pct_greatest | 1.243 | 1.121 |
+| band_at_mean_step | 0.8631 to 0.9436 | 0.8631 to 0.94488 |
+| f0_mhz_span | 1.9463 to 2.1067 | 1.9041 to 2.0885 |
+| outside | 2 of 50 (4 %) | 0 of 50 (0 %) |
+
+`ratio.summary` on the same values with targets of 113, 114 and 116 leaves 0, 0 and 3 samples outside at tt and 3, 2 and 1 at fs_hot. A run of the same core with the park follower's capacitor still at 0.45 pF, just before, printed means of 0.8904 and 0.90846, sigmas of 0.0144 and 0.0173, and 2 and 0 of 50 outside.
