@@ -26,40 +26,40 @@ The conveyer with its two capacitors (the core) is drawn in Magic and simulated 
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit b81677a (configurations `signoff/core.toml` and `signoff/wescaf.toml`). Every bench simulates the core (conveyer and capacitors) from its extracted layout, with the fingers of each device joined as in the schematic, and the other blocks from their schematics. signoff's own tables call these figures "on the schematic", because a configuration of kind models does not tell extracted cells apart. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, res and cap high), ss_hot (1.71 V, 105 C, res and cap high), ff_cold (1.89 V, -40 C, res and cap low), fs_hot (fs, 1.71 V, 105 C, res and cap low).
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 05d5280 (configurations `signoff/core.toml` and `signoff/wescaf.toml`). Every bench simulates the core (conveyer and capacitors) from its extracted layout, with the fingers of each device joined as in the schematic, and the other blocks from their schematics. signoff's own tables call these figures "on the schematic", because a configuration of kind models does not tell extracted cells apart. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, res and cap high), ss_hot (1.71 V, 105 C, res and cap high), ff_cold (1.89 V, -40 C, res and cap low), fs_hot (fs, 1.71 V, 105 C, res and cap low).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 1.999 | 2.020 | 2.015 | 2.013 | 1.912 | top | met |
-| Calibrated code, whole circuit | | 28 | 38 | 56 | 10 | 30 | top | |
-| Reset release to done, whole circuit (us) | | 238.48 | 238.47 | 238.48 | 238.47 | 238.49 | top | |
-| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 1.994 | 2.021 | 2.014 | 1.999 | 1.945 | trim | met |
-| Calibrated code, transistor oscillator | | 28 | 38 | 56 | 10 | 30 | trim | |
-| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.965 to 2.069 | | | | | trim | met |
-| Q at the calibrated code | 0.8 to 1.25 | 1.096 | 1.053 | 1.090 | 1.101 | 1.176 | trim | met |
-| Q, 6 mismatch samples | 0.8 to 1.25 | 1.045 to 1.150 | | | | | trim | met |
-| THD of bp at f0, 5 uA peak (%) | at most 2 | 1.16 | 1.87 | 1.07 | 1.30 | 1.24 | trim | met |
-| Supply current, filter mode (mA) | at most 0.8 | 0.706 | | | | | trim | met |
-| Oscillator to filter frequency ratio | | 0.901 | 0.892 | 0.898 | 0.896 | 0.927 | trim | |
-| Largest f0 step for one code (%) | at most 2.5 | 2.26 | 2.40 | 2.20 | 2.35 | 2.18 | step | met |
-| Raw f0 at code 32 (MHz) | reported | 2.087 | 1.903 | 1.650 | 2.738 | 1.984 | step | stretch |
-| f0 at codes 0 and 63 (MHz) | | 1.263, 2.742 | 1.136, 2.410 | 1.020, 2.103 | 1.628, 3.644 | 1.243, 2.473 | step | |
-| Start-up, codes 0 and 63 (us) | at most 10 | 1.10, 1.27 | 2.00, 1.58 | 1.33, 1.22 | 1.35, 0.96 | 0.68, 0.78 | startup | met |
-| Start-up, 8 mismatch samples, codes 0 and 63 (us) | at most 10 | 1.06 to 1.76, 1.25 to 1.30 | | | | | startup | met |
-| Kick, codes 0 and 63 (mV) | about 150 | 150, 149 | 149, 149 | 179, 178 | 123, 122 | 247, 266 | startup | |
-| Least phase margin of the feedback amplifiers (deg) | at least 45 | 53.7 | 53.4 | 54.9 | 51.4 | 57.5 | loops | met |
-| vmid output resistance at 2 MHz (ohm) | | 50 | 39 | 68 | 36 | 98 | loops | |
-| Input-referred noise at f0 (pA/rtHz) | at most 10 | 23.1 | | | | | noise | stretch, missed |
+| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 2.007 | 2.005 | 2.001 | 2.024 | 1.978 | top | met |
+| Calibrated code, whole circuit | | 28 | 35 | 53 | 10 | 31 | top | |
+| Reset release to done, whole circuit (us) | | 238.49 | 238.49 | 238.48 | 238.48 | 238.48 | top | |
+| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 2.001 | 2.011 | 2.007 | 2.010 | 1.988 | trim | met |
+| Calibrated code, transistor oscillator | | 28 | 35 | 53 | 10 | 31 | trim | |
+| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 2.014 to 2.086 | | | | | trim | met |
+| Q at the calibrated code | 0.8 to 1.25 | 1.085 | 1.067 | 1.114 | 1.096 | 1.129 | trim | met |
+| Q, 6 mismatch samples | 0.8 to 1.25 | 1.054 to 1.123 | | | | | trim | met |
+| THD of bp at f0, 5 uA peak (%) | at most 2 | 1.36 | 1.81 | 1.61 | 1.31 | 1.70 | trim | met |
+| Supply current, filter mode (mA) | at most 0.8 | 0.761 | | | | | trim | met |
+| Oscillator to filter frequency ratio | | 0.903 | 0.898 | 0.899 | 0.895 | 0.911 | trim | |
+| Largest f0 step for one code (%) | at most 2.5 | 2.26 | 2.41 | 2.20 | 2.32 | 2.20 | step | met |
+| Raw f0 at code 32 (MHz) | reported | 2.096 | 1.946 | 1.665 | 2.750 | 2.008 | step | stretch |
+| f0 at codes 0 and 63 (MHz) | | 1.269, 2.760 | 1.150, 2.536 | 1.024, 2.147 | 1.640, 3.659 | 1.249, 2.541 | step | |
+| Start-up, codes 0 and 63 (us) | at most 10 | 1.11, 1.26 | 1.95, 1.48 | 1.33, 1.19 | 1.34, 0.96 | 0.70, 0.77 | startup | met |
+| Start-up, 8 mismatch samples, codes 0 and 63 (us) | at most 10 | 1.08 to 1.75, 0.93 to 1.27 | | | | | startup | met |
+| Kick, codes 0 and 63 (mV) | about 150 | 148, 147 | 140, 137 | 176, 176 | 122, 121 | 136, 144 | startup | |
+| Least phase margin of the feedback amplifiers (deg) | at least 45 | 58.3 | 60.6 | 60.0 | 55.7 | 57.9 | loops | met |
+| vmid output resistance at 2 MHz (ohm) | | 50 | 39 | 68 | 36 | 96 | loops | |
+| Input-referred noise at f0 (pA/rtHz) | at most 10 | 23.0 | | | | | noise | stretch, missed |
 | Calibration time on the model (us) | at most 400 | 238.47 | 238.47 | 238.47 | 238.47 | 238.47 | model | met |
-| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.59 | 2.08 | 0.72 | 0.55 | 1.25 | model | met |
-| Model fit, fc (MHz) and k | | 1.866, 0.747 | 1.664, 0.708 | 1.474, 0.695 | 2.420, 0.777 | 1.809, 0.648 | model | |
-| Q of the core alone, equal bias currents | 0.8 to 1.25 | 1.091 | 1.045 | 1.072 | 1.113 | 1.123 | core | met |
+| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.51 | 1.39 | 0.73 | 0.57 | 1.44 | model | met |
+| Model fit, fc (MHz) and k | | 1.879, 0.753 | 1.722, 0.753 | 1.494, 0.708 | 2.433, 0.777 | 1.798, 0.676 | model | |
+| Q of the core alone, equal bias currents | 0.8 to 1.25 | 1.078 | 1.043 | 1.063 | 1.097 | 1.120 | core | met |
 | Logic testbench failures | 0 | 0 | | | | | logic | met |
 | Outputs unknown after reset | 0 | 0 | | | | | logic_reset | met |
 | Flow violations | 0 | 0 | | | | | flow | met |
 | Worst setup and hold slack, slow and fast corners (ns) | at least 0 | 93.99, 0.142 | | | | | flow | met |
 
-The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF OPEN with its three planted faults caught. Its open items are the rows of the second, 200 kHz range, which is not built, and they stand in `signoff/pending`. Wescaf as specified is therefore not signed off. The noise row is a stretch goal, printed and not gated. The run took 92.5 CPU minutes, against 110.6 for commit 3981315 with four corners, run beside it on the same machine (`doc/ci_time.md`). The open cases of the design review (H1 under mismatch at fs_hot, R5, R8 to R13, H3 and H5) stand in `signoff/pending` too.
+The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF OPEN with its three planted faults caught. Its open items are the rows of the second, 200 kHz range, which is not built, and they stand in `signoff/pending`. Wescaf as specified is therefore not signed off. The noise row is a stretch goal, printed and not gated. The run took 79.2 CPU minutes, against 91.5 for commit 3981315 with four corners, run beside it on the same machine (`doc/ci_time.md`). The open cases of the design review (H1 under mismatch at tt, R5, R8 at two crossings, R9 to R13, and THD at the crossing xsf_cold of H5) stand in `signoff/pending` too. The runs at the crossings of the specification's ranges are in `doc/crossings.md`.
 
 ## Use
 

@@ -112,3 +112,24 @@ The new total is 0.84 of the old one. Both totals are 50 to 55 percent higher th
 | model | 4 | 579 | 10 | 1076 |
 | loops | 4 | 327 | 5 | 491 |
 | flow | 1 | 217 | 1 | 294 |
+
+## The core of 05d5280, side by side
+
+Commit 05d5280 changed the core (the pmos line units at l=0.5, design review H5) and the vmid block (the park follower's sink at 75 uA and its capacitor at 1.57 pF, design review H3). Clean clones of it and of commit 3981315 ran `.ci/run` at the same time on the same machine of 8 cores, each with `-j 8` and nothing else running. Both ended with exit status 0: SIGNOFF PASS on both configurations for 3981315, and SIGNOFF PASS on signoff/core.toml with SIGNOFF OPEN on signoff/wescaf.toml for 05d5280, whose open items are the rows of the 200 kHz range in signoff/pending.
+
+| Commit | Corners | CPU total (min) | Wall time (min) |
+|---|---|---|---|
+| 3981315 | 4 | 91.5 | 24.8 |
+| 05d5280 | 5 | 79.2 | 23.4 |
+
+The new total is 0.87 of the old one. Wall time summed over each bench's runs (`bench/times.py`):
+
+| Bench | Runs, 3981315 | Sum (s), 3981315 | Runs, 05d5280 | Sum (s), 05d5280 |
+|---|---|---|---|---|
+| top | 4 | 2333 | 6 | 2870 |
+| trim | 10 | 2192 | 22 | 2199 |
+| startup | 24 | 2240 | 26 | 1182 |
+| step | 4 | 1112 | 10 | 318 |
+| model | 4 | 409 | 10 | 878 |
+| loops | 4 | 291 | 5 | 375 |
+| flow | 1 | 186 | 1 | 238 |

@@ -66,17 +66,18 @@ IBp = IBn = (N + code) Iu with Iu = iref/64 and N = 36. The step bench gives, on
 
 | Corner | f0 at code 0 (MHz) | f0 at code 32 (MHz) | f0 at code 63 (MHz) | Span | Worst step |
 |---|---|---|---|---|---|
-| tt | 1.263 | 2.087 | 2.742 | 2.17 | 2.26 % |
-| ss_cold | 1.136 | 1.903 | 2.410 | 2.12 | 2.40 % |
-| ss_hot | 1.020 | 1.650 | 2.103 | 2.06 | 2.20 % |
-| ff_cold | 1.628 | 2.738 | 3.644 | 2.24 | 2.35 % |
-| fs_hot | 1.243 | 1.984 | 2.473 | 1.99 | 2.18 % |
+| tt | 1.269 | 2.096 | 2.760 | 2.18 | 2.26 % |
+| ss_cold | 1.150 | 1.946 | 2.536 | 2.20 | 2.41 % |
+| ss_hot | 1.024 | 1.665 | 2.147 | 2.10 | 2.20 % |
+| ff_cold | 1.640 | 2.750 | 3.659 | 2.23 | 2.32 % |
+| fs_hot | 1.249 | 2.008 | 2.541 | 2.03 | 2.20 % |
+| xsf_cold (sf, 1.71 V, -40 C, res and cap high) | 1.160 | 1.882 | 2.252 | 1.94 | 2.35 % |
 
-The window from code 0 to code 63 contains 2.00 MHz at every corner, with the least room at ss_hot, where code 63 gives 2.103 MHz. These figures are from the step bench in the sign-off run of `.ci/run` on a clean clone of commit b81677a. At the crossing of sf devices at 1.71 V and -40 C with high passives, code 63 gives only 1.902 MHz (`doc/crossings.md`, design review H5).
+The window from code 0 to code 63 contains 2.00 MHz at every corner, with the least room at ss_hot, where code 63 gives 2.147 MHz. The first five rows are from the step bench in the sign-off run of `.ci/run` on a clean clone of commit 05d5280. The row of xsf_cold, a crossing of the specification's ranges that CI does not run, is from the step bench of `make crossings` on the same core (`doc/crossings.md`); there code 63 gives 2.252 MHz, where the pmos line units at l=0.75 gave 1.902 MHz (design review H5, `runs/h5/README.md`).
 
 ## Characterisation
 
-The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run` on commit b81677a, with the core extracted, at the five sign-off corners. The runs at the specification's crossings of supply, temperature, devices and passives are in `doc/crossings.md`.
+The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run` on commit 05d5280, with the core extracted, at the five sign-off corners. The runs at the specification's crossings of supply, temperature, devices and passives are in `doc/crossings.md`.
 
 ## Headroom at ss_cold
 
@@ -88,6 +89,6 @@ The second, 200 kHz range is not built, and its rows stand in `signoff/pending`.
 
 The input-referred noise at f0 is 23 pA/rtHz at tt against the 10 pA/rtHz stretch goal (schematic .noise, an estimate); it is a stretch row, printed and not gated.
 
-The oscillator runs 7 to 11 percent below the band-pass f0 at the five corners (ratio 0.892 to 0.927 in the trim bench of the sign-off run on commit b81677a, extracted core), and the target count absorbs the fixed part. Under mismatch the ratio's sigma is 1.62 percent at tt and 1.89 percent at fs_hot, and at fs_hot its mean lies 2.1 percent above that of tt. 2 of 50 samples at tt can calibrate above 2.10 MHz, up to 2.107 MHz, and none of 50 at fs_hot leaves the limits (design review H1, `doc/ratio_mismatch.md`). In the same sign-off run the whole circuit calibrates fs_hot to 1.912 MHz, 1.7 percent below the trim bench's 1.945 MHz at the same code.
+The oscillator runs 9 to 11 percent below the band-pass f0 at the five corners (ratio 0.895 to 0.911 in the trim bench of the sign-off run on commit 05d5280, extracted core), and the target count absorbs the fixed part. Under mismatch the ratio's sigma is 1.62 percent at tt and 1.89 percent at fs_hot, and at fs_hot its mean lies 2.1 percent above that of tt. 2 of 50 samples at tt can calibrate above 2.10 MHz, up to 2.107 MHz, and none of 50 at fs_hot leaves the limits (design review H1, `doc/ratio_mismatch.md`). In the same sign-off run the whole circuit calibrates fs_hot to 1.978 MHz, 0.5 percent below the trim bench's 1.988 MHz at the same code (31).
 
 Further cases of the design review stay open and stand in `signoff/pending`. In filter mode the comparator's input ncmp swings from rail to rail, because every way of holding it that was tried raised THD (R5). Q at the calibrated code is within the 1.136 that leaves 10 percent of margin to its limit of 1.25 at the five sign-off corners, but 1.161 and 1.156 at the crossings xt_hot_rc_low and xsf_hot_rc_low (R8, trim bench, `make crossings`, extracted core). At sf, 1.71 V and -40 C with high passives the search ends at code 42 with f0 at 2.037 MHz, but THD there is 2.56 percent, and 1.93 percent at 1.89 V (H5, trim bench at the crossing xsf_cold, extracted core, `runs/h5/README.md`).

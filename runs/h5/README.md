@@ -83,7 +83,7 @@ THD at the calibrated code is mostly second harmonic, and it falls with the supp
 
 That the second harmonic dominates suggests that the nmos and pmos halves of the class-AB cells are unequal where the pmos is slowest, and its fall with the supply suggests the room that the pmos drops leave. Neither was isolated by a run.
 
-Wider x2 and x4 (1.5 and 2 times, scan.txt x2x4_15 and x2x4_20) raise a_p by 21 and 36 mV at xsf_cold, and move f0 at fs code 30 up by 3 and 5 percent and Q there to 1.129 and 1.147. Wider x3, with x1 at the same ratio (x3_22, x3_26, x3_30), raises the cells' gain and f0 at every corner. The THD of each x3 width at each corner's calibrated code, on the schematic core (`thd_scan.txt`; the codes are those of the extracted core, so f0 moves with the variant):
+Wider x2 and x4 (1.5 and 2 times, scan.txt x2x4_15 and x2x4_20) raise a_p by 21 and 36 mV at xsf_cold, and move f0 at fs code 30 up by 3 and 5 percent and Q there to 1.129 and 1.147. Wider x3, with x1 at the same ratio (x3_22, x3_26, x3_30, which `scan.sh` writes from the design's netlist with sed), raises the cells' gain and f0 at every corner. The THD of each x3 width at each corner's calibrated code, on the schematic core (`thd_scan.txt`; the codes are those of the extracted core, so f0 moves with the variant):
 
 | Corner | Code | Supply (V) | THD (%), x3 w=18 (design) | w=22 | w=26 | w=30 |
 |---|---|---|---|---|---|---|
