@@ -128,7 +128,7 @@ At fs_hot the startup bench read the kick as 262 and 280 mV at codes 0 and 63, a
 
 ## Park loop at 33 degrees
 
-With the park follower's sink at 75 uA its shunt pmos carries more (during the kick 22 uA at fs_hot and 107 uA at tt, against 2 and 56 uA), and its gm moved the park loop's unity gain to 68 to 101 MHz at the sign-off corners, near the pole of the follower's output. The loops bench gave the park loop 32.9 to 39.5 degrees at the five sign-off corners against the specification's 45. The follower's compensation capacitor is now 1.57 pF instead of 0.45 pF, which puts the crossing at 32 to 47 MHz and the margin at 55.7 to 60.6 degrees, and 56.0 or more at the seven crossings. Shown by the loops bench with each capacitor width in turn (`runs/kick/README.md`).
+With the park follower's sink at 75 uA its shunt pmos carries more (during the kick 22 uA at fs_hot and 107 uA at tt, against 2 and 56 uA), and its gm moved the park loop's unity gain to 68 to 101 MHz at the sign-off corners, near the pole of the follower's output. The loops bench gave the park loop 32.9 to 39.5 degrees at the five sign-off corners against the specification's 45. The follower's compensation capacitor is now 1.57 pF instead of 0.45 pF, which puts the crossing at 32 to 47 MHz and the margin at 55.7 to 60.6 degrees, and 56.0 or more at the seven crossings. Shown by the loops bench with each capacitor width in turn, extracted core with the vmid block from its schematic (`runs/kick/README.md`).
 
 ## Codes run out at sf, 1.71 V, -40 C
 
