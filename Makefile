@@ -81,5 +81,25 @@ ratio-mismatch: extract
 	$(SIGNOFF) sim $(RATIO) ratio --corner tt,fs_hot --samples 50 -j 3 --out build/ratio
 	python3 bench/ratio.py build/ratio/spec/values.csv
 
+# range 1 records at the five corners, kept out of CI
+LOW_CORNERS := tt,ss_cold,ss_hot,ff_cold,fs_hot
+JOBS ?= 3
+
+.PHONY: startup-low thd-low headroom-low ratio-mismatch-low
+startup-low: extract
+	$(SIGNOFF) sim $(CONFIG) startup --corner $(LOW_CORNERS) --at range=1 --at code=0,63 --samples 0 -j $(JOBS) \
+	  --out build/startup_low | tee build/startup_low.txt
+
+thd-low: extract
+	WESCAF_TONE_LOW=1 $(SIGNOFF) sim $(CONFIG) trim --corner $(LOW_CORNERS) --at range=1 --samples 0 -j $(JOBS) \
+	  --out build/thd_low | tee build/thd_low.txt
+
+headroom-low: extract
+	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_cold --at range=1 --at code=63 --samples 0 --schematic --out build/headroom_low
+
+ratio-mismatch-low: extract
+	$(SIGNOFF) sim $(RATIO) ratio --corner tt --at range=1 --samples 50 -j $(JOBS) --out build/ratio_low
+	python3 bench/ratio.py build/ratio_low/spec/values.csv
+
 clean:
 	rm -rf build

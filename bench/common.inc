@@ -1,10 +1,13 @@
 * wescaf bench fixtures
 
-* code bits and target count
-* The target centres the band of oscillator-to-filter ratios that keep f0 within
+* code bits and target counts
+* Each target centres the band of oscillator-to-filter ratios that keep f0 within
 * 5 percent on the ratio's spread over corners and mismatch of the extracted core.
+* Range 0 counts oscillator edges in 256 clock cycles, range 1 clock cycles in
+* 4 oscillator periods.
 .param code=32
 .param cal_target=115
+.param cal_target_low=171
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)}

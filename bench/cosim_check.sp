@@ -4,6 +4,9 @@ wescaf calibration logic in co-simulation, full search against a fixed 2.2 MHz o
 .include /tmp/wescaf/header_tt.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* range 0 for 2.00 MHz, 1 for 200 kHz (the low pin)
+.param range=0
+
 .param target=140
 .param osc_period=454.545n
 .param osc_delay=37n
@@ -51,6 +54,8 @@ xcode2 code2_b 0 0 vlogic vlogic code2 sky130_fd_sc_hd__buf_2
 xcode1 code1_b 0 0 vlogic vlogic code1 sky130_fd_sc_hd__buf_2
 xcode0 code0_b 0 0 vlogic vlogic code0 sky130_fd_sc_hd__buf_2
 xosc osc_b 0 0 vlogic vlogic osc sky130_fd_sc_hd__buf_2
+vlow_in low_in 0 {vdd*range}
+xlow low_in low vlogic 0 driver
 xkick kick_b 0 0 vlogic vlogic kick sky130_fd_sc_hd__buf_2
 xdone done_b 0 0 vlogic vlogic done sky130_fd_sc_hd__buf_2
 

@@ -8,6 +8,9 @@ wescaf loop gain of every feedback amplifier, and vmid output resistance
 .include ../ip/copier.spice
 .include common.inc
 
+* range 0 for 2.00 MHz, 1 for 200 kHz (the low pin)
+.param range=0
+
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 vlogic vlogic 0 {vdd}
@@ -27,6 +30,8 @@ vc3 c3_in 0 {vdd*bit3}
 vc4 c4_in 0 {vdd*bit4}
 vc5 c5_in 0 {vdd*bit5}
 xosc osc_in osc vlogic 0 driver
+vlow_in low_in 0 {vdd*range}
+xlow low_in low vlogic 0 driver
 xen en_in en vlogic 0 driver
 xc0 c0_in code0 vlogic 0 driver
 xc1 c1_in code1 vlogic 0 driver
@@ -35,14 +40,14 @@ xc3 c3_in code3 vlogic 0 driver
 xc4 c4_in code4 vlogic 0 driver
 xc5 c5_in code5 vlogic 0 driver
 
-xdac iref code0 code1 code2 code3 code4 code5 osc ibp ibn bcopy bvmid bcmp vdd 0 dac
+xdac iref code0 code1 code2 code3 code4 code5 osc low ibp ibn bcopy bvmid bcmp vdd 0 dac
 
 * blocks as wired in the analog top, with their wire loads
 xvmid vmid park vkick bvmid vdd 0 vmid
 cw_vmid vmid 0 80f
 cw_park park 0 60f
 cw_vkick vkick 0 40f
-xcmp ncmp en bcmp osc_sq vdd 0 comparator
+xcmp ncmp en low bcmp osc_sq vdd 0 comparator
 cw_ncmp ncmp 0 40f
 xsquare osc_sq sq_out vlogic 0 driver
 

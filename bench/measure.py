@@ -96,13 +96,15 @@ def period(time, value, level, cycles=8):
     return (edges[-1] - edges[-1 - cycles]) / cycles
 
 
-def period_after(time, value, level, start, cycles=8):
-    """Mean period over the first whole cycles after start."""
+def period_after(time, value, level, start, cycles=8, skip=0):
+    """Mean period over whole cycles after start, once skip cycles have gone by."""
+    if skip < 0 or cycles < 1:
+        raise MeasureError("period_after needs one cycle or more and no negative skip")
     edges = crossings(time, value, level)
     edges = edges[edges >= start]
-    if edges.size < cycles + 1:
-        raise MeasureError(f"{edges.size} rising crossings after {start:g} s, {cycles + 1} needed")
-    return (edges[cycles] - edges[0]) / cycles
+    if edges.size < skip + cycles + 1:
+        raise MeasureError(f"{edges.size} rising crossings after {start:g} s, {skip + cycles + 1} needed")
+    return (edges[skip + cycles] - edges[skip]) / cycles
 
 
 def thd(time, value, frequency, cycles=4, harmonics=5, points=1024):
@@ -171,25 +173,42 @@ def edge_count(frequency, window):
     return int(math.floor(2.0 * frequency * window))
 
 
-def sar_search(count_at, target, bits=6):
-    """Successive approximation of a code; a trial bit is cleared when its count exceeds the target."""
+def reciprocal_count(frequency, clock, periods):
+    """Clock cycles that a counter sees over whole periods of an oscillator."""
+    if not (frequency > 0 and math.isfinite(frequency)) or clock <= 0 or periods < 1:
+        raise MeasureError("reciprocal_count needs a positive frequency, clock and period count")
+    return int(math.floor(periods * clock / frequency))
+
+
+def sar_search(count_at, target, bits=6, rising=True):
+    """Successive approximation of a code.
+
+    Where the count rises with code, a trial bit is kept when its count is at
+    most the target; where it falls (rising=False), when its count exceeds it.
+    """
     code = 0
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        if count_at(trial) <= target:
+        if _kept(count_at(trial), target, rising):
             code = trial
     return code
 
 
-def bracket_search(count_at, target, rate_at, offset, exponent=0.75, bits=6, limit=16):
+def _kept(count, target, rising):
+    return count <= target if rising else count > target
+
+
+def bracket_search(count_at, target, rate_at, offset, exponent=0.75, bits=6, limit=16, rising=True):
     """The code a successive approximation ends on, from the few codes next to the target.
 
-    Where the count rises with code, the search ends on the largest code from 1
-    up whose count is at most the target, or on 0. The first trial is the
-    search's own, the next ones are predicted from a power law of the unrounded
-    count (rate_at, for a code already tried) against code through the nearest
-    codes tried, until two neighbouring codes straddle the target. Counts that fall with code anywhere among the codes tried hand
-    the decision back to the search itself.
+    The search ends on the largest code from 1 up whose trial bit it keeps, or
+    on 0. The first trial is the search's own, the next ones are predicted from
+    a power law of the unrounded count (rate_at, for a code already tried)
+    against offset plus code through the nearest codes tried, until two
+    neighbouring codes straddle the target. The count rises with code as that
+    power, or falls as its inverse when rising is false; exponent is the law's
+    size either way. A kept code above a cleared one, from counts going the
+    other way, hands the decision back to the search itself.
     """
     top = (1 << bits) - 1
     counts = {}
@@ -201,37 +220,39 @@ def bracket_search(count_at, target, rate_at, offset, exponent=0.75, bits=6, lim
 
     look(1 << (bits - 1))
     for _ in range(limit):
-        kept = [code for code, count in counts.items() if count <= target]
-        cleared = [code for code, count in counts.items() if count > target]
+        kept = [code for code, count in counts.items() if _kept(count, target, rising)]
+        cleared = [code for code, count in counts.items() if not _kept(count, target, rising)]
         if kept and cleared and max(kept) > min(cleared):
-            return sar_search(look, target, bits)
+            return sar_search(look, target, bits, rising)
         low = max(kept, default=0)
         high = min(cleared, default=top + 1)
         if low == top or high == 1 or high == low + 1:
             return low
-        look(_predict(counts, target, rate_at, offset, exponent, low, high))
+        look(_predict(counts, target, rate_at, offset, exponent, low, high, rising))
     raise MeasureError(f"no two neighbouring codes straddle the target after {limit} trials")
 
 
-def _predict(counts, target, rate_at, offset, exponent, low, high):
+def _predict(counts, target, rate_at, offset, exponent, low, high, rising):
+    sign = 1 if rising else -1
     near = sorted(counts, key=lambda code: abs(code - (low + high) / 2))[:2]
-    k = exponent
+    k = sign * exponent
     if len(near) == 2:
         rates = [rate_at(code) for code in near]
         if all(rate > 0 and math.isfinite(rate) for rate in rates) and rates[0] != rates[1]:
             fitted = math.log(rates[0] / rates[1]) / math.log((offset + near[0]) / (offset + near[1]))
-            if 0.1 < fitted < 3:
+            if 0.1 < sign * fitted < 3:
                 k = fitted
     reference = near[0]
     rate = rate_at(reference)
     if not (rate > 0 and math.isfinite(rate)):
         raise MeasureError(f"code {reference} has no positive count to predict from")
-    # the last count still kept is target, so the boundary sits at target + 1 edges
+    # target + 1 is the lowest count cleared when rising and the lowest kept when
+    # falling, so the codes below that boundary are the kept ones either way
     ratio = (target + 1) / rate
     boundary = (offset + reference) * ratio ** (1 / k) - offset
     code = math.floor(boundary)
     if code in counts:
-        code = code + 1 if counts[code] <= target else code - 1
+        code = code + 1 if _kept(counts[code], target, rising) else code - 1
     return min(max(code, low + 1), high - 1)
 
 

@@ -35,7 +35,21 @@ def run_model(folder, corner, target, offset):
     return int(figures["code"]), float(figures["cal_time_us"])
 
 
+def check_range():
+    # The logic's reciprocal counting of range 1 is not built, so the model has
+    # nothing to run there and a run at range 1 fails.
+    text = os.environ.get("SIGNOFF_RANGE", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise measure.MeasureError(f"SIGNOFF_RANGE is not a number: {text}") from None
+    if value != 0:
+        raise measure.MeasureError("the 200 kHz range of the logic and the model is not built")
+
+
 def main():
+    check_range()
+
     # A 3 percent agreement needs neither the trim search's 8 periods nor its
     # 4 ns steps, so 4 periods at 8 ns will do.
     bench = trim.Trim()

@@ -3,6 +3,9 @@ wescaf input-referred current noise at f0
 .include ../ip/wescaf_analog.spice
 .include common.inc
 
+* range 0 for 2.00 MHz, 1 for 200 kHz (the low pin)
+.param range=0
+
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 vlogic vlogic 0 {vdd}
@@ -21,6 +24,8 @@ vkick_in kick_in 0 0
 vosc_in osc_in 0 0
 xkick kick_in kick vlogic 0 driver
 xosc osc_in osc vlogic 0 driver
+vlow_in low_in 0 {vdd*range}
+xlow low_in low vlogic 0 driver
 vc0 c0_in 0 {vdd*bit0}
 vc1 c1_in 0 {vdd*bit1}
 vc2 c2_in 0 {vdd*bit2}
@@ -34,7 +39,7 @@ xc3 c3_in code3 vlogic 0 driver
 xc4 c4_in code4 vlogic 0 driver
 xc5 c5_in code5 vlogic 0 driver
 
-xdut iin bp lp hp br iref osc kick code0 code1 code2 code3 code4 code5 osc_sq vdd 0 wescaf_analog
+xdut iin bp lp hp br iref osc kick low code0 code1 code2 code3 code4 code5 osc_sq vdd 0 wescaf_analog
 
 * next stages, bp sensed as a voltage for .noise
 vsense_bp bp bp_load 0

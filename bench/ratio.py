@@ -10,8 +10,7 @@ import measure  # noqa: E402
 import trim  # noqa: E402
 
 CODE = 32
-F0_LOW = 1.90e6
-F0_HIGH = 2.10e6
+LIMITS = {0: (1.90e6, 2.10e6), 1: (0.190e6, 0.210e6)}
 RATIO_ROW = "osc_ratio_mismatch"
 STEP_ROW = "osc_step_mismatch"
 
@@ -30,17 +29,27 @@ def run():
     print(f"osc_step_pct = {100 * step:.4g}")
 
 
-def ratio_band(target, window, step):
-    """Least and greatest oscillator-to-filter ratio that keeps the calibrated f0 within its limits.
+def top_frequency(target, low_range):
+    """Highest oscillator frequency that the search can end on.
 
-    The search ends on the largest code whose count floor(2 f window) is at
-    most the target, so the calibrated oscillator lies at or above
-    (target + 1) / (2 window) / (1 + step) and below (target + 1) / (2 window).
+    In range 0 the search ends on the largest code whose count floor(2 f window)
+    is at most the target, in range 1 on the largest code whose count
+    floor(4 clock / f) exceeds it. Either way the calibrated oscillator lies at
+    or above top / (1 + step) and below or at top.
     """
-    if target < 0 or window <= 0 or not 0 <= step < 1:
-        raise measure.MeasureError("ratio_band needs a target, a positive window and a step from 0 to 1")
-    top = (target + 1) / (2 * window)
-    return top / F0_HIGH, top / ((1 + step) * F0_LOW)
+    if target < 0:
+        raise measure.MeasureError("top_frequency needs a target of 0 or more")
+    if low_range:
+        return trim.LOW_CYCLES * trim.CLOCK / (target + 1)
+    return (target + 1) / (2 * trim.WINDOW)
+
+
+def ratio_band(top, step, limits):
+    """Least and greatest oscillator-to-filter ratio that keeps the calibrated f0 within its limits."""
+    low, high = limits
+    if top <= 0 or not 0 <= step < 1 or not 0 < low < high:
+        raise measure.MeasureError("ratio_band needs a positive top, a step from 0 to 1 and rising limits")
+    return top / high, top / ((1 + step) * low)
 
 
 def read_samples(path):
@@ -56,7 +65,7 @@ def read_samples(path):
         for line in reader:
             if line["row"] not in (RATIO_ROW, STEP_ROW):
                 continue
-            sample = re.fullmatch(r"(\S+) sample (\d+)", line["where"] or "")
+            sample = re.fullmatch(r"(\S+(?: range=[01](?:\.0)?)?) sample (\d+)", line["where"] or "")
             if not sample:
                 raise measure.MeasureError(f"{path}: {line['row']} at '{line['where']}' names no sample")
             corner, number = sample[1], int(sample[2])
@@ -80,16 +89,51 @@ def read_samples(path):
     return result
 
 
-def summary(samples, target, window):
+def read_runs(folder):
+    """Ratio and fractional DAC step of each mismatch sample from the runs' own logs, and the samples that gave none.
+
+    signoff leaves no values for a row when any sample failed, so a run with
+    failed samples is read from each sample's command.log instead.
+    """
+    folder = pathlib.Path(folder)
+    if not folder.is_dir():
+        raise measure.MeasureError(f"{folder}: no such folder")
+    found, failed = {}, {}
+    for run in sorted(folder.iterdir()):
+        sample = re.fullmatch(r"(\w+?)(?:_range_([01])(?:\.0)?)?_sample_(\d+)", run.name)
+        if not sample:
+            continue
+        corner = sample[1] + (f" range={sample[2]}.0" if sample[2] else "")
+        log = run / "command.log"
+        if not log.is_file():
+            raise measure.MeasureError(f"{log}: no such file")
+        text = log.read_text()
+        ratio = re.search(r"(?m)^osc_ratio = (\S+)$", text)
+        step = re.search(r"(?m)^osc_step_pct = (\S+)$", text)
+        if ratio and step:
+            try:
+                pair = (float(ratio[1]), float(step[1]) / 100)
+            except ValueError:
+                raise measure.MeasureError(f"{log}: a figure is not a number") from None
+            found.setdefault(corner, {})[int(sample[3])] = pair
+        elif "MeasureError" in text:
+            failed.setdefault(corner, []).append(int(sample[3]))
+        else:
+            raise measure.MeasureError(f"{log}: neither figures nor an error")
+    if not found:
+        raise measure.MeasureError(f"{folder}: no sample runs with figures")
+    return {corner: [runs[number] for number in sorted(runs)] for corner, runs in found.items()}, failed
+
+
+def summary(samples, top, limits):
     ratios = [ratio for ratio, _ in samples]
     steps = [step for _, step in samples]
-    top = (target + 1) / (2 * window)
     outside = 0
     for ratio, step in samples:
-        low, high = ratio_band(target, window, step)
+        low, high = ratio_band(top, step, limits)
         if not low <= ratio <= high:
             outside += 1
-    band_low, band_high = ratio_band(target, window, statistics.mean(steps))
+    band_low, band_high = ratio_band(top, statistics.mean(steps), limits)
     return {
         "samples": len(samples),
         "mean": statistics.mean(ratios),
@@ -108,8 +152,14 @@ def summary(samples, target, window):
 
 
 def report(path):
-    for corner, samples in read_samples(path).items():
-        figures = summary(samples, trim.target_count(), trim.WINDOW)
+    if pathlib.Path(path).is_dir():
+        found, failed = read_runs(path)
+    else:
+        found, failed = read_samples(path), {}
+    for corner, samples in found.items():
+        low_range = int(" range=1" in corner)
+        target = trim.target_count("cal_target_low" if low_range else "cal_target")
+        figures = summary(samples, top_frequency(target, low_range), LIMITS[low_range])
         print(f"{corner} samples = {figures['samples']}")
         print(f"{corner} osc_ratio_mean = {figures['mean']:.5g}")
         print(f"{corner} osc_ratio_sigma = {figures['sigma']:.4g}")
@@ -120,6 +170,9 @@ def report(path):
         print(f"{corner} band_at_mean_step = {figures['band_low']:.5g} to {figures['band_high']:.5g}")
         print(f"{corner} f0_mhz_span = {figures['f0_least'] / 1e6:.5g} to {figures['f0_greatest'] / 1e6:.5g}")
         print(f"{corner} outside = {figures['outside']} of {figures['samples']} ({100 * figures['outside_share']:.3g} %)")
+        lost = sorted(failed.get(corner, []))
+        print(f"{corner} failed = {len(lost)} of {len(lost) + figures['samples']}"
+              + (f" (samples {', '.join(str(number) for number in lost)})" if lost else ""))
 
 
 if __name__ == "__main__":
@@ -131,4 +184,4 @@ if __name__ == "__main__":
         except measure.MeasureError as error:
             sys.exit(f"ratio: {error}")
     else:
-        sys.exit("usage: python3 bench/ratio.py [VALUES_CSV]")
+        sys.exit("usage: python3 bench/ratio.py [VALUES_CSV | RUN_FOLDER]")

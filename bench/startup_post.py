@@ -8,7 +8,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 SWITCH = 0.5e-6
-END = 10.5e-6
 
 # damped ring test on the amplitude at na
 # Each window spans more than a period of the slowest oscillator (0.95 MHz at
@@ -25,20 +24,35 @@ DECAY = 0.013
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
+    scale = range_scale(os.environ.get("SIGNOFF_RANGE", "0"))
+    end = SWITCH + 10e-6 * scale
+    window = WINDOW * scale
+    spacing = SPACING * scale
     time, square, _, na = measure.read_columns(folder / "startup.txt", 4)
     edges = measure.crossings(time, square, vdd / 2)
-    late = edges[edges > END - 5e-6]
+    late = edges[edges > end - 5e-6 * scale]
     if late.size < 4:
         print("toggle_us = 1000")
         return
     nominal = float(numpy.median(numpy.diff(late)))
-    toggle = measure.toggle_time(edges, SWITCH, END, nominal, never=None)
-    early = measure.amplitude(time, na, END - SPACING - WINDOW, END - SPACING)
-    final = measure.amplitude(time, na, END - WINDOW, END)
+    toggle = measure.toggle_time(edges, SWITCH, end, nominal, never=None)
+    early = measure.amplitude(time, na, end - spacing - window, end - spacing)
+    final = measure.amplitude(time, na, end - window, end)
     if toggle is None or final < (1 - DECAY) * early:
         print("toggle_us = 1000")
     else:
         print(f"toggle_us = {toggle * 1e6:.4g}")
+
+
+def range_scale(text):
+    # range 1 runs ten times slower, so every time of the rule scales with it
+    try:
+        value = float(text)
+    except ValueError:
+        raise measure.MeasureError(f"SIGNOFF_RANGE is not a number: {text}") from None
+    if value not in (0, 1):
+        raise measure.MeasureError(f"SIGNOFF_RANGE is {text}, not 0 or 1")
+    return 1 + 9 * int(value)
 
 
 if __name__ == "__main__":

@@ -3,8 +3,7 @@ wescaf band-pass response at every dac code
 .include ../ip/wescaf_analog.spice
 .include common.inc
 
-* The 200 kHz range has no circuit yet, so a run at range 1 stops with an
-* error instead of measuring range 0.
+* range 0 for 2.00 MHz, 1 for 200 kHz (the low pin)
 .param range=0
 .csparam range={range}
 
@@ -25,6 +24,8 @@ isignal 0 iin dc 0 ac 1
 vosc_in osc_in 0 0
 vkick_in kick_in 0 0
 xosc osc_in osc vlogic 0 driver
+vlow_in low_in 0 {vdd*range}
+xlow low_in low vlogic 0 driver
 xkick kick_in kick vlogic 0 driver
 vc0 c0_in 0 {vdd*bit0}
 vc1 c1_in 0 {vdd*bit1}
@@ -39,7 +40,7 @@ xc3 c3_in code3 vlogic 0 driver
 xc4 c4_in code4 vlogic 0 driver
 xc5 c5_in code5 vlogic 0 driver
 
-xdut iin bp lp hp br iref osc kick code0 code1 code2 code3 code4 code5 osc_sq vdd 0 wescaf_analog
+xdut iin bp lp hp br iref osc kick low code0 code1 code2 code3 code4 code5 osc_sq vdd 0 wescaf_analog
 
 * next stages, bp sensed by a 0 V source
 vbp_sense bp bp_load 0
@@ -52,10 +53,9 @@ xsquare osc_sq sq_out vlogic 0 driver
 .option klu
 
 .control
-if range <> 0
-  echo "error: the 200 kHz range is not built"
-  quit 1
-end
+* the sweep spans the tuning range of either range, ten times lower in range 1
+let sweep_start = 0.3e6/(1 + 9*range)
+let sweep_stop = 12e6/(1 + 9*range)
 * The code is set on the bit sources by alter, because alterparam needs a
 * reset, which reads the kit's models again at every code.
 save i(vbp_sense)
@@ -148,7 +148,7 @@ while step_now < 64
     end
   end
 
-  ac dec 100 0.3meg 12meg
+  ac dec 100 $&sweep_start $&sweep_stop
   if $sim_status <> 0
     echo "error: no operating point at code $&code_now"
     quit 1

@@ -3,8 +3,8 @@ wescaf whole circuit, calibration with the logic in co-simulation, then filter m
 .include ../ip/wescaf_analog.spice
 .include common.inc
 
-* The 200 kHz range has no circuit yet, so a run at range 1 stops with an
-* error instead of measuring range 0.
+* The logic's reciprocal counting of range 1 is not built, so a run at range 1
+* stops with an error instead of measuring range 0.
 .param range=0
 .csparam range={range}
 
@@ -67,10 +67,12 @@ xcode2 code2_b 0 0 vlogic vlogic code2 sky130_fd_sc_hd__buf_2
 xcode1 code1_b 0 0 vlogic vlogic code1 sky130_fd_sc_hd__buf_2
 xcode0 code0_b 0 0 vlogic vlogic code0 sky130_fd_sc_hd__buf_2
 xosc osc_b 0 0 vlogic vlogic osc sky130_fd_sc_hd__buf_2
+vlow_in low_in 0 {vdd*range}
+xlow low_in low vlogic 0 driver
 xkick kick_b 0 0 vlogic vlogic kick sky130_fd_sc_hd__buf_2
 xdone done_b 0 0 vlogic vlogic done sky130_fd_sc_hd__buf_2
 
-xdut iin bp lp hp br iref osc kick code0 code1 code2 code3 code4 code5 osc_sq vdd 0 wescaf_analog
+xdut iin bp lp hp br iref osc kick low code0 code1 code2 code3 code4 code5 osc_sq vdd 0 wescaf_analog
 
 * next stages
 vsense_bp bp bp_load 0
@@ -88,7 +90,7 @@ xbr br vload 0 nextstage
 
 .control
 if range <> 0
-  echo "error: the 200 kHz range is not built"
+  echo "error: the logic of the 200 kHz range is not built"
   quit 1
 end
 * The logic's A devices make ngspice cut trtol from 7 to 1, which would take

@@ -6,7 +6,7 @@ requirements and the plan. They worked concrete cases by hand; nothing was simul
 A second reading of the plan added cases R1 and R2, and case D1 was met in design, in the trim bench
 under mismatch. The landed circuit, its benches and the layout plan were read next (R3 to R13, L1 to
 L5). Then the drawn core was run from a clean clone at further corners (H1 to H6) and the plan of the
-second range was read (S1 to S5). Each case below is covered by the bench or run named beside it. A
+second range was read (S1 to S5, and its lesser points S6 to S8). Each case below is covered by the bench or run named beside it. A
 case that is open, or whose bench is not built yet, stands in ``signoff/pending``.
 
 .. list-table::
@@ -318,8 +318,13 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
      - Range 1, filter mode, mismatch. The copier's 10 uA bias leaves a DC offset near 1.5 uA (sigma)
        at nb, which moves f0 by more than 5 percent once the cells run near 1.3 uA.
      - high
-     - The copier's bias scales with the range. Not built yet (``signoff/pending``, second_range).
-     - f0_calibrated_low_mismatch.
+     - The copier's bias comes from the DAC's ranged line, so in range 1 it falls to 0.60 uA at tt
+       with the cells' bias. The DC at lp with no input, which carries the copier's offset and the core's,
+       spans -0.208 to 0.130 uA over the trim bench's six samples at tt (sigma 0.12 uA), and the six
+       calibrate within 0.19 to 0.21 MHz but one. At fs_hot the copier's pmos input runs in triode and
+       leaves 0.31 uA at out1, which the failure of that corner in range 1 hides
+       (``runs/lowrange/README.md``).
+     - f0_calibrated_low_mismatch, the trim bench's lp_dc_ua at range 1.
    * - S2
      - Range 1, osc_sq stuck after switch-over. The reciprocal counter waits for its first edge forever.
      - high
@@ -329,16 +334,21 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
      - Range 1, ss_hot against ff_cold. At a fixed current f0 spreads 2.14 to 2.20 with temperature and
        the MIM corner, more than the DAC spans at a 2.3 percent step.
      - high
-     - A low-range reference that tracks UT over a kit resistor (a Widlar pair fed from iref). Not built
-       yet.
-     - dac_step_low, raw_spread_low.
+     - A Widlar pair fed from iref sets the ranged line in range 1, with 13 more offset units (N = 49)
+       and a resistor of 445 um, set from the step bench at range 1 at the five corners. The raw spread at
+       mid-code is 1.745 and the span 2.06 to 2.30, with 8.5 percent beyond 200 kHz at each end. The loop
+       devices are not in deep weak inversion: at a fixed current f0 moves 0.5 percent from ss_cold to
+       ss_hot, and a fixed current gave a spread of 1.507 over four corners, but it left no oscillator
+       gain at fs_hot (``runs/lowrange/README.md``).
+     - dac_step_low (2.19 percent at most), raw_spread_low.
    * - S4
      - Range 1, mismatch. The copies' gm/Id rises in weak inversion, so the ratio's sigma may reach 2 to
        2.8 percent.
      - medium
-     - A 50-sample ratio record at range 1 before the low range's target is set. Six low-range trim
-       samples in CI. Not built yet.
-     - f0_calibrated_low_mismatch.
+     - ``make ratio-mismatch-low`` gave a sigma of 4.24 percent at tt, 13 of 48 samples outside the
+       band of the target 171 and 2 of 50 without a running oscillator. Six low-range trim samples run in
+       CI, and one calibrates to 0.2122 MHz. Unmet, listed in ``signoff/pending``.
+     - f0_calibrated_low_mismatch, ``doc/ratio_mismatch.md``.
    * - S5
      - The plan's CPU sum was 231 against 190 minutes with no saving named, and the low range's top bench
        needs about 390 us of circuit time.
@@ -348,3 +358,28 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
        steps (``doc/ci_time.md``). Holding the top bench's clock after done saved under 4 percent of its
        iterations and moved f0 and Q, so it was not taken. The low range's top bench runs at tt only.
      - The CPU total that ``.ci/run`` prints, against the four-corner run on the same machine.
+   * - S6
+     - Lesser point of the reading: in range 1 the comparator's standing current must track IBn, or the
+       swing at x at code 0 and -40 C is about two sigma of the xdy and xda offset.
+     - low
+     - The comparator takes its bias from the DAC's ranged line (0.60 uA at tt in range 1), and in
+       range 1 five more MIM units put its lowpass corner near 44 kHz. The oscillator starts and osc_sq
+       toggles within 12 to 29 us at codes 0 and 63 at four corners; fs_hot has no oscillation
+       (``runs/lowrange/README.md``).
+     - ``make startup-low``, the trim bench at range 1.
+   * - S7
+     - Lesser point of the reading: in weak inversion the self-cascode bias lines leave about 1.6 UT
+       across the PMOS mirrors.
+     - low
+     - ``make headroom-low`` at ss_cold, code 63: x3 keeps 240 mV and the pmos line inputs 66 mV, and
+       only the floating ncmp copy's cascode is under its Vdsat (``doc/headroom_low.md``). At fs_hot the
+       pmos line inputs run in triode, which stops the oscillator there (design failure note, No
+       oscillation at fs_hot in the 200 kHz range). Unmet at fs_hot, listed in ``signoff/pending``.
+     - ``make headroom-low``, f0_calibrated_low.
+   * - S8
+     - Lesser point of the reading: the trim bench's oscillator window and both AC sweeps must scale with
+       the range.
+     - low
+     - In range 1 the trim bench waits 12 us after the kick, skips 2 periods and counts 8 MHz cycles over
+       4, as the logic will, and its AC sweep, like the step bench's, runs from 0.03 to 1.2 MHz.
+     - f0_calibrated_low, dac_step_low.

@@ -1,10 +1,12 @@
-.subckt comparator in en ibias out vdd vss
+.subckt comparator in en low ibias out vdd vss
 
 * enable
 xen1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic, min size
 xen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic, min size
+xlow1n lowb low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic, min size
+xlow1p lowb low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic, min size
 
-* bias, 10 uA in
+* bias, 10 uA in, and the range's share of it in range 1
 xsw ibias en nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the input when disabled, 20 mV drop on
 xb0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA unit, gm/id 12, l=2 for the copies
 xb1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA unit
@@ -18,13 +20,20 @@ xoff2 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 * input stage
 xfront in in x nbias pbias enb vdd vss comparator_front
 
-* x lowpass, about 0.3 us
+* x lowpass
 * The decision compares x with its own lowpass, which is a first-order highpass
 * of the ncmp current, so its dc part and the conveyer mirror offsets drop out.
 * The corner near 0.5 MHz sits below the slowest oscillator (0.6 MHz) and lets
-* xf settle within 2 us of the enable edge.
+* xf settle within 2 us of the enable edge. In range 1 five more units move it
+* near 44 kHz, below that range's slowest oscillator, and settle within 20 us.
 xrf x xf vss sky130_fd_pr__res_high_po_0p35 l=430 $ 400 kohm
 xcf xf vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, with the xda gate near 0.8 pf in all
+xcfl0 xf cfl sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ 1.67 pf unit, range 1
+xcfl1 xf cfl sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ unit
+xcfl2 xf cfl sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ unit
+xcfl3 xf cfl sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ unit
+xcfl4 xf cfl sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 $ unit
+xcfs cfl lowb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ range switch, well under 1 kohm against 8 pf
 xda nref xf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=65 ps=65 $ matches xdy, so the trip point is x equal to xf
 xna0 nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 uA in six units, l=2 for matching
 xna1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit

@@ -1,9 +1,9 @@
 * wescaf analog top, wiring only
 * short instance names keep device paths within the 21 characters of ngspice show
-.subckt wescaf_analog iin bp lp hp br iref osc kick code0 code1 code2 code3 code4 code5 osc_sq vdd vss
+.subckt wescaf_analog iin bp lp hp br iref osc kick low code0 code1 code2 code3 code4 code5 osc_sq vdd vss
 
 * bias
-xd iref code0 code1 code2 code3 code4 code5 osc ibp ibn bcopy bvmid bcmp vdd vss dac
+xd iref code0 code1 code2 code3 code4 code5 osc low ibp ibn bcopy bvmid bcmp vdd vss dac
 xv vmid park vkick bvmid vdd vss vmid
 
 * input copier
@@ -16,7 +16,7 @@ xc nb na vmid bp zp2 zn br hp lp ncmp ibp ibn vdd vss core
 xs osc kick copy1 zp2 zn nb na park vkick vdd vss modesw
 
 * squarer
-xq ncmp osc bcmp osc_sq vdd vss comparator
+xq ncmp osc low bcmp osc_sq vdd vss comparator
 
 * estimated wire loads, 0.2 fF/um of metal 2 between blocks
 cw_nb nb vss 60f

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
 
 import measure  # noqa: E402
+import trim  # noqa: E402
 
 
 def band_pass(frequency, centre, q):
@@ -169,6 +170,19 @@ def test_period_after_known():
         measure.period_after(time, value, 0.0, 9e-6, 8)
 
 
+def test_period_after_skip():
+    time = numpy.linspace(0, 10e-6, 100001)
+    value = numpy.sin(2 * math.pi * (1e6 * time + 0.25e12 * numpy.clip(time - 3e-6, 0, None) ** 2))
+    early = measure.period_after(time, value, 0.0, 0.5e-6, 2)
+    skipped = measure.period_after(time, value, 0.0, 0.5e-6, 2, skip=2)
+    assert early == pytest.approx(1e-6, rel=1e-4)
+    assert skipped < 0.9e-6
+    with pytest.raises(measure.MeasureError, match="7 needed"):
+        measure.period_after(time[:40001], value[:40001], 0.0, 0.5e-6, 4, skip=2)
+    with pytest.raises(measure.MeasureError):
+        measure.period_after(time, value, 0.0, 0.5e-6, 2, skip=-1)
+
+
 # edge_count and sar_search
 
 def test_edge_count():
@@ -176,6 +190,14 @@ def test_edge_count():
     assert measure.edge_count(2.11e6, 32e-6) == 135
     with pytest.raises(measure.MeasureError):
         measure.edge_count(2e6, 0)
+
+
+def test_reciprocal_count():
+    assert measure.reciprocal_count(180e3, 8e6, 4) == 177
+    assert measure.reciprocal_count(160e3, 8e6, 4) == 200
+    for bad in (0.0, -1e5, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            measure.reciprocal_count(bad, 8e6, 4)
 
 
 @pytest.mark.parametrize("target", [0, 50, 137, 200, 1000])
@@ -196,6 +218,18 @@ def test_sar_search_direction():
 
     assert measure.sar_search(count_at, 40) == 40
     assert trials[0] == 32 and trials[1] == 48
+
+
+def test_sar_search_falling():
+    trials = []
+
+    def count_at(code):
+        trials.append(code)
+        return 100 - code
+
+    assert measure.sar_search(count_at, 60, rising=False) == 39
+    assert trials == [32, 48, 40, 36, 38, 39]
+    assert measure.sar_search(count_at, 60) == 0
 
 
 # bracket_search
@@ -238,6 +272,68 @@ def test_bracket_search_falling_counts():
 def test_bracket_search_bad_rate():
     with pytest.raises(measure.MeasureError):
         measure.bracket_search(lambda code: 5, 4, lambda code: float("nan"), 36, limit=3)
+
+
+# bracket_search, falling count of range 1
+
+def reciprocal_rates(scale, exponent=1.2, offset=49):
+    return lambda code: 4 * 8e6 / (scale * ((offset + code) / (offset + 32)) ** exponent)
+
+
+def bit_by_bit(count_at, target):
+    code = 0
+    for bit in (32, 16, 8, 4, 2, 1):
+        if count_at(code | bit) > target:
+            code |= bit
+    return code
+
+
+@pytest.mark.parametrize("scale", [1.1e5, 1.6e5, 2.2e5])
+@pytest.mark.parametrize("target", [0, 120, 160, 178, 200, 260, 1000])
+def test_bracket_search_falling_matches_bit_by_bit(scale, target):
+    rate_at = reciprocal_rates(scale)
+    trials = []
+
+    def count_at(code):
+        trials.append(code)
+        return math.floor(rate_at(code))
+
+    expected = bit_by_bit(lambda code: math.floor(rate_at(code)), target)
+    assert measure.bracket_search(count_at, target, rate_at, 49, rising=False) == expected
+    assert measure.sar_search(lambda code: math.floor(rate_at(code)), target, rising=False) == expected
+    assert trials[0] == 32
+    assert len(trials) == len(set(trials)) <= 5
+
+
+def test_bracket_search_falling_known():
+    rate_at = reciprocal_rates(1.6e5)
+    count_at = lambda code: math.floor(rate_at(code))
+    assert [count_at(code) for code in (39, 40, 41)] == [181, 178, 176]
+    assert measure.bracket_search(count_at, 178, rate_at, 49, rising=False) == 39
+    assert measure.bracket_search(count_at, 177, rate_at, 49, rising=False) == 40
+    assert measure.sar_search(count_at, 178) == 0
+
+
+def test_bracket_search_falling_other_exponent():
+    rate_at = reciprocal_rates(1.5e5, exponent=0.6)
+    count_at = lambda code: math.floor(rate_at(code))
+    for target in range(150, 260, 7):
+        assert measure.bracket_search(count_at, target, rate_at, 49, rising=False) == bit_by_bit(count_at, target)
+
+
+def test_bracket_search_falling_rising_counts():
+    rates = {code: 100.0 + code for code in range(64)}
+    rates[33] = 50.0
+    count_at = lambda code: math.floor(rates[code])
+    for target in (110, 120, 140):
+        assert measure.bracket_search(count_at, target, rates.get, 49, rising=False) == bit_by_bit(count_at, target)
+
+
+def test_bracket_search_falling_bad_rate():
+    with pytest.raises(measure.MeasureError):
+        measure.bracket_search(lambda code: 300 - code, 200, lambda code: -1.0, 49, limit=3, rising=False)
+    with pytest.raises(measure.MeasureError):
+        measure.bracket_search(lambda code: 300 - code, 200, lambda code: float("nan"), 49, limit=3, rising=False)
 
 
 # phasor
@@ -326,3 +422,29 @@ def test_fit_power_falling_and_bad():
         measure.fit_power([0, 63], [1e6, 0.0], 36)
     with pytest.raises(measure.MeasureError):
         measure.fit_power([5, 5], [1e6, 2e6], 36)
+
+
+# trim switches
+
+def test_trim_range():
+    assert trim.signoff_range("0") == 0
+    assert trim.signoff_range("1") == 1
+    assert trim.signoff_range("1.0") == 1
+    for bad in ("2", "0.5", "-1", "", "low", "nan"):
+        with pytest.raises(measure.MeasureError):
+            trim.signoff_range(bad)
+
+
+def test_trim_tone_low():
+    assert trim.tone_low("1") and not trim.tone_low("") and not trim.tone_low("0")
+    with pytest.raises(measure.MeasureError):
+        trim.tone_low("yes")
+
+
+def test_trim_missing_constants():
+    assert trim.target_count("cal_target_low") > 0
+    assert trim.offset_units("LOW_EXTRA_UNITS") > 0
+    with pytest.raises(measure.MeasureError, match="no cal_target_high"):
+        trim.target_count("cal_target_high")
+    with pytest.raises(measure.MeasureError, match="no HIGH_EXTRA_UNITS"):
+        trim.offset_units("HIGH_EXTRA_UNITS")

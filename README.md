@@ -70,11 +70,11 @@ Two commands do all the set-up and work:
 | `make` | Runs the whole circuit at typical (analog blocks as transistors, the logic in co-simulation through ngspice's d_cosim and Icarus): a full calibration, then the band-pass f0 from three tones. It prints the code, the time to done and f0. |
 | `make test` | Runs the tests of the project's own measurement and netlist code, draws and extracts the core, then runs `signoff run` whole on `signoff/core.toml` and `signoff/wescaf.toml`, prints the wall time of each bench and the pending list. This is what CI runs (`.ci/run`), which also prints its CPU total. |
 
-Other targets: `make layout` (the core's GDS in build/layout), `make extract` (its extraction with the fingers joined), `make doc/layout.png` (the layout picture), `make crossings` (the shortest benches at the crossings, outside CI), `make logic` (logic testbench and reset test), `make flow` (OpenROAD flow of the logic), `make cosim-check` (the logic in co-simulation against a fixed oscillator, run by hand).
+Other targets: `make layout` (the core's GDS in build/layout), `make extract` (its extraction with the fingers joined), `make doc/layout.png` (the layout picture), `make crossings` (the shortest benches at the crossings, outside CI), `make logic` (logic testbench and reset test), `make flow` (OpenROAD flow of the logic), `make cosim-check` (the logic in co-simulation against a fixed oscillator, run by hand). The 200 kHz range has its records outside CI: `make startup-low`, `make thd-low` (the trim bench with a tone), `make headroom-low` and `make ratio-mismatch-low`, each at range 1 (`runs/lowrange/README.md`).
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the build machine. It judges what the project builds against the locked limits, at the corners tt, ss_cold, ss_hot, ff_cold and fs_hot, with fixed-seed mismatch at tt. The rows of the second, 200 kHz range run the same benches with the deck parameter range = 1, and every bench stops at range 1 with an error until that range is built. There are two configurations. `signoff/core.toml` (kind analog, including `signoff/core.limits.toml`) checks the drawn core's DRC and LVS, its extraction, its layout fault and the Q of the core alone. `signoff/wescaf.toml` (kind models, including `signoff/wescaf.limits.toml`) holds every other row, with the core simulated from its extraction and the other blocks from their schematics. Both limit files are unchanged copies of the locked ones. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, each with its reason.
+The project needs the `signoff` command, which is installed on the build machine. It judges what the project builds against the locked limits, at the corners tt, ss_cold, ss_hot, ff_cold and fs_hot, with fixed-seed mismatch at tt. The rows of the second, 200 kHz range run the same benches with the deck parameter range = 1. The trim and step benches run there, and the top and model benches stop at range 1 with an error until the range's logic and model are built. There are two configurations. `signoff/core.toml` (kind analog, including `signoff/core.limits.toml`) checks the drawn core's DRC and LVS, its extraction, its layout fault and the Q of the core alone. `signoff/wescaf.toml` (kind models, including `signoff/wescaf.limits.toml`) holds every other row, with the core simulated from its extraction and the other blocks from their schematics. Both limit files are unchanged copies of the locked ones. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, each with its reason.
 
 ## Layout of the repository
 

@@ -137,3 +137,7 @@ At xsf_cold (the kit's sf models, 1.71 V, -40 C, res and cap high) the search en
 ## Replica line input at l=0.5 lowered f0 at fs_hot by 10 percent
 
 In the first attempt at the span at xsf_cold, every pmos line unit and the replica line input xrm went to l=0.5. fs_hot then calibrated to 1.765 MHz, with the oscillator-to-filter ratio at 1.019. xrm sets the cascode bias of every pmos copy from its own drain voltage at a quarter of the line current, and at l=0.5 its density no longer matched the lines', so the copies' vds moved with it at fs_hot. xrm is back at l=0.75, and fs_hot calibrates to 1.988 MHz. Shown by the AC scans of the schematic core and the trim bench on the extracted core (`runs/h5/README.md`).
+
+## No oscillation at fs_hot in the 200 kHz range
+
+In range 1 the oscillator at fs_hot (the kit's fs models, 1.71 V, 105 C, res and cap low) toggled once after the switch-over and decayed to nothing at codes 0 and 63, while the other four corners started within 12 to 29 us. In filter mode at the same corner the band-pass peak read 0.67 to 0.74 instead of 1. The fs models move the lvt pmos threshold by 0.155 V, so at 105 C and the range's line currents of 1 to 3 uA the pmos line inputs run at a vsg of 33 to 91 mV. A line input whose diode is taken at its cascode's drain cannot hold a larger vds than its vsg, so each input sits in triode and its copies carry 22 to 120 percent more than it does. At code 63 the zu line then rests at 3.3 uA against 0.97 uA at tt, the zl line and zp2's copy are cut off, and the oscillator's loop has no gain through zp2. The copier's input line has the same fault, which puts 0.31 uA of dc offset on out1. It is not mended, because the mend is in the drawn core's pmos lines or the zp2 chain's window. Shown by the headroom bench at range 1 and code 63 at tt, ss_hot and fs_hot (schematic), and by `make startup-low`, extracted core (`runs/lowrange/README.md`).

@@ -62,3 +62,15 @@ The record is of the final core: the pmos copies' cascodes biased from a replica
 Every sample of both corners oscillated. At tt the mean lies 1.92 sigma above the lower edge of the band and 3.66 sigma below its upper one; samples 10 and 42 (ratios 0.8603 and 0.8606) can calibrate up to 2.107 MHz. At fs_hot the mean lies 2.67 sigma above the lower edge and 2.08 sigma below the upper one, and no sample leaves the band. The mean at fs_hot now runs 2.1 % above that of tt, against 5.1 % with the pmos line units at l=0.75. A target of 114 leaves 0 of 50 outside at tt and 2 at fs_hot, 116 leaves 3 and 1, and 113 leaves 0 and 3. The target stays 115, which leaves 2 of the 100 samples outside, as 114 does, and puts the nominal calibrated f0 of the five sign-off corners at 1.988 to 2.011 MHz (trim bench, `runs/h5/README.md`).
 
 The earlier record, of the core of commit b81677a (pmos line units at l=0.75, park sink at 25 uA), gave a mean of 0.8878 and a sigma of 1.60 % at tt with 1 of 50 outside the band, and 0.9335 and 1.48 % at fs_hot with 9 of 50 outside. The same core with the park follower's sink at 75 uA but its capacitor still at 0.45 pF gave 0.8904 and 1.44 % at tt (2 outside) and 0.9085 and 1.73 % at fs_hot (0 outside). Before the replica bias (chain window 0.3 ibn, zn's copy of ixp at 1) the mean was 0.9047 and the sigma 1.43 percent at tt with none of 50 outside, not run at fs_hot. With the chain's units at w=2 l=6, 50 samples at tt gave a mean of 0.8662 and a sigma of 1.92 percent, and the target was 110 (`runs/chainpole/README.md`).
+
+## Range 1
+
+In range 1 the logic counts cycles of the 8 MHz clock over 4 oscillator periods, N(c) = floor(4 f_clk / f_osc(c)), and keeps a bit when the count exceeds the target T, which is 171. The search ends on the largest code with N(c) > T, so f_osc(c) <= 4 f_clk / (T + 1), and the next code has f_osc(c+1) > 4 f_clk / (T + 1). With f_top = 32 MHz / 172 = 186.0 kHz the calibrated oscillator lies in f_top / (1 + s) to f_top as in range 0, and f0 stays within 190 to 210 kHz for r from f_top / 210 kHz to f_top / (190 kHz (1 + s)), 0.8859 to 0.9689 at the mean step of 1.059 %.
+
+`make ratio-mismatch-low` runs the ratio bench at range 1 with 50 fixed-seed samples at tt, extracted core. In 2 samples (22 and 49) the oscillator does not keep running, and the bench reads each sample's own log (`python3 bench/ratio.py RUN_FOLDER`), since signoff keeps no values for a row with a failed sample.
+
+| Corner | Samples | Mean r | Sigma | Least | Greatest | Largest step | Outside | Not running |
+|---|---|---|---|---|---|---|---|---|
+| tt, range 1 | 48 | 0.9222 | 4.24 % | 0.8280 | 1.0382 | 1.39 % | 13 of 48 | 2 of 50 |
+
+The target of 171 leaves the fewest samples outside of the targets 168 to 177. The sigma is 2.6 times that of range 0 and 1.5 times the review's estimate of 2.0 to 2.8 % (design review S4), so about a quarter of parts would calibrate outside 5 % in range 1. The trim bench's six samples at tt show the same: one of six calibrates to 0.2122 MHz. This is listed as unmet.
