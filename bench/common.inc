@@ -7,7 +7,7 @@
 * 4 oscillator periods.
 .param code=32
 .param cal_target=115
-.param cal_target_low=171
+.param cal_target_low=148
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)}

@@ -8,7 +8,7 @@ import measure  # noqa: E402
 
 # devices meant to run in triode: mode switches (xs), the comparator (xq), dac steering and logic,
 # and the lower device of each cascode bias stack
-TRIODE = re.compile(r"^x\.(xs|xq)\.|\.xst\d|\.xs[npt](\d+|l)[ab]$|\.xsr\d|\.xmn|\.xmp|xcbnb|xcbpb|xczb")
+TRIODE = re.compile(r"^x\.(xs|xq)\.|\.xst\d|\.xs[npt](\d+|l)[ab]$|\.xsr[\dt]|\.xmn|\.xmp|xcbnb|xcbpb|xczb")
 
 
 def main():

@@ -320,9 +320,9 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
      - high
      - The copier's bias comes from the DAC's ranged line, so in range 1 it falls to 0.60 uA at tt
        with the cells' bias. The DC at lp with no input, which carries the copier's offset and the core's,
-       spans -0.208 to 0.130 uA over the trim bench's six samples at tt (sigma 0.12 uA), and the six
-       calibrate within 0.19 to 0.21 MHz but one. At fs_hot the copier's pmos input runs in triode and
-       leaves 0.31 uA at out1, which the failure of that corner in range 1 hides
+       spans 0.064 to 0.254 uA over the four of the trim bench's six samples at tt that oscillate, which
+       calibrate within 0.19 to 0.21 MHz. At fs_hot the copier's pmos input runs in triode and the DC at
+       lp is -0.58 uA, and that corner calibrates to 0.1927 MHz with Q 0.889
        (``runs/lowrange/README.md``).
      - f0_calibrated_low_mismatch, the trim bench's lp_dc_ua at range 1.
    * - S2
@@ -345,9 +345,10 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
      - Range 1, mismatch. The copies' gm/Id rises in weak inversion, so the ratio's sigma may reach 2 to
        2.8 percent.
      - medium
-     - ``make ratio-mismatch-low`` gave a sigma of 4.24 percent at tt, 13 of 48 samples outside the
-       band of the target 171 and 2 of 50 without a running oscillator. Six low-range trim samples run in
-       CI, and one calibrates to 0.2122 MHz. Unmet, listed in ``signoff/pending``.
+     - ``make ratio-mismatch-low`` gave a sigma of 3.99 percent at tt, 14 of 46 samples outside the
+       band of the target 148 and 4 of 50 whose oscillator stops, because the zp2 chain's zl line cuts
+       off. Six low-range trim samples run in CI, and two of them stop. Unmet, listed in
+       ``signoff/pending``.
      - f0_calibrated_low_mismatch, ``doc/ratio_mismatch.md``.
    * - S5
      - The plan's CPU sum was 231 against 190 minutes with no saving named, and the low range's top bench
@@ -363,9 +364,8 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
        swing at x at code 0 and -40 C is about two sigma of the xdy and xda offset.
      - low
      - The comparator takes its bias from the DAC's ranged line (0.60 uA at tt in range 1), and in
-       range 1 five more MIM units put its lowpass corner near 44 kHz. The oscillator starts and osc_sq
-       toggles within 12 to 29 us at codes 0 and 63 at four corners; fs_hot has no oscillation
-       (``runs/lowrange/README.md``).
+       range 1 five more MIM units put its lowpass corner near 44 kHz. osc_sq toggles within 9 to 38 us
+       of the switch-over at codes 0 and 63 at the five corners (``runs/lowrange/README.md``).
      - ``make startup-low``, the trim bench at range 1.
    * - S7
      - Lesser point of the reading: in weak inversion the self-cascode bias lines leave about 1.6 UT
@@ -373,9 +373,9 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
      - low
      - ``make headroom-low`` at ss_cold, code 63: x3 keeps 240 mV and the pmos line inputs 66 mV, and
        only the floating ncmp copy's cascode is under its Vdsat (``doc/headroom_low.md``). At fs_hot the
-       pmos line inputs run in triode, which stops the oscillator there (design failure note, No
-       oscillation at fs_hot in the 200 kHz range). Unmet at fs_hot, listed in ``signoff/pending``.
-     - ``make headroom-low``, f0_calibrated_low.
+       pmos line inputs run in triode, which stopped the oscillator there until the tap of range 1 was
+       raised to 0.6 ibn (design failure note, No oscillation at fs_hot in the 200 kHz range).
+     - ``make headroom-low``, ``make startup-low``, f0_calibrated_low and q_calibrated_low at fs_hot.
    * - S8
      - Lesser point of the reading: the trim bench's oscillator window and both AC sweeps must scale with
        the range.

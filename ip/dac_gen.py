@@ -101,9 +101,13 @@ for prefix, out in ARRAYS:
 
 lines += [
     "",
-    "* oscillator tap, 0.2 ibn",
+    "* oscillator tap, 0.2 ibn in range 0 and 0.6 ibn in range 1",
+    "* At fs_hot in range 1 the pmos lines run in triode and damp the loop, and the",
+    "* oscillator starts at every code only with the larger tap.",
     *[nfet(f"xmt{k}", "tapsum", "tapsum", "vss", 1, 4) + " $ diode, unit of the 1:5 ratio" for k in range(5)],
     nfet("xmt5", "vtp", "tapsum", "vss", 1, 4) + " $ one unit of the 1:5 ratio",
+    nfet("xmt5l", "tl", "tapsum", "vss", 2, 4, 2) + " $ two more units in range 1, a tap of 0.6 ibn",
+    nfet("xsrt", "vtp", "low", "tl", 1, 0.15, body="vss") + " $ range switch",
     pfet("xmt6", "tref", "vtp", "vdd", 8, 8, 8) + " $ unit fingers at 0.14 to 0.4 uA",
     pfet("xmt7", "vtp", "vtp", "tref", 16, 0.5, 8) + " $ cascode fingers, sets vtp",
     pfet("xmt8", "tmid", "vtp", "vdd", 8, 8, 8) + " $ matches xmt6",

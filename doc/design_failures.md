@@ -140,4 +140,8 @@ In the first attempt at the span at xsf_cold, every pmos line unit and the repli
 
 ## No oscillation at fs_hot in the 200 kHz range
 
-In range 1 the oscillator at fs_hot (the kit's fs models, 1.71 V, 105 C, res and cap low) toggled once after the switch-over and decayed to nothing at codes 0 and 63, while the other four corners started within 12 to 29 us. In filter mode at the same corner the band-pass peak read 0.67 to 0.74 instead of 1. The fs models move the lvt pmos threshold by 0.155 V, so at 105 C and the range's line currents of 1 to 3 uA the pmos line inputs run at a vsg of 33 to 91 mV. A line input whose diode is taken at its cascode's drain cannot hold a larger vds than its vsg, so each input sits in triode and its copies carry 22 to 120 percent more than it does. At code 63 the zu line then rests at 3.3 uA against 0.97 uA at tt, the zl line and zp2's copy are cut off, and the oscillator's loop has no gain through zp2. The copier's input line has the same fault, which puts 0.31 uA of dc offset on out1. It is not mended, because the mend is in the drawn core's pmos lines or the zp2 chain's window. Shown by the headroom bench at range 1 and code 63 at tt, ss_hot and fs_hot (schematic), and by `make startup-low`, extracted core (`runs/lowrange/README.md`).
+In range 1 the oscillator at fs_hot (the kit's fs models, 1.71 V, 105 C, res and cap low) toggled once after the switch-over and decayed at codes 0 and 63, while the other four corners started within 12 to 29 us. The fs models move the lvt pmos threshold by 0.155 V, so at 105 C and the range's line currents of 1 to 3 uA the pmos line inputs run at a vsg of 33 to 91 mV. A line input whose diode is taken at its cascode's drain cannot hold a larger vds than its vsg, so each input sits in triode and its copies carry 22 to 120 percent more than it does. At code 63 the zu line rests at 3.3 uA against 0.97 uA at tt, and the zl line and zp2's copy are cut off. Matching the replica line input to the lines restored the zp2 chain but not the oscillator, and twice the current started it only at code 63, where f0 no longer reaches 200 kHz. The oscillator tap is now 0.6 ibn in range 1 (0.2 ibn in range 0), and fs_hot starts at codes 0 and 63 in 10 us and calibrates to 0.1927 MHz with Q 0.889. The pmos lines there stay in triode, and the copier leaves -0.58 uA of DC at lp. Shown by the headroom bench at range 1 and code 63 at tt, ss_hot and fs_hot (schematic), and by `make startup-low` and `make thd-low`, extracted core (`runs/lowrange/README.md`).
+
+## Oscillators stopping under mismatch in the 200 kHz range
+
+In `make ratio-mismatch-low` the oscillator stopped after its first edge in 2 of 50 samples at tt with the tap at 0.2 ibn, and in 4 of 50 with 0.6 ibn, and two of the trim bench's six samples stop at codes 20 and 32. In sample 6 at code 32 the zu line's gate rests at 0.589 V and the zl line's at 0.270 V, so zl is cut off and zp2 stays at its limit, with na held 55 mV above vmid. In a running sample zl's gate swings from 0.06 to 0.55 V around 0.40 V. This is the fault that widening the zp2 chain's window to 0.4 ibn mended in range 0: in range 1 the copies run in weak inversion, where a threshold mismatch moves a copy by a larger share of its current, and the larger tap of range 1 puts more current through the p cell's copies, so the zu line's rest spreads further against the same window. It is not mended, because the window is set inside the drawn core. Shown by `make ratio-mismatch-low`, the trim bench's samples at range 1, and a transient of sample 6's and sample 2's oscillator decks to 40 us with the zu and zl nets probed, extracted core (`runs/lowrange/README.md`).

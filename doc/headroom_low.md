@@ -2,7 +2,7 @@
 
 Operating point of every device of the analog top at ss_cold (ss devices, 1.71 V, -40 C, res and cap high), range 1, filter mode, code 63, from the schematic, by `make headroom-low` (the headroom bench with `--at range=1 --at code=63`), which writes this table as `headroom.md` in its run folder. Margin is |Vds| less Vdsat as the device model reports it. Devices meant to run in triode are marked as in the table of range 0: the mode switches (xs), the comparator (xq), which is disabled in filter mode, the DAC's steering and range switches and logic, and the lower device of each cascode bias stack. In range 1 the DAC's range-0 sink (xd.xmr4) carries no current, and its bcmp output carries none while the comparator is disabled.
 
-The loop devices run in weak inversion here, with Vdsat near 37 mV, and x3 of each cell keeps 240 mV, the pmos line inputs (xm3i) 66 mV. The bench counts one device below its Vdsat, the NMOS cascode of the ncmp output (xc.xconv.xncmp_nc, 9 mV under), whose output floats in filter mode (design review R5). The least margins of the others are those of the park follower's input (xv.xpfol.xpin, 25 mV, unchanged from range 0, since the vmid block keeps its bias), the zp2 chain's mirrors xzp2_n and xzlm (37 and 41 mV) and the ncmp copy xncmp_n0 (45 mV). The Widlar pair (xd.xw1 and xd.xw2) carries 0.61 and 0.13 uA.
+The loop devices run with a Vdsat near 37 mV, and x3 of each cell keeps 240 mV, the pmos line inputs (xm3i) 66 mV. The bench counts one device below its Vdsat, the NMOS cascode of the ncmp output (xc.xconv.xncmp_nc, 9 mV under), whose output floats in filter mode (design review R5). The least margins of the others are those of the park follower's input (xv.xpfol.xpin, 25 mV, unchanged from range 0, since the vmid block keeps its bias), the zp2 chain's mirrors xzp2_n and xzlm (37 and 41 mV) and the ncmp copy xncmp_n0 (45 mV). The Widlar pair (xd.xw1 and xd.xw2) carries 0.61 and 0.13 uA, and the oscillator tap's range-1 units (xd.xmt5l) 0.38 uA.
 
 At fs_hot the same bench (`signoff sim signoff/wescaf.toml headroom --corner fs_hot --at range=1 --at code=63 --samples 0 --schematic`) shows the pmos line inputs in triode, which the design failure note "No oscillation at fs_hot in the 200 kHz range" describes.
 
@@ -174,11 +174,12 @@ At fs_hot the same bench (`signoff sim signoff/wescaf.toml headroom --corner fs_
 | xd.xmt2 | 0.18 | 0.680 | 0.074 | 0.605 |  |
 | xd.xmt3 | 0.18 | 0.680 | 0.074 | 0.605 |  |
 | xd.xmt4 | 0.18 | 0.680 | 0.074 | 0.605 |  |
-| xd.xmt5 | 0.18 | 1.004 | 0.074 | 0.930 |  |
-| xd.xmt6 | 0.18 | 0.251 | 0.080 | 0.171 |  |
-| xd.xmt7 | 0.18 | 0.455 | 0.036 | 0.419 |  |
-| xd.xmt8 | 0.18 | 0.266 | 0.080 | 0.186 |  |
-| xd.xmt9 | 0.18 | 0.816 | 0.035 | 0.781 |  |
+| xd.xmt5 | 0.18 | 0.929 | 0.074 | 0.854 |  |
+| xd.xmt5l | 0.38 | 0.834 | 0.075 | 0.759 |  |
+| xd.xmt6 | 0.56 | 0.278 | 0.124 | 0.153 |  |
+| xd.xmt7 | 0.56 | 0.504 | 0.040 | 0.464 |  |
+| xd.xmt8 | 0.56 | 0.288 | 0.124 | 0.164 |  |
+| xd.xmt9 | 0.56 | 0.745 | 0.038 | 0.707 |  |
 | xd.xsn0a | 0.01 | 0.073 | 0.036 | 0.037 | triode by design |
 | xd.xsn0b | 0.00 | 0.564 | 0.035 | 0.529 | triode by design |
 | xd.xsn1a | 0.02 | 0.092 | 0.037 | 0.055 | triode by design |
@@ -209,10 +210,11 @@ At fs_hot the same bench (`signoff sim signoff/wescaf.toml headroom --corner fs_
 | xd.xsplb | 0.00 | 0.644 | 0.035 | 0.609 | triode by design |
 | xd.xsr0 | 0.00 | 1.056 | 0.033 | 1.023 | triode by design |
 | xd.xsr1 | 0.13 | 0.136 | 0.036 | 0.100 | triode by design |
-| xd.xst0 | 0.00 | 0.137 | 0.035 | 0.101 | triode by design |
+| xd.xsrt | 0.38 | 0.094 | 0.040 | 0.054 | triode by design |
+| xd.xst0 | 0.00 | 0.185 | 0.035 | 0.150 | triode by design |
 | xd.xst0a | 0.01 | 0.002 | 0.050 | -0.047 | triode by design |
 | xd.xst0b | 0.00 | 0.682 | 0.035 | 0.647 | triode by design |
-| xd.xst1 | 0.18 | 0.628 | 0.040 | 0.588 | triode by design |
+| xd.xst1 | 0.56 | 0.676 | 0.048 | 0.628 | triode by design |
 | xd.xst1a | 0.02 | 0.005 | 0.050 | -0.045 | triode by design |
 | xd.xst1b | 0.00 | 0.684 | 0.035 | 0.649 | triode by design |
 | xd.xst2a | 0.03 | 0.009 | 0.051 | -0.042 | triode by design |

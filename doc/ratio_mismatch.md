@@ -65,12 +65,12 @@ The earlier record, of the core of commit b81677a (pmos line units at l=0.75, pa
 
 ## Range 1
 
-In range 1 the logic counts cycles of the 8 MHz clock over 4 oscillator periods, N(c) = floor(4 f_clk / f_osc(c)), and keeps a bit when the count exceeds the target T, which is 171. The search ends on the largest code with N(c) > T, so f_osc(c) <= 4 f_clk / (T + 1), and the next code has f_osc(c+1) > 4 f_clk / (T + 1). With f_top = 32 MHz / 172 = 186.0 kHz the calibrated oscillator lies in f_top / (1 + s) to f_top as in range 0, and f0 stays within 190 to 210 kHz for r from f_top / 210 kHz to f_top / (190 kHz (1 + s)), 0.8859 to 0.9689 at the mean step of 1.059 %.
+In range 1 the logic counts cycles of the 8 MHz clock over 4 oscillator periods, N(c) = floor(4 f_clk / f_osc(c)), and keeps a bit when the count exceeds the target T, which is 148. The search ends on the largest code with N(c) > T, so f_osc(c) <= 4 f_clk / (T + 1), and the next code has f_osc(c+1) > 4 f_clk / (T + 1). With f_top = 32 MHz / 149 = 214.8 kHz the calibrated oscillator lies in f_top / (1 + s) to f_top as in range 0, and f0 stays within 190 to 210 kHz for r from f_top / 210 kHz to f_top / (190 kHz (1 + s)), 1.0227 to 1.1183 at the mean step of 1.078 %. The oscillator runs above the filter in range 1, because its tap is 0.6 ibn there.
 
-`make ratio-mismatch-low` runs the ratio bench at range 1 with 50 fixed-seed samples at tt, extracted core. In 2 samples (22 and 49) the oscillator does not keep running, and the bench reads each sample's own log (`python3 bench/ratio.py RUN_FOLDER`), since signoff keeps no values for a row with a failed sample.
+`make ratio-mismatch-low` runs the ratio bench at range 1 with 50 fixed-seed samples at tt, extracted core. In 4 samples (6, 24, 25 and 49) the oscillator stops after its first edge, and the bench reads each sample's own log (`python3 bench/ratio.py RUN_FOLDER`), since signoff keeps no values for a row with a failed sample.
 
-| Corner | Samples | Mean r | Sigma | Least | Greatest | Largest step | Outside | Not running |
+| Corner | Samples | Mean r | Sigma | Least | Greatest | Largest step | Outside | Stopped |
 |---|---|---|---|---|---|---|---|---|
-| tt, range 1 | 48 | 0.9222 | 4.24 % | 0.8280 | 1.0382 | 1.39 % | 13 of 48 | 2 of 50 |
+| tt, range 1 | 46 | 1.0608 | 3.99 % | 0.9963 | 1.1616 | 1.58 % | 14 of 46 | 4 of 50 |
 
-The target of 171 leaves the fewest samples outside of the targets 168 to 177. The sigma is 2.6 times that of range 0 and 1.5 times the review's estimate of 2.0 to 2.8 % (design review S4), so about a quarter of parts would calibrate outside 5 % in range 1. The trim bench's six samples at tt show the same: one of six calibrates to 0.2122 MHz. This is listed as unmet.
+A target of 150 would leave 9 of the 46 outside, but the nominal corners would then calibrate from 0.1892 MHz at fs_hot, so 148 is kept. The sigma is 2.5 times that of range 0 and above the review's estimate of 2.0 to 2.8 % (design review S4), so about a third of parts would calibrate outside 5 % in range 1 and one in twelve would not oscillate. The trim bench's six samples at tt show the same: two of six stop. This is listed as unmet.

@@ -1,6 +1,6 @@
 # The 200 kHz range on transistors
 
-Range 1 runs the same core with its bias lowered about fourteen times. The DAC's code arrays, offset leg, oscillator tap and the copier's and comparator's outputs hang on one ranged gate line, which takes 2.5 uA from iref in range 0 and the current of a Widlar pair in range 1. The vmid block keeps 10 uA from a fixed line. In range 1 another 13 units join each offset leg (N = 49), and the comparator's lowpass gains 8.3 pF, which moves its corner from about 0.5 MHz to 44 kHz. Every figure below is from the extracted core with the other blocks from their schematics, unless it says schematic.
+Range 1 runs the same core with its bias lowered about fourteen times. The DAC's code arrays, offset leg, oscillator tap and the copier's and comparator's outputs hang on one ranged gate line, which takes 2.5 uA from iref in range 0 and the current of a Widlar pair in range 1. The vmid block keeps 10 uA from a fixed line. In range 1 another 13 units join each offset leg (N = 49), the oscillator tap rises from 0.2 to 0.6 ibn, and the comparator's lowpass gains 8.3 pF, which moves its corner from about 0.5 MHz to 44 kHz. Every figure below is from the extracted core with the other blocks from their schematics, unless it says schematic.
 
 ## Commands
 
@@ -51,23 +51,38 @@ The plan expected a raw spread near 1.7 with the Widlar pair and 2.1 to 2.2 with
 
 The spread at mid-code over these four corners is 1.507, against 1.745 with the Widlar pair. At a fixed current f0 barely moves with temperature (ss_cold against ss_hot, 0.5 %), where the plan assumed the 1/UT of deep weak inversion, so the Widlar's current, which rises 30 % from -40 to 105 C, adds to the spread. At fs_hot the fixed current left the band-pass peak at 0.48 to 0.69 with no lower -3 dB point in the sweep, and the step bench failed there. The Widlar pair gives fs_hot 28 % more current than tt, and was kept for that.
 
+## Oscillator at fs_hot
+
+With the tap at 0.2 ibn in both ranges, the oscillator at fs_hot toggled once after the switch-over and decayed at codes 0 and 63, while the other four corners started within 12 to 29 us (`make startup-low`). The headroom bench at code 63 (schematic) shows why: the kit's fs models lower the lvt pmos threshold by 0.155 V, so at 105 C the pmos line inputs run at a vsg of 33 to 91 mV, against 276 to 338 mV at ss_hot and tt. A line input whose diode is taken at its cascode's drain holds no more vds than its vsg, so it runs in triode and its copies carry 22 % (core) to 120 % (copier) more. The zu line rests at 3.3 uA against 0.97 uA at tt, the zl line and zp2's copy are cut off, and in filter mode the band-pass peak reads 0.67 to 0.82 (schematic).
+
+Attempts, each with its patch in `fs_hot/` against the commit before it, at fs_hot, range 1:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | Replica line input xrm at w=16 l=0.5, the lines' density and length (`attempt1_replica_matched.patch`, schematic) | Copies within 4 % of their inputs, zu at 0.63 uA and zl on, but the oscillator still decays at codes 0 and 63, and the filter's peak falls to 0.74 at code 63 with Q 0.71 and no -3 dB point within the sweep at codes 0 and 32 |
+| 2 | Twice the range-1 current, Widlar resistor at 222 um (`attempt2_double_current.patch`) | The oscillator starts at code 63 (13.2 us) and not at code 0; f0 is then 253 to 555 kHz, so the codes no longer reach 200 kHz |
+| 3 | Tap of 0.4 ibn (`attempt3_tap_0p4.patch`, both ranges, a record) | Starts at code 63 (12.5 us), not at code 0 |
+| 4 | Tap of 0.6 ibn (`attempt4_tap_0p6.patch`, both ranges, a record) | Starts at codes 0 and 63 (10.0 and 9.0 us) |
+
+The kept design switches two more tap units in with the range (xmt5l and xsrt in the DAC), so the tap is 0.6 ibn in range 1 and stays 0.2 ibn in range 0. The pmos lines at fs_hot remain in triode, which leaves Q at 0.889 and the DC at lp at -0.58 uA there.
+
 ## Trim at range 1
 
-Target count 171 (below), `make thd-low`, with a tone of 0.35 uA peak at f0:
+Target count 148 (below), `make thd-low`, with a tone of 0.35 uA peak at f0:
 
 | Corner | Code | Count | f0 (MHz) | Q | THD (%) | Idd (mA) | Ratio | DC at lp (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 17 | 173 | 0.20133 | 1.014 | 3.12 | 0.301 | 0.9154 | 0.065 |
-| ss_cold | 53 | 172 | 0.19957 | 1.024 | 4.09 | 0.305 | 0.9300 | -0.039 |
-| ss_hot | 29 | 173 | 0.19608 | 1.004 | 1.61 | 0.315 | 0.9391 | 0.128 |
-| ff_cold | 7 | 174 | 0.20538 | 1.048 | 5.61 | 0.288 | 0.8940 | -0.004 |
-| fs_hot | no oscillation | | | | | | | |
+| tt | 18 | 150 | 0.20402 | 1.015 | 3.06 | 0.302 | 1.042 | 0.065 |
+| ss_cold | 53 | 149 | 0.19957 | 1.024 | 4.09 | 0.305 | 1.071 | -0.039 |
+| ss_hot | 31 | 149 | 0.20051 | 1.005 | 1.57 | 0.316 | 1.068 | 0.128 |
+| ff_cold | 8 | 150 | 0.20854 | 1.048 | 5.48 | 0.289 | 1.023 | -0.004 |
+| fs_hot | 9 | 149 | 0.19268 | 0.889 | 2.36 | 0.310 | 1.113 | -0.579 |
 
-No row judges THD in range 1, and it exceeds range 0's 2 % at three corners with this tone. Six mismatch samples at tt (`trim_mismatch.txt`) calibrate to 0.19223 to 0.21215 MHz, one above 0.21 MHz, with Q from 0.994 to 1.155. The DC at lp with no input, which carries the copier's offset and the core's own at the filter's DC gain of 1, spans -0.208 to 0.130 uA over those samples (sigma 0.12 uA). The headroom bench at tt puts each cell's x branch at 1.5 uA at code 63.
+No row judges THD in range 1, and it exceeds range 0's 2 % at four corners with this tone. Of the six mismatch samples at tt (`trim_mismatch.txt`), four calibrate to 0.19668 to 0.20009 MHz with Q from 1.029 to 1.096, and in two (samples 1 and 6) the oscillator stops after its first edges at codes 20 and 32, so the bench fails there. The DC at lp with no input, which carries the copier's offset and the core's own at the filter's DC gain of 1, spans 0.064 to 0.254 uA over the four and -0.58 uA at fs_hot. The headroom bench at tt puts each cell's x branch at 1.5 uA at code 63.
 
 ## Ratio under mismatch
 
-`make ratio-mismatch-low`, 50 samples at tt, code 32 (`ratio_low.txt`): mean 0.9222, sigma 4.24 % (1.62 % in range 0), least 0.8280, greatest 1.0382. In 2 samples (22 and 49) the oscillator does not keep running, as in range 0 before the zp2 chain's window was widened. The target of 171 puts the band at 0.8859 to 0.9689 and leaves 13 of the other 48 outside, the fewest of the targets from 168 to 177.
+`make ratio-mismatch-low`, 50 samples at tt, code 32 (`ratio_low.txt`): mean 1.0608, sigma 3.99 % (1.62 % in range 0), least 0.9963, greatest 1.1616. In 4 samples (6, 24, 25 and 49) the oscillator stops after its first edge. In sample 6 at code 32 the zl line is cut off (its gate at 0.270 V, the zu line's at 0.589 V, over 20 to 40 us), where a running sample (2) swings zl's gate from 0.06 to 0.55 V; this transient ran with ngspice on that sample's own oscillator deck with code 32 set and the zu and zl nets probed. With the tap at 0.2 ibn the same run gave a mean of 0.9222, a sigma of 4.24 % and 2 samples stopped (22 and 49). The target of 148 puts the band at 1.0227 to 1.1183 and leaves 14 of the other 46 outside; 150 would leave 9, but the nominal corners then calibrate from 0.1892 MHz (fs_hot) to 0.2054 MHz, too near the lower limit.
 
 ## Start-up
 
@@ -75,14 +90,10 @@ No row judges THD in range 1, and it exceeds range 0's 2 % at three corners with
 
 | Corner | Toggle, code 0 (us) | Toggle, code 63 (us) | Kick (mV) |
 |---|---|---|---|
-| tt | 21.19 | 14.17 | 148.5 |
-| ss_cold | 29.19 | 19.59 | 145.8 |
-| ss_hot | 17.82 | 16.37 | 177.1 |
-| ff_cold | 18.21 | 12.05 | 122.4 |
-| fs_hot | none | none | 130.5 |
+| tt | 18.77 | 16.40 | 148.5 |
+| ss_cold | 25.76 | 21.39 | 145.8 |
+| ss_hot | 21.93 | 14.61 | 177.1 |
+| ff_cold | 16.13 | 37.76 | 122.4 |
+| fs_hot | 10.23 | 9.17 | 130.5 |
 
-The tool prints these against range 0's limit of 10 us. No row judges them in range 1.
-
-## fs_hot
-
-At fs_hot the oscillator toggles once and decays at every code tried. The headroom bench at code 63 (schematic) shows why: the kit's fs models lower the lvt pmos threshold by 0.155 V, so at 105 C the pmos line inputs run at a vsg of 33 to 91 mV, against 276 to 338 mV at ss_hot and tt. A line input whose diode is taken at its cascode's drain holds no more vds than its vsg, so it runs in triode and its copies carry 22 % (core) to 120 % (copier) more. The zu line rests at 3.3 uA against 0.97 uA at tt, and the zl line and zp2's copy are cut off. It is not mended in this core.
+The tool prints these against range 0's limit of 10 us. No row judges them in range 1, and the trim bench starts counting 12 us after the kick and 2 periods later, as the logic will.
