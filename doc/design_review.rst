@@ -347,8 +347,9 @@ case that is open, or whose bench is not built yet, stands in ``signoff/pending`
      - medium
      - ``make ratio-mismatch-low`` gave a sigma of 3.99 percent at tt, 14 of 46 samples outside the
        band of the target 148 and 4 of 50 whose oscillator stops, because the zp2 chain's zl line cuts
-       off. Six low-range trim samples run in CI, and two of them stop. Unmet, listed in
-       ``signoff/pending``.
+       off. Six low-range trim samples run in CI, and two of them stop. On the schematic a zp2 window of
+       0.6 ibn keeps every oscillator running, while neither it nor larger tap or chain devices lowers
+       the sigma below 3.66 percent (``runs/lowrange/README.md``). Unmet, listed in ``signoff/pending``.
      - f0_calibrated_low_mismatch, ``doc/ratio_mismatch.md``.
    * - S5
      - The plan's CPU sum was 231 against 190 minutes with no saving named, and the low range's top bench

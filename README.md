@@ -26,40 +26,55 @@ The conveyer with its two capacitors (the core) is drawn in Magic and simulated 
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 05d5280 (configurations `signoff/core.toml` and `signoff/wescaf.toml`). Every bench simulates the core (conveyer and capacitors) from its extracted layout, with the fingers of each device joined as in the schematic, and the other blocks from their schematics. signoff's own tables call these figures "on the schematic", because a configuration of kind models does not tell extracted cells apart. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, res and cap high), ss_hot (1.71 V, 105 C, res and cap high), ff_cold (1.89 V, -40 C, res and cap low), fs_hot (fs, 1.71 V, 105 C, res and cap low).
+Figures from the sign-off run of `.ci/run` on a clean clone of commit bf74e2b (configurations `signoff/core.toml` and `signoff/wescaf.toml`). Every bench simulates the core (conveyer and capacitors) from its extracted layout, with the fingers of each device joined as in the schematic, and the other blocks from their schematics. signoff's own tables call these figures "on the schematic", because a configuration of kind models does not tell extracted cells apart. The bench and corner of each figure are given. Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, res and cap high), ss_hot (1.71 V, 105 C, res and cap high), ff_cold (1.89 V, -40 C, res and cap low), fs_hot (fs, 1.71 V, 105 C, res and cap low).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 2.007 | 2.005 | 2.001 | 2.024 | 1.978 | top | met |
-| Calibrated code, whole circuit | | 28 | 35 | 53 | 10 | 31 | top | |
-| Reset release to done, whole circuit (us) | | 238.49 | 238.49 | 238.48 | 238.48 | 238.48 | top | |
-| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 2.001 | 2.011 | 2.007 | 2.010 | 1.988 | trim | met |
-| Calibrated code, transistor oscillator | | 28 | 35 | 53 | 10 | 31 | trim | |
-| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 2.014 to 2.086 | | | | | trim | met |
-| Q at the calibrated code | 0.8 to 1.25 | 1.085 | 1.067 | 1.114 | 1.096 | 1.129 | trim | met |
-| Q, 6 mismatch samples | 0.8 to 1.25 | 1.054 to 1.123 | | | | | trim | met |
-| THD of bp at f0, 5 uA peak (%) | at most 2 | 1.36 | 1.81 | 1.61 | 1.31 | 1.70 | trim | met |
-| Supply current, filter mode (mA) | at most 0.8 | 0.761 | | | | | trim | met |
-| Oscillator to filter frequency ratio | | 0.903 | 0.898 | 0.899 | 0.895 | 0.911 | trim | |
-| Largest f0 step for one code (%) | at most 2.5 | 2.26 | 2.41 | 2.20 | 2.32 | 2.20 | step | met |
-| Raw f0 at code 32 (MHz) | reported | 2.096 | 1.946 | 1.665 | 2.750 | 2.008 | step | stretch |
-| f0 at codes 0 and 63 (MHz) | | 1.269, 2.760 | 1.150, 2.536 | 1.024, 2.147 | 1.640, 3.659 | 1.249, 2.541 | step | |
-| Start-up, codes 0 and 63 (us) | at most 10 | 1.11, 1.26 | 1.95, 1.48 | 1.33, 1.19 | 1.34, 0.96 | 0.70, 0.77 | startup | met |
-| Start-up, 8 mismatch samples, codes 0 and 63 (us) | at most 10 | 1.08 to 1.75, 0.93 to 1.27 | | | | | startup | met |
+| f0 after calibration, whole circuit (MHz) | 1.90 to 2.10 | 2.001 | 2.004 | 2.009 | 2.015 | 1.964 | top | met |
+| Calibrated code, whole circuit | | 28 | 35 | 54 | 10 | 31 | top | |
+| Reset release to done, whole circuit (us) | | 238.49 | 238.48 | 238.48 | 238.48 | 238.48 | top | |
+| f0 at the calibrated code (MHz) | 1.90 to 2.10 | 1.994 | 2.008 | 2.016 | 2.001 | 1.974 | trim | met |
+| Calibrated code, transistor oscillator | | 28 | 35 | 54 | 10 | 31 | trim | |
+| f0 at the calibrated code, 6 mismatch samples (MHz) | 1.90 to 2.10 | 1.963 to 2.053 | | | | | trim | met |
+| Q at the calibrated code | 0.8 to 1.25 | 1.085 | 1.067 | 1.115 | 1.096 | 1.129 | trim | met |
+| Q, 6 mismatch samples | 0.8 to 1.25 | 1.034 to 1.177 | | | | | trim | met |
+| THD of bp at f0, 5 uA peak (%) | at most 2 | 1.35 | 1.81 | 1.61 | 1.32 | 1.71 | trim | met |
+| Supply current, filter mode (mA) | at most 0.8 | 0.768 | | | | | trim | met |
+| Oscillator to filter frequency ratio | | 0.903 | 0.899 | 0.899 | 0.897 | 0.912 | trim | |
+| Largest f0 step for one code (%) | at most 2.5 | 2.26 | 2.42 | 2.20 | 2.33 | 2.20 | step | met |
+| Raw f0 at code 32 (MHz) | reported | 2.088 | 1.943 | 1.659 | 2.739 | 1.994 | step | stretch |
+| f0 at codes 0 and 63 (MHz) | | 1.264, 2.751 | 1.148, 2.532 | 1.020, 2.141 | 1.633, 3.646 | 1.239, 2.527 | step | |
+| Start-up, codes 0 and 63 (us) | at most 10 | 1.10, 1.25 | 1.95, 1.48 | 1.34, 1.19 | 1.34, 0.95 | 0.71, 0.78 | startup | met |
+| Start-up, 8 mismatch samples, codes 0 and 63 (us) | at most 10 | 1.03 to 1.68, 0.93 to 1.28 | | | | | startup | met |
 | Kick, codes 0 and 63 (mV) | about 150 | 148, 147 | 140, 137 | 176, 176 | 122, 121 | 136, 144 | startup | |
 | Least phase margin of the feedback amplifiers (deg) | at least 45 | 58.3 | 60.6 | 60.0 | 55.7 | 57.9 | loops | met |
 | vmid output resistance at 2 MHz (ohm) | | 50 | 39 | 68 | 36 | 96 | loops | |
-| Input-referred noise at f0 (pA/rtHz) | at most 10 | 23.0 | | | | | noise | stretch, missed |
+| Input-referred noise at f0 (pA/rtHz) | at most 10 | 23.8 | | | | | noise | stretch, missed |
 | Calibration time on the model (us) | at most 400 | 238.47 | 238.47 | 238.47 | 238.47 | 238.47 | model | met |
-| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.51 | 1.39 | 0.73 | 0.57 | 1.44 | model | met |
-| Model fit, fc (MHz) and k | | 1.879, 0.753 | 1.722, 0.753 | 1.494, 0.708 | 2.433, 0.777 | 1.798, 0.676 | model | |
+| Model against transistors, codes 8 and 40 (%) | at most 3 | 0.61 | 1.31 | 0.90 | 0.42 | 1.49 | model | met |
+| Model fit, fc (MHz) and k | | 1.870, 0.751 | 1.719, 0.754 | 1.490, 0.712 | 2.422, 0.781 | 1.787, 0.679 | model | |
 | Q of the core alone, equal bias currents | 0.8 to 1.25 | 1.078 | 1.043 | 1.063 | 1.097 | 1.120 | core | met |
 | Logic testbench failures | 0 | 0 | | | | | logic | met |
 | Outputs unknown after reset | 0 | 0 | | | | | logic_reset | met |
 | Flow violations | 0 | 0 | | | | | flow | met |
 | Worst setup and hold slack, slow and fast corners (ns) | at least 0 | 93.99, 0.142 | | | | | flow | met |
 
-The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF OPEN with its three planted faults caught. Its open items are the rows of the second, 200 kHz range, which is not built, and they stand in `signoff/pending`. Wescaf as specified is therefore not signed off. The noise row is a stretch goal, printed and not gated. The run took 79.2 CPU minutes, against 91.5 for commit 3981315 with four corners, run beside it on the same machine (`doc/ci_time.md`). The open cases of the design review (H1 under mismatch at tt, R5, R8 at two crossings, R9 to R13, and THD at the crossing xsf_cold of H5) stand in `signoff/pending` too. The runs at the crossings of the specification's ranges are in `doc/crossings.md`.
+The 200 kHz range (range 1), from the same run:
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | fs_hot | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| f0 at the calibrated code (MHz) | 0.190 to 0.210 | 0.2040 | 0.1996 | 0.2005 | 0.2085 | 0.1927 | trim | met |
+| Calibrated code and count | | 18, 150 | 53, 149 | 31, 149 | 8, 150 | 9, 149 | trim | |
+| f0 at the calibrated code, 6 mismatch samples | 0.190 to 0.210 | two samples stop oscillating | | | | | trim | not met |
+| Q at the calibrated code | 0.8 to 1.25 | 1.015 | 1.024 | 1.005 | 1.048 | 0.889 | trim | met |
+| Q, 6 mismatch samples | 0.8 to 1.25 | two samples stop oscillating | | | | | trim | not met |
+| Oscillator to filter frequency ratio | | 1.042 | 1.071 | 1.068 | 1.023 | 1.113 | trim | |
+| Largest f0 step for one code (%) | at most 2.5 | 1.79 | 1.77 | 1.80 | 1.75 | 2.19 | step | met |
+| Raw f0 at code 32 (MHz) | reported | 0.2409 | 0.1623 | 0.2027 | 0.2832 | 0.2708 | step | stretch |
+| f0 at codes 0 and 63 (MHz) | | 0.1548, 0.3184 | 0.1044, 0.2172 | 0.1300, 0.2697 | 0.1830, 0.3766 | 0.1611, 0.3712 | step | |
+| Whole circuit, calibration time and model agreement | | | | | | | top, model | not built |
+
+The drawn core passes DRC (Magic's full rules and the PDK's KLayout deck) and LVS, and its planted fault fails LVS: `signoff/core.toml` ends SIGNOFF PASS. `signoff/wescaf.toml` ends SIGNOFF OPEN with its three planted faults caught and 22 of its 27 rows met. The open rows are those of range 1 whose logic and model are not built (function_low_typical, calibration_time_low, model_agreement_low) and its two mismatch rows, in which two of six samples at tt stop oscillating. They stand in `signoff/pending`, and Wescaf as specified is therefore not signed off. The noise row is a stretch goal, printed and not gated. The run took 90.1 CPU minutes, against 81.2 for commit 3981315 with four corners and range 0 alone, run beside it on the same machine (`doc/ci_time.md`). The open cases of the design review (H1 under mismatch at tt, R5, R8 at two crossings, R9 to R13, and THD at the crossing xsf_cold of H5) stand in `signoff/pending` too. The runs at the crossings of the specification's ranges are in `doc/crossings.md`, and the records of range 1 outside CI in `runs/lowrange/README.md`.
 
 ## Use
 

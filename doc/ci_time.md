@@ -133,3 +133,26 @@ The new total is 0.87 of the old one. Wall time summed over each bench's runs (`
 | model | 4 | 409 | 10 | 878 |
 | loops | 4 | 291 | 5 | 375 |
 | flow | 1 | 186 | 1 | 238 |
+
+## The 200 kHz range, side by side
+
+Commit bf74e2b built the analog side of range 1 (the DAC's ranged line and Widlar pair, the comparator's switched lowpass, the larger oscillator tap of range 1), so the trim and step benches now run at range 1 at every corner, with the trim bench's six samples, while the top and model benches still stop at once there. Clean clones of it and of commit 3981315 ran `.ci/run` at the same time on the same machine of 8 cores, each with `-j 8` and nothing else running. Both ended with exit status 0: SIGNOFF PASS on both configurations for 3981315, and SIGNOFF PASS on signoff/core.toml with SIGNOFF OPEN on signoff/wescaf.toml for bf74e2b, whose open items are in signoff/pending.
+
+| Commit | Corners | CPU total (min) | Wall time (min) |
+|---|---|---|---|
+| 3981315 | 4 | 81.2 | 22.8 |
+| bf74e2b | 5, both ranges | 90.1 | 24.4 |
+
+The new total is 1.11 times the old one, within the 1.25 that both ranges may take. Range 1 added 11 trim runs and 5 step runs. Wall time summed over each bench's runs (`bench/times.py`):
+
+| Bench | Runs, 3981315 | Sum (s), 3981315 | Runs, bf74e2b | Sum (s), bf74e2b |
+|---|---|---|---|---|
+| top | 4 | 2016 | 6 | 2904 |
+| trim | 10 | 1942 | 22 | 3445 |
+| startup | 24 | 2066 | 26 | 1194 |
+| step | 4 | 890 | 10 | 507 |
+| model | 4 | 792 | 10 | 430 |
+| loops | 4 | 391 | 5 | 445 |
+| flow | 1 | 237 | 1 | 159 |
+
+The top, model and logic benches at range 1 remain to be built, and the plan estimates the model and top benches of range 1 at 19 and 15 CPU minutes on the machine where range 0 took 171.

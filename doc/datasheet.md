@@ -42,7 +42,7 @@ The logic drives the analog block through code[5:0], osc and kick, and reads osc
 |---|---|---|---|---|---|
 | Filter | input copy | na | open | IBn | off |
 | Kick | nothing (parked) | park | na held at vmid + 150 mV | IBn | off |
-| Oscillator | zp2 | na | open | 1.2 IBn | on |
+| Oscillator | zp2 | na | open | 1.2 IBn (1.6 IBn in range 1) | on |
 
 In oscillator mode zp2, a class-A copy of the band-pass current at a gain of 1.15, closes the loop at nb. The 1:5 DAC tap raises IBp to 1.2 IBn, so Rp falls below Rn and the loop grows until zp2 limits at 0.46 IBn, a fixed share of the cell bias. The growth margin is 1.1 Rn/Rp - 1, about 25 percent, so that the random gain errors of the conveyer's copies under mismatch cannot damp the loop, and with the tap on the wrong cell the loop stays damped. zp2 takes the band-pass current from four class-AB copies of two units each into a chain of two class-A lines, zu and zl, whose standing currents of 0.8 IBn keep them on in every mismatch sample. The cascodes of the pmos copies take their bias from a replica of a line input, so every copy keeps the vds of its input even where the input's cascode runs in triode (fast pmos and hot), and the chain's nmos cascodes have a bias line of their own, which keeps the chain's swing off the conveyer's lines.
 
@@ -66,18 +66,32 @@ IBp = IBn = (N + code) Iu with Iu = iref/64 and N = 36. The step bench gives, on
 
 | Corner | f0 at code 0 (MHz) | f0 at code 32 (MHz) | f0 at code 63 (MHz) | Span | Worst step |
 |---|---|---|---|---|---|
-| tt | 1.269 | 2.096 | 2.760 | 2.18 | 2.26 % |
-| ss_cold | 1.150 | 1.946 | 2.536 | 2.20 | 2.41 % |
-| ss_hot | 1.024 | 1.665 | 2.147 | 2.10 | 2.20 % |
-| ff_cold | 1.640 | 2.750 | 3.659 | 2.23 | 2.32 % |
-| fs_hot | 1.249 | 2.008 | 2.541 | 2.03 | 2.20 % |
+| tt | 1.264 | 2.088 | 2.751 | 2.18 | 2.26 % |
+| ss_cold | 1.148 | 1.943 | 2.532 | 2.21 | 2.42 % |
+| ss_hot | 1.020 | 1.659 | 2.141 | 2.10 | 2.20 % |
+| ff_cold | 1.633 | 2.739 | 3.646 | 2.23 | 2.33 % |
+| fs_hot | 1.239 | 1.994 | 2.527 | 2.04 | 2.20 % |
 | xsf_cold (sf, 1.71 V, -40 C, res and cap high) | 1.160 | 1.882 | 2.252 | 1.94 | 2.35 % |
 
-The window from code 0 to code 63 contains 2.00 MHz at every corner, with the least room at ss_hot, where code 63 gives 2.147 MHz. The first five rows are from the step bench in the sign-off run of `.ci/run` on a clean clone of commit 05d5280. The row of xsf_cold, a crossing of the specification's ranges that CI does not run, is from the step bench of `make crossings` on the same core (`doc/crossings.md`); there code 63 gives 2.252 MHz, where the pmos line units at l=0.75 gave 1.902 MHz (design review H5, `runs/h5/README.md`).
+The window from code 0 to code 63 contains 2.00 MHz at every corner, with the least room at ss_hot, where code 63 gives 2.141 MHz. The first five rows are from the step bench in the sign-off run of `.ci/run` on a clean clone of commit bf74e2b. The row of xsf_cold, a crossing of the specification's ranges that CI does not run, is from the step bench of `make crossings` on the same core (`doc/crossings.md`); there code 63 gives 2.252 MHz, where the pmos line units at l=0.75 gave 1.902 MHz (design review H5, `runs/h5/README.md`).
+
+## Range 1, 200 kHz
+
+The analog block's low pin selects range 1. The DAC's code arrays, offset leg, oscillator tap and the copier's and comparator's bias outputs then hang on a gate line set by a Widlar pair fed from iref instead of by iref itself, the offset leg gains 13 units (N = 49), the oscillator tap rises from 0.2 to 0.6 IBn, and the comparator's lowpass gains five MIM units, which moves its corner from about 0.5 MHz to 44 kHz. The vmid block keeps its 10 uA. IBn at code 32 is 0.76 uA at tt, 0.62 uA at ss_cold and 0.98 uA at fs_hot (DAC alone, schematic). In range 1 a bit is kept when the count of 8 MHz cycles over 4 oscillator periods exceeds the target, which is 148 in the benches (`cal_target_low` in `bench/common.inc`). The logic of range 1 is not built yet, so the top-level range pin does not exist, and the trim bench runs that search.
+
+| Corner | f0 at code 0 (kHz) | f0 at code 32 (kHz) | f0 at code 63 (kHz) | Worst step | Calibrated code | f0 (kHz) | Q |
+|---|---|---|---|---|---|---|---|
+| tt | 154.8 | 240.9 | 318.4 | 1.79 % | 18 | 204.0 | 1.015 |
+| ss_cold | 104.4 | 162.3 | 217.2 | 1.77 % | 53 | 199.6 | 1.024 |
+| ss_hot | 130.0 | 202.7 | 269.6 | 1.80 % | 31 | 200.5 | 1.005 |
+| ff_cold | 183.0 | 283.2 | 376.6 | 1.75 % | 8 | 208.5 | 1.048 |
+| fs_hot | 161.1 | 270.8 | 371.2 | 2.19 % | 9 | 192.7 | 0.889 |
+
+The figures are from the step and trim benches at range 1 in the sign-off run of `.ci/run` on a clean clone of commit bf74e2b, extracted core. The input for THD in range 1 is 0.35 uA peak, and THD at the calibrated code is 1.6 to 5.5 percent over the five corners (`make thd-low`); the start-up after switch-over takes 9 to 38 us (`make startup-low`). Both are records outside CI, in `runs/lowrange/README.md`.
 
 ## Characterisation
 
-The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run` on commit 05d5280, with the core extracted, at the five sign-off corners. The runs at the specification's crossings of supply, temperature, devices and passives are in `doc/crossings.md`.
+The figures for every parameter at each corner, with the bench that made them, are in the Results table of the README. They come from the sign-off run of `.ci/run` on commit bf74e2b, with the core extracted, at the five sign-off corners. The runs at the specification's crossings of supply, temperature, devices and passives are in `doc/crossings.md`.
 
 ## Headroom at ss_cold
 
@@ -85,7 +99,7 @@ The operating point of every device at ss_cold, 1.71 V and code 63 is listed in 
 
 ## Known limits
 
-The second, 200 kHz range is not built, and its rows stand in `signoff/pending`.
+The logic and the model of the 200 kHz range are not built, and their rows stand in `signoff/pending`. Under mismatch at tt the oscillator of range 1 stops in 4 of 50 samples, and the oscillator-to-filter ratio spreads with a sigma of 3.99 percent, so about a third of parts would calibrate outside 190 to 210 kHz (`doc/ratio_mismatch.md`). At fs_hot in range 1 the pmos mirrors run in triode, Q is 0.889, and the DC at lp with no input is -0.58 uA.
 
 The input-referred noise at f0 is 23 pA/rtHz at tt against the 10 pA/rtHz stretch goal (schematic .noise, an estimate); it is a stretch row, printed and not gated.
 

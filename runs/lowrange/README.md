@@ -97,3 +97,16 @@ No row judges THD in range 1, and it exceeds range 0's 2 % at four corners with 
 | fs_hot | 10.23 | 9.17 | 130.5 |
 
 The tool prints these against range 0's limit of 10 us. No row judges them in range 1, and the trim bench starts counting 12 us after the kick and 2 periods later, as the logic will.
+
+## Mismatch of range 1
+
+The range's two mismatch rows fail because oscillators stop (the zp2 chain's zl line cuts off) and because the oscillator-to-filter ratio spreads by about 4 %. Four runs of `make ratio-mismatch-low`'s command with `--schematic` (50 samples at tt, code 32, target 148), each from a copy of the tree with one patch from `mismatch/`, sought the source. The schematic core draws other mismatch samples than the extracted one, so the runs compare with the schematic base, not with the figures above.
+
+| Run | Change | Mean ratio | Sigma | Stopped | Outside at 148 |
+|---|---|---|---|---|---|
+| `base_schematic.txt` | none | 1.0630 | 3.76 % | 3 of 50 | 12 of 47 |
+| `window_0p6.txt` | the zp2 chain's window at 0.6 ibn instead of 0.4 (`window_0p6.patch`) | 1.1059 | 3.66 % | 0 of 50 | 22 of 50 |
+| `tap_area_4.txt` | every device of the oscillator tap at four times its area (`tap_area_4.patch`) | 1.0671 | 3.75 % | 3 of 50 | 13 of 47 |
+| `zp2_chain_area_4.txt` | the zp2 chain's line inputs and copies (xzum, xzl_n, xzlm, xzp2_n) at twice their w and l (`zp2_chain_area_4.patch`) | 1.0233 | 4.33 % | 6 of 50 | 19 of 44 |
+
+A wider window keeps every oscillator running, and it moves the mean ratio, so it would need its own target. Neither the tap's devices nor the zp2 chain's own small devices set the sigma, and the larger chain devices add lag and stop more oscillators. The spread comes from elsewhere, which was not found. The window sits in the drawn core and changes range 0 as well, so it was not taken while the source of the spread is open, and both rows stay listed with their best figures from the kept design: four of six trim samples calibrate within the limits, and two stop.
