@@ -332,3 +332,14 @@ def fit_power(codes, frequencies, offset, centre=32):
 
 def power_law(code, fc, k, offset, centre=32):
     return fc * ((offset + code) / (offset + centre)) ** k
+
+
+def range_value(text):
+    """The range that SIGNOFF_RANGE names: 0 for 2.00 MHz, 1 for 200 kHz."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_RANGE is not a number: {text}") from None
+    if value not in (0, 1):
+        raise MeasureError(f"SIGNOFF_RANGE is {text}, not 0 or 1")
+    return int(value)

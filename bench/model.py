@@ -38,12 +38,7 @@ def run_model(folder, corner, target, offset):
 def check_range():
     # The logic's reciprocal counting of range 1 is not built, so the model has
     # nothing to run there and a run at range 1 fails.
-    text = os.environ.get("SIGNOFF_RANGE", "0")
-    try:
-        value = float(text)
-    except ValueError:
-        raise measure.MeasureError(f"SIGNOFF_RANGE is not a number: {text}") from None
-    if value != 0:
+    if measure.range_value(os.environ.get("SIGNOFF_RANGE", "0")) != 0:
         raise measure.MeasureError("the 200 kHz range of the logic and the model is not built")
 
 

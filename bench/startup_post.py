@@ -24,7 +24,8 @@ DECAY = 0.013
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    scale = range_scale(os.environ.get("SIGNOFF_RANGE", "0"))
+    # range 1 runs ten times slower, so every time of the rule scales with it
+    scale = 1 + 9 * measure.range_value(os.environ.get("SIGNOFF_RANGE", "0"))
     end = SWITCH + 10e-6 * scale
     window = WINDOW * scale
     spacing = SPACING * scale
@@ -42,17 +43,6 @@ def main():
         print("toggle_us = 1000")
     else:
         print(f"toggle_us = {toggle * 1e6:.4g}")
-
-
-def range_scale(text):
-    # range 1 runs ten times slower, so every time of the rule scales with it
-    try:
-        value = float(text)
-    except ValueError:
-        raise measure.MeasureError(f"SIGNOFF_RANGE is not a number: {text}") from None
-    if value not in (0, 1):
-        raise measure.MeasureError(f"SIGNOFF_RANGE is {text}, not 0 or 1")
-    return 1 + 9 * int(value)
 
 
 if __name__ == "__main__":

@@ -230,13 +230,7 @@ class Trim:
 def signoff_range(text=None):
     if text is None:
         text = os.environ.get("SIGNOFF_RANGE", "0")
-    try:
-        value = float(text)
-    except ValueError:
-        raise measure.MeasureError(f"SIGNOFF_RANGE is not a number: {text}") from None
-    if value not in (0, 1):
-        raise measure.MeasureError(f"SIGNOFF_RANGE is {text}, not 0 or 1")
-    return int(value)
+    return measure.range_value(text)
 
 
 def tone_low(text=None):

@@ -448,3 +448,11 @@ def test_trim_missing_constants():
         trim.target_count("cal_target_high")
     with pytest.raises(measure.MeasureError, match="no HIGH_EXTRA_UNITS"):
         trim.offset_units("HIGH_EXTRA_UNITS")
+
+
+def test_range_value():
+    assert measure.range_value("0") == 0
+    assert measure.range_value("1.0") == 1
+    for bad in ("2", "0.5", "low", ""):
+        with pytest.raises(measure.MeasureError):
+            measure.range_value(bad)
