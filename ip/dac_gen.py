@@ -61,8 +61,8 @@ lines = [
     cascode("xcf", "vbf", "fmid", 16, "vbf"),
     "",
     "* widlar reference of range 1",
-    "* In weak inversion the pair's current is n UT ln(m I1/I2) / R, so the core's",
-    "* f0, which goes as its bias over n UT C, follows 1/(R C) and not temperature.",
+    "* In weak inversion the pair's current is n UT ln(m I1/I2) / R, which gives fs_hot,",
+    "* where the pmos lines are weakest, 28 percent more than tt.",
     *[unit(f"xuw{k}", "wmid", "vbf") for k in range(4)],
     cascode("xcw", "w1", "wmid", 4, "vbf"),
     nfet("xw1", "w1", "w1", "vss", 20, 1.5, 2) + " $ widlar diode at 0.625 uA, ic near 0.1, weak inversion",
@@ -70,7 +70,7 @@ lines = [
     f"xrw ws vss vss sky130_fd_pr__res_high_po_0p35 l={WIDLAR_RES_UM:g} $ sets the range 1 line current, n UT ln(m I1/I2) / R",
     nfet("xsr1", "vbp", "low", "wd", 2, 0.15, body="vss") + " $ range switch",
     "",
-    "* fixed outputs, 10 uA in range 0; bcopy and bcmp follow the range, bvmid stays at 10 uA",
+    "* fixed outputs, 10 uA in range 0, with bcopy and bcmp following the range and bvmid at 10 uA in both",
 ]
 for out in ("bcopy", "bvmid", "bcmp"):
     line = "vbf" if out == "bvmid" else "vbp"
