@@ -156,3 +156,5 @@ The new total is 1.11 times the old one, within the 1.25 that both ranges may ta
 | flow | 1 | 237 | 1 | 159 |
 
 The top, model and logic benches at range 1 remain to be built, and the plan estimates the model and top benches of range 1 at 19 and 15 CPU minutes on the machine where range 0 took 171.
+
+A clean clone of commit db853f3, which reads SIGNOFF_RANGE through one function of `bench/measure.py` and changes comments of the DAC, then ran `.ci/run` alone on the same machine: exit status 0 with the same verdicts and all 111 figures of its values equal to those of bf74e2b, in 75.6 CPU minutes and 14.3 minutes of wall time.
