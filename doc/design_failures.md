@@ -145,3 +145,7 @@ In range 1 the oscillator at fs_hot (the kit's fs models, 1.71 V, 105 C, res and
 ## Oscillators stopping under mismatch in the 200 kHz range
 
 In `make ratio-mismatch-low` the oscillator stopped after its first edge in 2 of 50 samples at tt with the tap at 0.2 ibn, and in 4 of 50 with 0.6 ibn, and two of the trim bench's six samples stop at codes 20 and 32. In sample 6 at code 32 the zu line's gate rests at 0.589 V and the zl line's at 0.270 V, so zl is cut off and zp2 stays at its limit, with na held 55 mV above vmid. In a running sample zl's gate swings from 0.06 to 0.55 V around 0.40 V. This is the fault that widening the zp2 chain's window to 0.4 ibn mended in range 0: in range 1 the copies run in weak inversion, where a threshold mismatch moves a copy by a larger share of its current, and the larger tap of range 1 puts more current through the p cell's copies, so the zu line's rest spreads further against the same window. On the schematic a window of 0.6 ibn kept all 50 samples running, against 3 of 50 stopped with 0.4 ibn. It is not taken yet, because the window sits in the drawn core and changes range 0 too, and the ratio's spread under mismatch, which it does not lower, keeps the range's mismatch rows unmet anyway. Shown by `make ratio-mismatch-low`, the trim bench's samples at range 1, a transient of sample 6's and sample 2's oscillator decks to 40 us with the zu and zl nets probed, extracted core, and the ratio bench's 50 samples with the window at 0.6 ibn, schematic (`runs/lowrange/README.md`).
+
+## DAC step of 2.75 percent at fs_hot in the 200 kHz range
+
+With 7 more offset units in range 1 (N = 43), the step bench at range 1 gave a largest step of 2.75 percent at fs_hot, at code 0, against the specification's 2.5 percent, while the other four corners gave 1.96 to 2.05 percent. At fs_hot f0 falls faster than the bias towards code 0, so the step at code 0 is that of about 36 units, not 43, because the pmos lines there run in triode (see the note above on fs_hot). Range 1 now adds 13 units (N = 49), and the largest step is 2.19 percent at fs_hot and 1.75 to 1.80 percent elsewhere. Shown by the step bench at range 1 at the five corners, extracted core (`runs/lowrange/README.md`, and the clean-clone run of bf74e2b).
