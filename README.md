@@ -1,6 +1,6 @@
 # Wescaf
 
-Wescaf is a self-calibrating current-mode band-pass biquad for the current-output front end of a sensor chip, on SKY130. After a start-up calibration it holds a 2.00 MHz centre frequency within 5 percent at a Q of 1, from 1.71 to 1.89 V and from -40 to 105 C. One current controlled current differencing current copy conveyer (CC-CDCCC) with two grounded 30 pF MIM capacitors forms the filter. At reset the same conveyer and capacitors are rewired into a quadrature oscillator, whose frequency the calibration logic counts while it searches the bias DAC code, so every device that sets f0 is trimmed in place.
+Wescaf is a self-calibrating current-mode band-pass biquad for the current-output front end of a sensor chip, on SKY130. After a start-up calibration it holds a 2.00 MHz centre frequency within 5 percent at a Q of 1 at the supply and temperature of that calibration, anywhere from 1.71 to 1.89 V and from -40 to 105 C. One current controlled current differencing current copy conveyer (CC-CDCCC) with two grounded 30 pF MIM capacitors forms the filter. At reset the same conveyer and capacitors are rewired into a quadrature oscillator, whose frequency the calibration logic counts while it searches the bias DAC code, so every device that sets f0 is trimmed in place.
 
 ```
                +---------+ copy1 -> nb (filter) / park (osc)

@@ -1,6 +1,6 @@
 # Wescaf datasheet
 
-Wescaf is a self-calibrating current-mode band-pass biquad for the current output of a sensor transconductor. It holds a centre frequency of 2.00 MHz within 5 percent at a Q of 1 after a start-up calibration, on SKY130 from 1.71 to 1.89 V and from -40 to 105 C.
+Wescaf is a self-calibrating current-mode band-pass biquad for the current output of a sensor transconductor. On SKY130, after a start-up calibration it holds a centre frequency of 2.00 MHz within 5 percent at a Q of 1 at the supply and temperature of that calibration, anywhere from 1.71 to 1.89 V and from -40 to 105 C.
 
 The filter is one current controlled current differencing current copy conveyer (CC-CDCCC) with two grounded 30 pF MIM capacitors, wired as the single-input, multiple-output universal filter of "Current controlled current differencing current copy conveyer (CC-CDCCC) with a single-element universal filter and quadrature oscillator" (sections 3.1 and 3.2). Its centre frequency follows the intrinsic resistances Rp and Rn of the conveyer's two class-AB translinear input cells, which follow the bias currents IBp and IBn from a 6-bit current DAC. At reset the calibration logic rewires the same conveyer and capacitors into the paper's quadrature oscillator, counts both edges of its squared output over 256 cycles of the 8 MHz clock, and runs a successive-approximation search of the DAC code toward the target count on its pins. It then holds the code, returns the core to filter mode and asserts done.
 
@@ -29,7 +29,7 @@ so w0 = 1 / (C sqrt(Rp Rn)) and Q = sqrt(Rn / Rp) / (1 + 0.05 Rn / Rp). Rp = Rn 
 | bp, lp, hp, br | current out | Class-AB filter outputs into a next-stage NMOS mirror |
 | iref | current in | 10 uA reference |
 | clk | in | 8 MHz calibration clock |
-| rst_n | in | Reset, active low, starts a calibration when released |
+| rst_n | in | Reset, active low, starts a calibration when released. Release it again after the temperature or the supply has moved |
 | target[8:0] | in | Target edge count of the oscillator in one window |
 | done | out | Asserted when the calibrated code is held in filter mode |
 | vdd, vss | supply | 1.71 to 1.89 V |
@@ -98,6 +98,8 @@ The figures for every parameter at each corner, with the bench that made them, a
 The operating point of every device at ss_cold, 1.71 V and code 63 is listed in `doc/headroom.md`, from the headroom bench (`signoff sim signoff/wescaf.toml headroom --corner ss_cold --schematic`).
 
 ## Known limits
+
+The code is held until the next reset, and nothing follows temperature or supply after the calibration. f0 leaves the 5 percent window when the temperature moves over much of its range after a calibration, or at slow corners when the supply moves across its range, and a new calibration brings it back.
 
 The logic and the model of the 200 kHz range are not built, and their rows stand in `signoff/pending`. Under mismatch at tt the oscillator of range 1 stops in 4 of 50 samples, and the oscillator-to-filter ratio spreads with a sigma of 3.99 percent, so about a third of parts would calibrate outside 190 to 210 kHz (`doc/ratio_mismatch.md`). At fs_hot in range 1 the pmos mirrors run in triode, Q is 0.889, and the DC at lp with no input is -0.58 uA.
 
